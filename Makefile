@@ -1,0 +1,48 @@
+# pirqtank build and checks
+
+LEAVES := cg_pair qcell dac bias
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics typical test pytest signoff clean
+
+all: netlists typical
+
+# schematics typed out from their sources
+schematics: $(LEAVES:%=xschem/%.sch)
+
+xschem/%.sch: xschem/source/%.spice xschem/draw.py
+	$(PYTHON) xschem/draw.py $<
+
+# leaf netlists
+netlists: $(LEAVES:%=build/%.spice)
+
+# The kit's xschemrc finds no IHP symbol unless PDK names the kit, and xschem still exits 0, so the
+# netlist is searched for the text it leaves in place of a missing device.
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $<
+	@test -s $@
+	@if grep -q "IS MISSING" $@; then echo "$@: xschem did not find a symbol"; rm -f $@; exit 1; fi
+
+# typical ac, noise and tran figures
+typical: netlists
+	signoff sim signoff/pirqtank.toml ac --corner tt --samples 0
+	signoff sim signoff/pirqtank.toml noise --corner tt --samples 0
+	signoff sim signoff/pirqtank.toml tran --corner tt --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+test: pytest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

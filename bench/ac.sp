@@ -1,0 +1,40 @@
+pirqtank ac: gain, match and coupling gain from the balun to the mixer load
+.param code=4
+.include $ROOT/bench/fixture.spice
+.include $ROOT/netlist/coil.spice
+.include $ROOT/netlist/pirqtank_core.spice
+.include $ROOT/netlist/pirqtank.spice
+
+vdd vdd 0 {vdd}
+vport emf 0 dc 0 ac 1
+rport emf port 50
+xfix vdd port out_p out_n amplifier_fixture code={code}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 121 1.5e9 2.4e9
+let vin = v(xfix.in_p) - v(xfix.in_n)
+let vout = v(out_p) - v(out_n)
+let zin = v(port) / (-i(vport))
+let coupling = v(xfix.xdut.xcore.xpair.gate_p) / v(xfix.in_n)
+wrdata ac.txt vin vout zin coupling
+
+* the match at the ends of the code range
+alterparam code=0
+reset
+ac lin 121 1.5e9 2.4e9
+let vin = v(xfix.in_p) - v(xfix.in_n)
+let vout = v(out_p) - v(out_n)
+let zin = v(port) / (-i(vport))
+wrdata ac_code0.txt vin vout zin
+alterparam code=7
+reset
+ac lin 121 1.5e9 2.4e9
+let vin = v(xfix.in_p) - v(xfix.in_n)
+let vout = v(out_p) - v(out_n)
+let zin = v(port) / (-i(vport))
+wrdata ac_code7.txt vin vout zin
+.endc
+.end

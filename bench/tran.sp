@@ -1,0 +1,27 @@
+pirqtank tran: a -40 dBm tone at 1.96 GHz through the whole circuit, and its supply power
+.param code=4
+.include $ROOT/bench/fixture.spice
+.include $ROOT/netlist/coil.spice
+.include $ROOT/netlist/pirqtank_core.spice
+.include $ROOT/netlist/pirqtank.spice
+
+vdd vdd 0 {vdd}
+* -40 dBm available from 50 ohm is 6.32 mV of EMF
+vport emf 0 dc 0 sin(0 6.325m 1.96e9)
+rport emf port 50
+xfix vdd port out_p out_n amplifier_fixture code={code}
+
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xfix.in_p) v(xfix.in_n) v(out_p) v(out_n) v(vdd) i(vdd)
+tran 5p 45n 0 10p
+linearize
+let vin = v(xfix.in_p) - v(xfix.in_n)
+let vout = v(out_p) - v(out_n)
+let vdd = v(vdd)
+let idd = -i(vdd)
+wrdata tran.txt vin vout vdd idd
+.endc
+.end

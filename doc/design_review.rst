@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by hand analysis against the specification and
+the kit's model files. Each finding below is a case that broke the plan, with what changed and
+which bench or row now covers it. The figures in the failing cases are the review's estimates,
+not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Sizing A as Cc/(Cc+Cgs) ignores that Cgs ends on the device's own source, which moves the
+       other way, and that Cgd ends on a drain swinging at the stage gain. At Cc = 4 Cgs this gives
+       A of 0.13 to 0.5, a share ratio of 0.67 to 0.86 and a gain near 14 dB.
+     - high
+     - A is the full capacitive divider. Cn equal to Cgd from the opposite output cancels the
+       drain term, and Cc is about 25 times Cgs. A is read from the working circuit by .ac.
+     - ac bench writes the coupling gain; ``noise_share`` once the calculation exists
+   * - DR2
+     - The noise budget left out the coil's own loss noise, which the Q-cell does not cancel.
+       With a 2.5 nH load the tank term is 0.65 and the noise figure reaches 5.1 to 5.7 dB at
+       ss_hot.
+     - high
+     - A 4 nH load coil, gain taken mostly from the coil, and a small cancellation from the Q-cell.
+     - ``nf`` at every corner
+   * - DR3
+     - A calculation from gm, gmb, A and gamma/alpha alone counts only the pair, and lands about
+       40% from .noise.
+     - high
+     - The calculation takes every term (tank, Q-cell, RB, source coils) from simulated values.
+       The share ratio stays the pair's alone.
+     - ``noise_calc``, not built yet and listed as pending
+   * - DR4
+     - The plan's tank values did not resonate, and with MIM at most of the tank the cap corners
+       move the resonance by about -4.4% and +5%, costing about 3 dB at ss_hot.
+     - medium
+     - 4 nH with about 1.65 pF a side, trimmed by Ct. The corner gain budget carries the detuning
+       and the model will fit the resonance at each corner.
+     - ``gain`` at every corner, the ac bench's peak frequency; ``model_gain`` later
+   * - DR5
+     - RB at ten times the gate reactance adds 0.2 to 0.35 to the noise factor.
+     - medium
+     - RB is 7.5 kohm of rsil, over 50 times the gate reactance, its end capacitance counted in A.
+     - ``nf``
+   * - DR6
+     - The kick rule allows a cancellation of about 0.78, not 0.85. At ff_cold, code 7 and x = 0.8
+       the envelope halves in 5.4 ns.
+     - medium
+     - The Q-cell is kept small. Its cancellation is near 0.1 at code 4, well below the edge.
+     - ``stability`` at every code and corner, ``stability_mismatch`` at code 7
+   * - DR7
+     - A constant-gm core on rsil drifts like a constant current, because rsil has a TC1 of
+       +3100 ppm/K, and the rsil corners add 14%. At ss_hot the input conductance drops near
+       14 mS.
+     - medium
+     - The replica is fed from the flat reference through mirrors. In this kit the pair's gm
+       then moves by +2.8% and -6.7% from -40 to 105 C, less than any rsil-based core gives.
+     - ``bias_gm_temp`` and ``bias_gm``, ``gain`` and ``s11`` at every corner
+   * - DR8
+     - The Q-cell gates sit near vdd, so the tail has one Vgs less than vdd. At ss_cold, 1.08 V
+       and code 7 the tail was near 0.14 V and codes 5 to 7 gave the same current.
+     - medium
+     - Small Q-cell currents (15 uA a unit), long uncascoded unit sinks and 4:2:1 scaled switches
+       with a drop of 10 to 14 mV.
+     - ``dac_monotonic`` and ``dac_step`` at every corner
+   * - DR9
+     - ngspice gives the port resistor its noise at the corner temperature, so a true 5.3 dB
+       reads 4.5 dB at ss_hot.
+     - medium
+     - The port resistor is held at 290 K and the figure divides by 4 k 290 K R.
+     - noise bench, and the known-answer test on a matched pad at 105 C
+   * - DR10
+     - The input conductance carries the output conductance term, which moves with the tank
+       impedance and the code, 13 to 25% below the plain relation.
+     - medium
+     - gm sized in the working circuit, and S11 written at codes 0 and 7 as well.
+     - ``s11``, ``s11_mismatch``, the ac bench at codes 0 and 7
+   * - DR11
+     - A large Cc needs 40 to 65 nH of source coil, whose DC drop eats the replica's headroom.
+     - medium
+     - 12 nH source coils with 330 fF shunt caps, about 25 mV of DC drop.
+     - ``startup`` and ``function`` at ss_cold
+
+A second reading of the plan added three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR12
+     - The core is the drawn block, but the only configuration lists the leaves and judges
+       schematics. After layout the gain, nf, s11 and stability rows would still run without the
+       core's extraction, and 80 fF of routing on each output would detune the tank by about 2.7%.
+     - high
+     - The core becomes the listed leaf once drawn, with a configuration of kind analog of its own
+       whose benches load the extracted core and run gain, nf, s11 and stability.
+     - the layout is not built yet and is listed in ``signoff/pending``
+   * - DR13
+     - A large kick drives the Q-cell into limiting, so a tank that would ring for 10 ns can still
+       pass the halving row, and a sustained oscillation smaller than half the kick passes too.
+     - medium
+     - The kick is 80 uA for 100 ps, about 10 mV across the tank. The fit needs three halvings and a
+       falling last third of the record, or no figure is printed.
+     - ``stability``, ``kick_amplitude`` and the envelope tests
+   * - DR14
+     - A 100 ns supply ramp can start a self-biased core through its mirror capacitance even when
+       the start-up branch is dead.
+     - medium
+     - The bias has no self-biased loop, so it has no zero-current state. Rows still start it from
+       forced-off gates with the supply steady and under a 1 ms ramp.
+     - ``bias_start_forced`` and ``bias_start_slow`` at every corner

@@ -1,0 +1,129 @@
+"""Figures of one testbench run, printed as name = value lines."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasurementError, envelope, rf, settle, spectrum
+from meas.wrdata import read
+
+
+def _ac(data, options):
+    freq, vin, vout, zin = (data[name] for name in ("frequency", "vin", "vout", "zin"))
+    peak = rf.peak_frequency(freq, vout, vin)
+    results = [
+        ("gain_db", rf.gain_db(freq, vout, vin), ""),
+        ("s11_max_db", rf.s11_max_db(freq, zin), ""),
+        ("peak_ghz", None if peak is None else peak / 1e9,
+         "peak_ghz, the gain is largest at an end of the sweep"),
+        ("coupling_gain", 10 ** (rf.gain_db(freq, data["coupling"], np.ones(freq.size)) / 20), ""),
+    ]
+
+    # the same sweep at the ends of the code range
+    for code in (0, 7):
+        ends = read(options.folder / f"ac_code{code}.txt", ("frequency",), ("vin", "vout", "zin"))
+        results.append((f"gain_db_code{code}", rf.gain_db(ends["frequency"], ends["vout"], ends["vin"]), ""))
+        results.append((f"s11_max_db_code{code}", rf.s11_max_db(ends["frequency"], ends["zin"]), ""))
+    return results
+
+
+def _noise(data, options):
+    return [("nf_db", rf.nf_db(data["frequency"], data["inoise"]), "")]
+
+
+def _iip3(data, options):
+    figure = spectrum.iip3_dbm(data["time"], data["vout"], options.f1, options.f2,
+                               options.pin_dbm, options.t_start, options.t_stop)
+    return [("iip3_dbm", figure, "")]
+
+
+def _kick(data, options):
+    result = envelope.decay(data["time"], data["vout"], options.t_start)
+    peak = None if result.largest is None else result.largest * 1e3
+    return [("halving_ns", result.halving_ns, f"halving_ns, {result.reason}"),
+            ("kick_peak_mv", peak, "kick_peak_mv, no ringing after the kick")]
+
+
+def _tran(data, options):
+    time = data["time"]
+    gain = spectrum.tran_gain_db(time, data["vin"], data["vout"], options.f0,
+                                 options.t_start, options.t_stop)
+    power = settle.power_mw(time, data["vdd"], data["idd"], options.t_start, options.t_stop)
+    return [("gain_db", gain, ""), ("power_mw", power, "")]
+
+
+def _startup(data, options):
+    result = settle.settling(data["time"], data["vdd"], data["idd"], options.min_current)
+    return [("settle_us", result.settle_us, f"settle_us, {result.reason}")]
+
+
+# bench: (figures, real vectors, complex vectors)
+BENCHES = {
+    "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling")),
+    "noise": (_noise, ("frequency", "inoise"), ()),
+    "iip3": (_iip3, ("time", "vout"), ()),
+    "kick": (_kick, ("time", "vout"), ()),
+    "tran": (_tran, ("time", "vin", "vout", "vdd", "idd"), ()),
+    "startup": (_startup, ("time", "vdd", "idd"), ()),
+}
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m meas.post",
+        description="Read $SIGNOFF_DIR/BENCH.txt and print the bench's figures.")
+    benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    benches.add_parser("ac")
+    benches.add_parser("noise")
+
+    iip3 = benches.add_parser("iip3")
+    iip3.add_argument("--f1", type=float, default=1.95e9, help="lower tone in Hz")
+    iip3.add_argument("--f2", type=float, default=1.97e9, help="upper tone in Hz")
+    iip3.add_argument("--pin-dbm", type=float, required=True, help="available power of each tone")
+    iip3.add_argument("--t-start", type=float, required=True, help="window start in s")
+    iip3.add_argument("--t-stop", type=float, required=True, help="window stop in s")
+
+    kick = benches.add_parser("kick")
+    kick.add_argument("--t-start", type=float, required=True, help="end of the kick in s")
+
+    tran = benches.add_parser("tran")
+    tran.add_argument("--f0", type=float, default=1.96e9, help="tone frequency in Hz")
+    tran.add_argument("--t-start", type=float, required=True, help="window start in s")
+    tran.add_argument("--t-stop", type=float, required=True, help="window stop in s")
+
+    startup = benches.add_parser("startup")
+    startup.add_argument("--min-current", type=float, required=True,
+                         help="final supply current in A below which the circuit is dead")
+    return parser
+
+
+def main(argv=None):
+    options = _parser().parse_args(argv)
+    bench = options.bench
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{bench}: error: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    figures, real_names, complex_names = BENCHES[bench]
+    options.folder = Path(folder)
+    try:
+        data = read(Path(folder) / f"{bench}.txt", real_names, complex_names)
+        results = figures(data, options)
+    except MeasurementError as error:
+        print(f"{bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value, reason in results:
+        if value is None:
+            print(f"{bench}: no figure: {reason}")
+        else:
+            print(f"{name} = {np.format_float_positional(value, precision=6, fractional=False, trim='-')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

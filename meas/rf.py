@@ -1,0 +1,99 @@
+"""Small-signal figures from the AC and noise sweeps."""
+
+import numpy as np
+import skrf
+
+from meas import MeasurementError
+from meas.arrays import interpolate, sweep
+
+BOLTZMANN = 1.380649e-23
+
+
+def _inside(freq, f, what):
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasurementError(
+            f"{what} {f:g} Hz lies outside the sweep {freq[0]:g} Hz to {freq[-1]:g} Hz")
+
+
+def _ratio(vout, vin):
+    if np.any(vin == 0):
+        raise MeasurementError("vin is zero at some sweep point")
+    return vout / vin
+
+
+def gain_db(freq, vout, vin, f0=1.96e9):
+    freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin})
+    _inside(freq, f0, "f0")
+    ratio = interpolate(freq, _ratio(vout, vin), f0)
+    if ratio == 0:
+        raise MeasurementError(f"vout is zero at {f0:g} Hz")
+    return float(20 * np.log10(abs(ratio)))
+
+
+def _s11(zin, z0):
+    return skrf.network.z2s(zin.reshape(-1, 1, 1), z0=z0)[:, 0, 0]
+
+
+def _db(s):
+    # An exact match gives minus infinity, which is the right answer.
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(s))
+
+
+def s11_db(freq, zin, z0=50):
+    freq, (zin,) = sweep(freq, {"zin": zin}, minimum=1)
+    return _db(_s11(zin.astype(complex), z0))
+
+
+def s11_max_db(freq, zin, f_lo=1.8e9, f_hi=2.1e9, z0=50):
+    freq, (zin,) = sweep(freq, {"zin": zin})
+    if f_hi <= f_lo:
+        raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
+    _inside(freq, f_lo, "band edge")
+    _inside(freq, f_hi, "band edge")
+    s11 = _s11(zin.astype(complex), z0)
+
+    # sweep points in the band plus both edges
+    inside = (freq > f_lo) & (freq < f_hi)
+    edges = interpolate(freq, s11, np.array([f_lo, f_hi]))
+    return float(np.max(_db(np.concatenate([s11[inside], edges]))))
+
+
+def nf_db(freq, inoise, f0=1.96e9, r_source=50, t0=290):
+    """Noise figure from the input-referred density at the port EMF, in V/sqrt(Hz)."""
+    freq, (inoise,) = sweep(freq, {"inoise": inoise})
+    if np.iscomplexobj(inoise):
+        raise MeasurementError("inoise must be real")
+    if np.any(inoise <= 0):
+        raise MeasurementError("inoise must be positive")
+    _inside(freq, f0, "f0")
+
+    # Interpolate the power density, which is what adds up.
+    density = interpolate(freq, inoise**2, f0)
+    factor = density / (4 * BOLTZMANN * t0 * r_source)
+    if factor < 0.999:
+        raise MeasurementError(
+            f"noise factor {factor:.4f} is below 1 (source resistor noise missing, "
+            f"or the source colder than {t0:g} K)")
+    return float(10 * np.log10(factor))
+
+
+def peak_frequency(freq, vout, vin):
+    """Frequency of the largest |vout/vin|, or None when it lies at the sweep edge."""
+    freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin}, minimum=3)
+    magnitude = np.abs(_ratio(vout, vin))
+    if np.any(magnitude == 0):
+        raise MeasurementError("vout is zero at some sweep point")
+    level = 20 * np.log10(magnitude)
+    index = int(np.argmax(level))
+    if index == 0 or index == freq.size - 1:
+        return None
+
+    # parabola through the top three points
+    unit = freq[index + 1] - freq[index]
+    x = (freq[index - 1:index + 2] - freq[index]) / unit
+    a, b, _ = np.polyfit(x, level[index - 1:index + 2], 2)
+    if a >= 0:
+        return float(freq[index])
+    offset = np.clip(-b / (2 * a), x[0], x[2])
+    return float(freq[index] + offset * unit)

@@ -1,0 +1,213 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import post  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "meas"
+BOLTZMANN = 1.380649e-23
+
+
+def write_wrdata(path, columns):
+    """Write columns (scale first) as wrdata does, a complex vector as two columns."""
+    names = []
+    fields = []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        parts = [values.real, values.imag] if np.iscomplexobj(values) else [values]
+        names += [name] * len(parts)
+        fields += parts
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) for row in np.column_stack(fields)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(output):
+    lines = [line.split(" = ") for line in output.splitlines() if " = " in line]
+    return {name: float(value) for name, value in lines}
+
+
+@pytest.fixture
+def run_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def adaptive_grid(t_stop, step, seed=7):
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * t_stop / step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < t_stop], t_stop)
+
+
+# ac
+
+def write_ac(folder, centre, ends=(0, 7)):
+    freq = np.arange(1.5e9, 2.5e9 + 1, 10e6)
+    vin = np.full(freq.size, 0.1 - 0.05j)
+    tank = 1 / (1 + 3j * (freq / centre - centre / freq))
+    zin = np.full(freq.size, 75 + 0j)
+    coupling = np.full(freq.size, -0.6 + 0.6j)
+    write_wrdata(folder / "ac.txt", {"frequency": freq, "vin": vin, "vout": 10 * tank * vin,
+                                     "zin": zin, "coupling": coupling})
+
+    # code 0 with half the gain and 25 ohm, code 7 with twice the gain and 100 ohm
+    for code, scale, resistance in ((0, 5, 25), (7, 20, 100)):
+        if code in ends:
+            write_wrdata(folder / f"ac_code{code}.txt",
+                         {"frequency": freq, "vin": vin, "vout": scale * tank * vin,
+                          "zin": np.full(freq.size, resistance + 0j)})
+
+
+def test_ac(run_dir, capsys):
+    write_ac(run_dir, 1.96e9)
+    assert post.main(["ac"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["gain_db"] == pytest.approx(20.0, abs=1e-3)
+    assert values["s11_max_db"] == pytest.approx(20 * math.log10(25 / 125), abs=1e-3)
+    assert values["peak_ghz"] == pytest.approx(1.96, abs=2e-3)
+    assert values["coupling_gain"] == pytest.approx(0.6 * math.sqrt(2), rel=1e-6)
+    assert values["gain_db_code0"] == pytest.approx(20 * math.log10(5), abs=1e-3)
+    assert values["gain_db_code7"] == pytest.approx(20 * math.log10(20), abs=1e-3)
+    assert values["s11_max_db_code0"] == pytest.approx(20 * math.log10(25 / 75), abs=1e-3)
+    assert values["s11_max_db_code7"] == pytest.approx(20 * math.log10(50 / 150), abs=1e-3)
+
+
+@pytest.mark.parametrize("missing", [0, 7])
+def test_ac_without_code_end_fails(run_dir, capsys, missing):
+    write_ac(run_dir, 1.96e9, ends=tuple({0, 7} - {missing}))
+    assert post.main(["ac"]) == 1
+    assert f"ac_code{missing}.txt" in capsys.readouterr().err
+
+
+def test_ac_peak_outside_sweep(run_dir, capsys):
+    write_ac(run_dir, 2.6e9)
+    assert post.main(["ac"]) == 0
+    output = capsys.readouterr().out
+    assert "ac: no figure: peak_ghz" in output
+    assert "peak_ghz" not in figures(output)
+    assert {"gain_db", "s11_max_db"} <= set(figures(output))
+
+
+def test_ac_with_real_vout_fails(run_dir, capsys):
+    freq = np.array([1.5e9, 2.5e9])
+    write_wrdata(run_dir / "ac.txt", {"frequency": freq, "vin": np.ones(2, complex),
+                                      "vout": np.ones(2), "zin": np.ones(2, complex)})
+    assert post.main(["ac"]) == 1
+    assert "'vout' is not complex" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(run_dir, capsys):
+    shutil.copy(CASES / "short_row.txt", run_dir / "ac.txt")
+    assert post.main(["ac"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "6 fields" in captured.err
+
+
+# noise
+
+def test_noise(run_dir, capsys):
+    freq = np.array([1e9, 2e9, 3e9])
+    write_wrdata(run_dir / "noise.txt", {"frequency": freq,
+                                         "inoise": np.full(3, math.sqrt(4 * BOLTZMANN * 290 * 50 * 2))})
+    assert post.main(["noise"]) == 0
+    assert figures(capsys.readouterr().out) == {"nf_db": pytest.approx(10 * math.log10(2), abs=1e-5)}
+
+
+# transients
+
+def test_iip3(run_dir, capsys):
+    time = adaptive_grid(120e-9, 16e-12)
+    x = 0.01 * (np.cos(2 * np.pi * 1.95e9 * time) + np.cos(2 * np.pi * 1.97e9 * time))
+    write_wrdata(run_dir / "iip3.txt", {"time": time, "vout": 10 * x - 40 * x**3})
+    arguments = ["iip3", "--pin-dbm", "-30", "--t-start", "10e-9", "--t-stop", "110e-9"]
+    assert post.main(arguments) == 0
+    assert figures(capsys.readouterr().out)["iip3_dbm"] == pytest.approx(5.225, abs=0.01)
+
+
+def test_iip3_needs_window(run_dir):
+    with pytest.raises(SystemExit) as leave:
+        post.main(["iip3", "--pin-dbm", "-30"])
+    assert leave.value.code != 0
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_kick(run_dir, capsys, sign):
+    time = adaptive_grid(30e-9, 25e-12)
+    v = 0.01 * np.exp(sign * time * math.log(2) / 2e-9) * np.sin(2 * np.pi * 1.96e9 * time)
+    write_wrdata(run_dir / "kick.txt", {"time": time, "vout": v})
+    assert post.main(["kick", "--t-start", "0"]) == 0
+    output = capsys.readouterr().out
+    if sign < 0:
+        assert figures(output) == {"halving_ns": pytest.approx(2.0, rel=0.01),
+                                   "kick_peak_mv": pytest.approx(9.6, abs=0.2)}
+    else:
+        assert set(figures(output)) == {"kick_peak_mv"}
+        assert output.startswith("kick: no figure: halving_ns, ")
+
+
+def test_tran(run_dir, capsys):
+    time = adaptive_grid(60e-9, 16e-12)
+    phase = 2 * np.pi * 1.96e9 * time
+    write_wrdata(run_dir / "tran.txt", {
+        "time": time, "vin": 0.01 * np.cos(phase), "vout": 0.08 * np.sin(phase),
+        "vdd": np.full(time.size, 1.2), "idd": np.full(time.size, 5e-3)})
+    assert post.main(["tran", "--t-start", "10e-9", "--t-stop", "60e-9"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values == {"gain_db": pytest.approx(20 * math.log10(8), abs=1e-3),
+                      "power_mw": pytest.approx(6.0, abs=1e-6)}
+
+
+@pytest.mark.parametrize("current", [4e-3, 1e-9])
+def test_startup(run_dir, capsys, current):
+    time = adaptive_grid(5e-6, 10e-9)
+    vdd = 1.2 * np.clip(time / 1e-6, 0, 1)
+    after = np.clip(time - 0.9e-6, 0, None)
+    idd = current * (1 - np.exp(-after / (0.6e-6 / math.log(20))))
+    write_wrdata(run_dir / "startup.txt", {"time": time, "vdd": vdd, "idd": idd})
+    assert post.main(["startup", "--min-current", "1e-6"]) == 0
+    output = capsys.readouterr().out
+    if current > 1e-6:
+        assert figures(output) == {"settle_us": pytest.approx(0.6, abs=0.002)}
+    else:
+        assert output.startswith("startup: no figure: settle_us, final supply current")
+
+
+# errors
+
+def test_missing_signoff_dir(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["noise"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_missing_file(run_dir, capsys):
+    assert post.main(["noise"]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+# as a module from the project root
+
+def test_module_run(tmp_path):
+    freq = np.array([1e9, 3e9])
+    write_wrdata(tmp_path / "noise.txt", {"frequency": freq,
+                                          "inoise": np.full(2, math.sqrt(4 * BOLTZMANN * 290 * 50 * 4))})
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    good = subprocess.run([sys.executable, "-m", "meas.post", "noise"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert (good.returncode, good.stdout) == (0, "nf_db = 6.0206\n")
+
+    (tmp_path / "noise.txt").write_text("")
+    bad = subprocess.run([sys.executable, "-m", "meas.post", "noise"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True, timeout=60)
+    assert bad.returncode != 0
+    assert "empty file" in bad.stderr

@@ -1,0 +1,125 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import MeasurementError, spectrum  # noqa: E402
+
+F1 = 1.95e9
+F2 = 1.97e9
+T_START = 10e-9
+T_STOP = 110e-9
+
+
+def adaptive_grid(t_stop, step, seed=1):
+    """Time points with steps scattered between 0.5 and 1.5 times step, like ngspice's."""
+    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * t_stop / step))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < t_stop], t_stop)
+
+
+TIME = adaptive_grid(120e-9, 16e-12)
+
+
+def cosine(amplitude, frequency, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * frequency * TIME + phase)
+
+
+# single tones
+
+def test_tone_amplitude_and_phase():
+    v = cosine(0.3, 2e9, 0.7) + cosine(0.05, 4e9, -1.0) + 0.01
+    assert spectrum.tone(TIME, v, 2e9, 10e-9, 60e-9) == pytest.approx(0.3 * np.exp(0.7j), abs=1e-5)
+    assert spectrum.tone(TIME, v, 4e9, 10e-9, 60e-9) == pytest.approx(0.05 * np.exp(-1j), abs=1e-5)
+
+
+def test_tone_window_not_whole_periods_raises():
+    v = cosine(0.3, 2e9)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        spectrum.tone(TIME, v, 2e9, 10e-9, 60.1e-9)
+
+
+def test_tone_window_outside_record_raises():
+    v = cosine(0.3, 2e9)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        spectrum.tone(TIME, v, 2e9, 80e-9, 130e-9)
+
+
+def test_tone_short_input_raises():
+    with pytest.raises(MeasurementError, match="has 3 points"):
+        spectrum.tone(TIME, np.zeros(3), 2e9, 10e-9, 60e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tran_gain(order):
+    vin = cosine(0.01, 1.96e9)
+    vout = cosine(0.08, 1.96e9, 1.9) + cosine(0.02, 3.92e9)
+    pair = (vin, vout)[::order]
+    gain = spectrum.tran_gain_db(TIME, *pair, 1.96e9, 20e-9, 70e-9)
+    assert gain == pytest.approx(order * 20 * np.log10(8), abs=1e-4)
+
+
+# two tones
+
+def two_tone(amplitude, linear, cubic):
+    x = cosine(amplitude, F1) + cosine(amplitude, F2)
+    return linear * x + cubic * x**3
+
+
+def test_iip3_of_cubic():
+    amplitude, linear, cubic = 0.01, 10.0, -40.0
+    vout = two_tone(amplitude, linear, cubic)
+
+    # fundamental and IM3 amplitudes of a1 x + a3 x^3 for two equal tones
+    fundamental = linear * amplitude + 9 / 4 * cubic * amplitude**3
+    im3 = 3 / 4 * abs(cubic) * amplitude**3
+    expected = -30 + 10 * np.log10(abs(fundamental) / im3)
+    assert expected == pytest.approx(5.225, abs=1e-3)
+    assert spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_STOP) == pytest.approx(expected, abs=0.01)
+
+
+def test_iip3_scales_with_input_power():
+    vout = two_tone(0.01, 10.0, -40.0)
+    first = spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_STOP)
+    second = spectrum.iip3_dbm(TIME, vout, F1, F2, -20, T_START, T_STOP)
+    assert second - first == pytest.approx(10, abs=1e-9)
+
+
+@pytest.mark.parametrize("im3_low, im3_high, expected", [
+    (1e-4, 4e-4, -30 + 10 * np.log10(0.2 / 4e-4)),
+    (4e-4, 1e-4, -30 + 10 * np.log10(0.1 / 4e-4)),
+])
+def test_iip3_takes_the_worse_side(im3_low, im3_high, expected):
+    # Unequal fundamentals (0.1 V at f1, 0.2 V at f2) catch a side mix-up.
+    vout = (cosine(0.1, F1, 0.4) + cosine(0.2, F2, -2.0)
+            + cosine(im3_low, 2 * F1 - F2, 1.0) + cosine(im3_high, 2 * F2 - F1, 2.5))
+    assert spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_STOP) == pytest.approx(expected, abs=1e-3)
+
+
+def test_iip3_of_linear_signal_raises():
+    vout = two_tone(0.01, 10.0, 0.0)
+    with pytest.raises(MeasurementError, match="above the floor"):
+        spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_STOP)
+
+
+def test_iip3_buried_in_noise_raises():
+    noise = 1e-5 * np.random.default_rng(2).standard_normal(TIME.size)
+    vout = two_tone(0.01, 10.0, -0.4) + noise
+    with pytest.raises(MeasurementError, match="above the floor"):
+        spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_STOP)
+
+
+def test_iip3_window_not_coherent_raises():
+    # 50 ns holds 97.5 periods of 1.95 GHz
+    vout = two_tone(0.01, 10.0, -40.0)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        spectrum.iip3_dbm(TIME, vout, F1, F2, -30, T_START, T_START + 50e-9)
+
+
+def test_iip3_window_without_floor_bins_raises():
+    vout = two_tone(0.01, 10.0, -40.0)
+    with pytest.raises(MeasurementError, match="two periods of the tone spacing"):
+        spectrum.iip3_dbm(TIME, vout, 1.94e9, 1.96e9, -30, T_START, T_START + 50e-9)

@@ -1,0 +1,51 @@
+* dac: 3-bit binary sink for the qcell tail, 15 uA a step, code 0 off
+.subckt dac tail vbn d2 d1 d0 vdd vss
+* unit sinks, matched, placed as one common-centroid row 2 1 2 0 2 1 2 by bit
+XMU2A drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, 15 uA at 0.15 V overdrive, same finger density as the bias diode
+XMU2B drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
+XMU2C drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
+XMU2D drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
+XMU1A drain1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
+XMU1B drain1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
+XMU0A drain0 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A, centre of the row
+
+* group switches
+XMS2 tail gate2 drain2 vss sg13_lv_nmos w=12u l=0.13u ng=8 ; 2 fingers a unit, so every group drops the same few mV
+XMS1 tail gate1 drain1 vss sg13_lv_nmos w=6u l=0.13u ng=4 ; half of MS2
+XMS0 tail gate0 drain0 vss sg13_lv_nmos w=3u l=0.13u ng=2 ; quarter of MS2
+
+* bit 2 buffer
+XMN2A d2_n d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small pin load
+XMP2A d2_n d2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; twice the NMOS for a centred trip point
+XMN2B gate2 d2_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static gate, size is not critical
+XMP2B gate2 d2_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; pulls the switch gate to vdd
+
+* bit 1 buffer
+XMN1A d1_n d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
+XMP1A d1_n d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
+XMN1B gate1 d1_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
+XMP1B gate1 d1_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
+
+* bit 0 buffer
+XMN0A d0_n d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
+XMP0A d0_n d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
+XMN0B gate0 d0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
+XMP0B gate0 d0_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
+
+* wire loads
+XCW1 tail vss cparasitic c=5f ; wire load
+XCW2 vbn vss cparasitic c=5f ; wire load
+XCW3 d2 vss cparasitic c=5f ; wire load
+XCW4 d1 vss cparasitic c=5f ; wire load
+XCW5 d0 vss cparasitic c=5f ; wire load
+XCW6 vdd vss cparasitic c=5f ; wire load
+XCW7 drain2 vss cparasitic c=5f ; wire load
+XCW8 drain1 vss cparasitic c=5f ; wire load
+XCW9 drain0 vss cparasitic c=5f ; wire load
+XCW10 gate2 vss cparasitic c=5f ; wire load
+XCW11 gate1 vss cparasitic c=5f ; wire load
+XCW12 gate0 vss cparasitic c=5f ; wire load
+XCW13 d2_n vss cparasitic c=5f ; wire load
+XCW14 d1_n vss cparasitic c=5f ; wire load
+XCW15 d0_n vss cparasitic c=5f ; wire load
+.ends
