@@ -7,16 +7,15 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import signals  # noqa: E402
 from meas import MeasurementError, envelope  # noqa: E402
 
 FREQ = 1.96e9
 KICK_END = 1e-9
 
 
-def adaptive_grid(t_stop, step=25e-12, seed=3):
-    steps = step * np.random.default_rng(seed).uniform(0.4, 1.6, int(1.2 * t_stop / step))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
+def adaptive_grid(t_stop):
+    return signals.adaptive_grid(t_stop, 25e-12, seed=3, spread=0.6)
 
 
 def ringing(time, amplitude):

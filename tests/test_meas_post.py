@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from signals import adaptive_grid  # noqa: E402
 from meas import post  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "meas"
@@ -41,11 +42,6 @@ def run_dir(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
 
-
-def adaptive_grid(t_stop, step, seed=7):
-    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * t_stop / step))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
 
 
 # ac
@@ -126,7 +122,7 @@ def test_noise(run_dir, capsys):
 # transients
 
 def test_iip3(run_dir, capsys):
-    time = adaptive_grid(120e-9, 16e-12)
+    time = adaptive_grid(120e-9, 16e-12, seed=7)
     x = 0.01 * (np.cos(2 * np.pi * 1.95e9 * time) + np.cos(2 * np.pi * 1.97e9 * time))
     write_wrdata(run_dir / "iip3.txt", {"time": time, "vout": 10 * x - 40 * x**3})
     arguments = ["iip3", "--pin-dbm", "-30", "--t-start", "10e-9", "--t-stop", "110e-9"]
@@ -142,7 +138,7 @@ def test_iip3_needs_window(run_dir):
 
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_kick(run_dir, capsys, sign):
-    time = adaptive_grid(30e-9, 25e-12)
+    time = adaptive_grid(30e-9, 25e-12, seed=7)
     v = 0.01 * np.exp(sign * time * math.log(2) / 2e-9) * np.sin(2 * np.pi * 1.96e9 * time)
     write_wrdata(run_dir / "kick.txt", {"time": time, "vout": v})
     assert post.main(["kick", "--t-start", "0"]) == 0
@@ -156,7 +152,7 @@ def test_kick(run_dir, capsys, sign):
 
 
 def test_tran(run_dir, capsys):
-    time = adaptive_grid(60e-9, 16e-12)
+    time = adaptive_grid(60e-9, 16e-12, seed=7)
     phase = 2 * np.pi * 1.96e9 * time
     write_wrdata(run_dir / "tran.txt", {
         "time": time, "vin": 0.01 * np.cos(phase), "vout": 0.08 * np.sin(phase),
@@ -169,7 +165,7 @@ def test_tran(run_dir, capsys):
 
 @pytest.mark.parametrize("current", [4e-3, 1e-9])
 def test_startup(run_dir, capsys, current):
-    time = adaptive_grid(5e-6, 10e-9)
+    time = adaptive_grid(5e-6, 10e-9, seed=7)
     vdd = 1.2 * np.clip(time / 1e-6, 0, 1)
     after = np.clip(time - 0.9e-6, 0, None)
     idd = current * (1 - np.exp(-after / (0.6e-6 / math.log(20))))
@@ -211,3 +207,4 @@ def test_module_run(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert bad.returncode != 0
     assert "empty file" in bad.stderr
+

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from signals import adaptive_grid  # noqa: E402
 from meas import MeasurementError, settle  # noqa: E402
 
 CURRENT = 4e-3
@@ -14,13 +15,8 @@ TAU = 0.25e-6
 ON = 0.8e-6
 
 
-def adaptive_grid(t_stop, step, seed=5):
-    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * t_stop / step))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
 
-
-TIME = adaptive_grid(6e-6, 10e-9)
+TIME = adaptive_grid(6e-6, 10e-9, seed=5)
 VDD = 1.2 * np.clip(TIME / 1e-6, 0, 1)
 AFTER = np.clip(TIME - ON, 0, None)
 RISING = np.where(TIME > ON, CURRENT * (1 - np.exp(-AFTER / TAU)), 0.0)
@@ -79,7 +75,7 @@ def test_decreasing_time_raises():
 
 def test_power_is_mean_of_product():
     # In-phase ripple adds 0.1 V * 1 mA / 2 to the 6 mW of the mean values.
-    time = adaptive_grid(1.1e-6, 1e-9)
+    time = adaptive_grid(1.1e-6, 1e-9, seed=5)
     phase = 2 * np.pi * 20e6 * time
     vdd = 1.2 + 0.1 * np.sin(phase)
     idd = 5e-3 + 1e-3 * np.sin(phase)
@@ -96,3 +92,4 @@ def test_power_window_edges_between_samples():
 def test_power_window_outside_record_raises():
     with pytest.raises(MeasurementError, match="outside the record"):
         settle.power_mw(TIME, VDD, RISING, 5e-6, 7e-6)
+

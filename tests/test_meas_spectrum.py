@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from signals import adaptive_grid  # noqa: E402
 from meas import MeasurementError, spectrum  # noqa: E402
 
 F1 = 1.95e9
@@ -14,14 +15,8 @@ T_START = 10e-9
 T_STOP = 110e-9
 
 
-def adaptive_grid(t_stop, step, seed=1):
-    """Time points with steps scattered between 0.5 and 1.5 times step, like ngspice's."""
-    steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * t_stop / step))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return np.append(time[time < t_stop], t_stop)
 
-
-TIME = adaptive_grid(120e-9, 16e-12)
+TIME = adaptive_grid(120e-9, 16e-12, seed=1)
 
 
 def cosine(amplitude, frequency, phase=0.0):
@@ -123,3 +118,4 @@ def test_iip3_window_without_floor_bins_raises():
     vout = two_tone(0.01, 10.0, -40.0)
     with pytest.raises(MeasurementError, match="two periods of the tone spacing"):
         spectrum.iip3_dbm(TIME, vout, 1.94e9, 1.96e9, -30, T_START, T_START + 50e-9)
+

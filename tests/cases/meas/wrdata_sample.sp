@@ -1,4 +1,5 @@
 wrdata sample: RC low-pass written in the bench data format
+* It writes wrdata_ac.txt and wrdata_tran.txt beside it, which are committed as ngspice made them.
 vs in 0 dc 0 ac 1 sin(0 0.1 1e9)
 r1 in out 50
 c1 out 0 1p
