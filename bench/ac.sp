@@ -22,19 +22,14 @@ let coupling = v(xfix.xdut.xcore.xpair.gate_p) / v(xfix.in_n)
 wrdata ac.txt vin vout zin coupling
 
 * the match at the ends of the code range
-alterparam code=0
-reset
-ac lin 121 1.5e9 2.4e9
-let vin = v(xfix.in_p) - v(xfix.in_n)
-let vout = v(out_p) - v(out_n)
-let zin = v(port) / (-i(vport))
-wrdata ac_code0.txt vin vout zin
-alterparam code=7
-reset
-ac lin 121 1.5e9 2.4e9
-let vin = v(xfix.in_p) - v(xfix.in_n)
-let vout = v(out_p) - v(out_n)
-let zin = v(port) / (-i(vport))
-wrdata ac_code7.txt vin vout zin
+foreach end_code 0 7
+  alterparam code=$end_code
+  reset
+  ac lin 121 1.5e9 2.4e9
+  let vin = v(xfix.in_p) - v(xfix.in_n)
+  let vout = v(out_p) - v(out_n)
+  let zin = v(port) / (-i(vport))
+  wrdata ac_code{$end_code}.txt vin vout zin
+end
 .endc
 .end

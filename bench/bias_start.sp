@@ -48,6 +48,8 @@ let t90 = vecmin(time + below)
 let away = abs(v(vb_b) / vb_final - 1) gt 0.05
 let settled = vecmax(time * away)
 let start_slow_us = (settled - t90) * 1e6
+
+* vb that is already within 5% when the supply reaches 90% has settled in no time
 if start_slow_us < 0
   let start_slow_us = 0
 end
