@@ -43,7 +43,6 @@ def run_dir(tmp_path, monkeypatch):
     return tmp_path
 
 
-
 # ac
 
 def write_ac(folder, centre, ends=(0, 7)):
@@ -207,4 +206,3 @@ def test_module_run(tmp_path):
                          capture_output=True, text=True, timeout=60)
     assert bad.returncode != 0
     assert "empty file" in bad.stderr
-

@@ -15,7 +15,6 @@ TAU = 0.25e-6
 ON = 0.8e-6
 
 
-
 TIME = adaptive_grid(6e-6, 10e-9, seed=5)
 VDD = 1.2 * np.clip(TIME / 1e-6, 0, 1)
 AFTER = np.clip(TIME - ON, 0, None)
@@ -92,4 +91,3 @@ def test_power_window_edges_between_samples():
 def test_power_window_outside_record_raises():
     with pytest.raises(MeasurementError, match="outside the record"):
         settle.power_mw(TIME, VDD, RISING, 5e-6, 7e-6)
-

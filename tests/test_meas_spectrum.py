@@ -15,7 +15,6 @@ T_START = 10e-9
 T_STOP = 110e-9
 
 
-
 TIME = adaptive_grid(120e-9, 16e-12, seed=1)
 
 
@@ -118,4 +117,3 @@ def test_iip3_window_without_floor_bins_raises():
     vout = two_tone(0.01, 10.0, -40.0)
     with pytest.raises(MeasurementError, match="two periods of the tone spacing"):
         spectrum.iip3_dbm(TIME, vout, 1.94e9, 1.96e9, -30, T_START, T_START + 50e-9)
-
