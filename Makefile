@@ -3,22 +3,37 @@
 LEAVES := cg_pair qcell dac bias
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics typical test pytest signoff clean
+# Python environment outside the tree, so the copies that planted faults make stay small
+VENV ?= $(HOME)/.cache/pirqtank-venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+export PDK_ROOT
+
+.PHONY: all venv netlists schematics typical test pytest signoff clean
 
 all: netlists typical
+
+venv: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # schematics typed out from their sources
 schematics: $(LEAVES:%=xschem/%.sch)
 
-xschem/%.sch: xschem/source/%.spice xschem/draw.py
+xschem/%.sch: xschem/source/%.spice xschem/draw.py | venv
 	$(PYTHON) xschem/draw.py $<
 
-# leaf netlists
-netlists: $(LEAVES:%=build/%.spice)
+# leaf netlists, and the core built from them for LVS and extraction
+netlists: $(LEAVES:%=build/%.spice) build/pirqtank_core.spice
+
+build/pirqtank_core.spice: $(LEAVES:%=build/%.spice) netlist/pirqtank_core.spice
+	cat $^ > $@
 
 # The kit's xschemrc finds no IHP symbol unless PDK names the kit, and xschem still exits 0, so the
 # netlist is searched for the text it leaves in place of a missing device.
@@ -30,15 +45,15 @@ build/%.spice: xschem/%.sch
 	@if grep -q "IS MISSING" $@; then echo "$@: xschem did not find a symbol"; rm -f $@; exit 1; fi
 
 # typical ac, noise and tran figures
-typical: netlists
+typical: netlists venv
 	signoff sim signoff/pirqtank.toml ac --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml noise --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml tran --corner tt --samples 0
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -18,7 +18,7 @@ ac lin 121 1.5e9 2.4e9
 let vin = v(xfix.in_p) - v(xfix.in_n)
 let vout = v(out_p) - v(out_n)
 let zin = v(port) / (-i(vport))
-let coupling = v(xfix.xdut.xcore.xpair.gate_p) / v(xfix.in_n)
+let coupling = v(xfix.xdut.xcore.gate_p) / v(xfix.in_n)
 wrdata ac.txt vin vout zin coupling
 
 * the match at the ends of the code range

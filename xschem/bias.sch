@@ -57,23 +57,3 @@ C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CB model=cap_cmim w=45u l=45u m=1 spi
 C {lab_pin.sym} 0 410 0 1 {name=l27 lab=vb}
 C {lab_pin.sym} 0 470 0 1 {name=l28 lab=vss}
 T {about 3 pF, AC ground for the pair gates at 1.96 GHz} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 440 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 410 0 1 {name=l29 lab=iref}
-C {lab_pin.sym} 520 470 0 1 {name=l30 lab=vss}
-T {wire load} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 440 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 410 0 1 {name=l31 lab=vbn}
-C {lab_pin.sym} 1040 470 0 1 {name=l32 lab=vss}
-T {wire load} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 440 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 410 0 1 {name=l33 lab=pgate}
-C {lab_pin.sym} 1560 470 0 1 {name=l34 lab=vss}
-T {wire load} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l35 lab=vb}
-C {lab_pin.sym} 0 690 0 1 {name=l36 lab=vss}
-T {wire load} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 630 0 1 {name=l37 lab=rep_source}
-C {lab_pin.sym} 520 690 0 1 {name=l38 lab=vss}
-T {wire load} 580 700 0 0 0.2 0.2 {}

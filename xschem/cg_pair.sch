@@ -10,8 +10,10 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=in_p}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=in_n}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=out_p}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=out_n}
-C {iopin.sym} -300 160 0 0 {name=p5 lab=vb}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=gate_p}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=gate_n}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vb}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=out_p}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate_p}
@@ -56,31 +58,3 @@ C {sg13g2_pr/cap_cmim.sym} 520 440 0 0 {name=CS2 model=cap_cmim w=14.8u l=14.8u 
 C {lab_pin.sym} 520 410 0 1 {name=l23 lab=in_n}
 C {lab_pin.sym} 520 470 0 1 {name=l24 lab=vss}
 T {mirror of CS1} 580 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 440 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 410 0 1 {name=l25 lab=in_p}
-C {lab_pin.sym} 1040 470 0 1 {name=l26 lab=vss}
-T {RF wire load} 1100 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 440 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1560 410 0 1 {name=l27 lab=in_n}
-C {lab_pin.sym} 1560 470 0 1 {name=l28 lab=vss}
-T {RF wire load} 1620 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 1 {name=l29 lab=out_p}
-C {lab_pin.sym} 0 690 0 1 {name=l30 lab=vss}
-T {RF wire load} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 520 630 0 1 {name=l31 lab=out_n}
-C {lab_pin.sym} 520 690 0 1 {name=l32 lab=vss}
-T {RF wire load} 580 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 630 0 1 {name=l33 lab=gate_p}
-C {lab_pin.sym} 1040 690 0 1 {name=l34 lab=vss}
-T {wire load} 1100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 660 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 630 0 1 {name=l35 lab=gate_n}
-C {lab_pin.sym} 1560 690 0 1 {name=l36 lab=vss}
-T {wire load} 1620 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 880 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 850 0 1 {name=l37 lab=vb}
-C {lab_pin.sym} 0 910 0 1 {name=l38 lab=vss}
-T {wire load} 60 920 0 0 0.2 0.2 {}

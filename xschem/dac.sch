@@ -145,63 +145,3 @@ C {lab_pin.sym} 500 1100 0 0 {name=l86 lab=d0_n}
 C {lab_pin.sym} 540 1070 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 540 1100 0 1 {name=l88 lab=vdd}
 T {as bit 2} 580 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1100 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1070 0 1 {name=l89 lab=tail}
-C {lab_pin.sym} 1040 1130 0 1 {name=l90 lab=vss}
-T {wire load} 1100 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1100 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1070 0 1 {name=l91 lab=vbn}
-C {lab_pin.sym} 1560 1130 0 1 {name=l92 lab=vss}
-T {wire load} 1620 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1320 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1290 0 1 {name=l93 lab=d2}
-C {lab_pin.sym} 0 1350 0 1 {name=l94 lab=vss}
-T {wire load} 60 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1320 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1290 0 1 {name=l95 lab=d1}
-C {lab_pin.sym} 520 1350 0 1 {name=l96 lab=vss}
-T {wire load} 580 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1320 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1290 0 1 {name=l97 lab=d0}
-C {lab_pin.sym} 1040 1350 0 1 {name=l98 lab=vss}
-T {wire load} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1320 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1290 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 1560 1350 0 1 {name=l100 lab=vss}
-T {wire load} 1620 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1540 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1510 0 1 {name=l101 lab=drain2}
-C {lab_pin.sym} 0 1570 0 1 {name=l102 lab=vss}
-T {wire load} 60 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1540 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1510 0 1 {name=l103 lab=drain1}
-C {lab_pin.sym} 520 1570 0 1 {name=l104 lab=vss}
-T {wire load} 580 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1540 0 0 {name=CW9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1510 0 1 {name=l105 lab=drain0}
-C {lab_pin.sym} 1040 1570 0 1 {name=l106 lab=vss}
-T {wire load} 1100 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1540 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1510 0 1 {name=l107 lab=gate2}
-C {lab_pin.sym} 1560 1570 0 1 {name=l108 lab=vss}
-T {wire load} 1620 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1760 0 0 {name=CW11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1730 0 1 {name=l109 lab=gate1}
-C {lab_pin.sym} 0 1790 0 1 {name=l110 lab=vss}
-T {wire load} 60 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 1760 0 0 {name=CW12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1730 0 1 {name=l111 lab=gate0}
-C {lab_pin.sym} 520 1790 0 1 {name=l112 lab=vss}
-T {wire load} 580 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1760 0 0 {name=CW13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1730 0 1 {name=l113 lab=d2_n}
-C {lab_pin.sym} 1040 1790 0 1 {name=l114 lab=vss}
-T {wire load} 1100 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 1760 0 0 {name=CW14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1730 0 1 {name=l115 lab=d1_n}
-C {lab_pin.sym} 1560 1790 0 1 {name=l116 lab=vss}
-T {wire load} 1620 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1980 0 0 {name=CW15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1950 0 1 {name=l117 lab=d0_n}
-C {lab_pin.sym} 0 2010 0 1 {name=l118 lab=vss}
-T {wire load} 60 2020 0 0 0.2 0.2 {}

@@ -30,7 +30,3 @@ C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CT2 model=cap_cmim w=15.9u l=15.9u m
 C {lab_pin.sym} 1560 -30 0 1 {name=l11 lab=out_n}
 C {lab_pin.sym} 1560 30 0 1 {name=l12 lab=out_p}
 T {mirror of CT1, so both outputs see the same plate} 1620 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 220 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 190 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} 0 250 0 1 {name=l14 lab=vss}
-T {wire load} 60 260 0 0 0.2 0.2 {}

@@ -9,9 +9,4 @@ XMPR vb pgate vdd vdd sg13_lv_pmos w=65u l=1u ng=13 ; 13 fingers of MPD, about 7
 XMR vb vb rep_source vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one finger of M1, the pair runs 23x, not 20x, because its drain sits near vdd
 XRR rep_source vss vss rsil w=1u l=41.75u ; 296 ohm, 20 x the source coil resistance
 XCB vb vss cap_cmim w=45u l=45u ; about 3 pF, AC ground for the pair gates at 1.96 GHz
-XCW1 iref vss cparasitic c=5f ; wire load
-XCW2 vbn vss cparasitic c=5f ; wire load
-XCW3 pgate vss cparasitic c=5f ; wire load
-XCW4 vb vss cparasitic c=5f ; wire load
-XCW5 rep_source vss cparasitic c=5f ; wire load
 .ends

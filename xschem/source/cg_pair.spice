@@ -1,5 +1,5 @@
 * cg_pair: common-gate input pair with capacitive cross-coupling, 1.7 mA a side at typical
-.subckt cg_pair in_p in_n out_p out_n vb vss
+.subckt cg_pair in_p in_n out_p out_n gate_p gate_n vb vss
 XM1 out_p gate_p in_p vss sg13_lv_nmos w=40u l=0.13u ng=20 ; 13 mS at 1.7 mA, with A near 1 that matches 50 ohm
 XM2 out_n gate_n in_n vss sg13_lv_nmos w=40u l=0.13u ng=20 ; matched to M1, interdigitated with dummies
 XCC1 gate_p in_n cap_cmim w=21.6u l=21.6u ; 700 fF, about 25 x Cgs so A is close to 1
@@ -10,11 +10,4 @@ XRB1 gate_p vb vss rsil w=0.5u l=556u ; 7.5 kohm, over 50 x the gate node reacta
 XRB2 gate_n vb vss rsil w=0.5u l=556u ; mirror of RB1
 XCS1 in_p vss cap_cmim w=14.8u l=14.8u ; 330 fF input shunt, so 12 nH source coils resonate the input
 XCS2 in_n vss cap_cmim w=14.8u l=14.8u ; mirror of CS1
-XCW1 in_p vss cparasitic c=20f ; RF wire load
-XCW2 in_n vss cparasitic c=20f ; RF wire load
-XCW3 out_p vss cparasitic c=20f ; RF wire load
-XCW4 out_n vss cparasitic c=20f ; RF wire load
-XCW5 gate_p vss cparasitic c=5f ; wire load
-XCW6 gate_n vss cparasitic c=5f ; wire load
-XCW7 vb vss cparasitic c=5f ; wire load
 .ends

@@ -31,21 +31,4 @@ XMN0A d0_n d0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
 XMP0A d0_n d0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
 XMN0B gate0 d0_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; as bit 2
 XMP0B gate0 d0_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as bit 2
-
-* wire loads
-XCW1 tail vss cparasitic c=5f ; wire load
-XCW2 vbn vss cparasitic c=5f ; wire load
-XCW3 d2 vss cparasitic c=5f ; wire load
-XCW4 d1 vss cparasitic c=5f ; wire load
-XCW5 d0 vss cparasitic c=5f ; wire load
-XCW6 vdd vss cparasitic c=5f ; wire load
-XCW7 drain2 vss cparasitic c=5f ; wire load
-XCW8 drain1 vss cparasitic c=5f ; wire load
-XCW9 drain0 vss cparasitic c=5f ; wire load
-XCW10 gate2 vss cparasitic c=5f ; wire load
-XCW11 gate1 vss cparasitic c=5f ; wire load
-XCW12 gate0 vss cparasitic c=5f ; wire load
-XCW13 d2_n vss cparasitic c=5f ; wire load
-XCW14 d1_n vss cparasitic c=5f ; wire load
-XCW15 d0_n vss cparasitic c=5f ; wire load
 .ends

@@ -4,5 +4,4 @@ XMX1 out_p out_n tail vss sg13_lv_nmos w=1u l=0.5u ng=1 ; small and long, so the
 XMX2 out_n out_p tail vss sg13_lv_nmos w=1u l=0.5u ng=1 ; matched to MX1, common centroid
 XCT1 out_p out_n cap_cmim w=15.9u l=15.9u ; tank trim, top plate on out_p
 XCT2 out_n out_p cap_cmim w=15.9u l=15.9u ; mirror of CT1, so both outputs see the same plate
-XCW1 tail vss cparasitic c=5f ; wire load
 .ends
