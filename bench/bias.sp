@@ -25,7 +25,7 @@ rsource source 0 14.78
 * DAC unit copy
 ehalf half 0 vdd 0 0.5
 vunit half unit_drain 0
-XMU unit_drain vbn 0 0 sg13_lv_nmos w=6u l=2u ng=3
+XMU unit_drain vbn 0 0 sg13_lv_nmos w=30u l=2u ng=6
 
 .control
 save all @n.xm1.nsg13_lv_nmos[gm]

@@ -1,6 +1,7 @@
 * dac: tail current against code, sinking a qcell
 .include $ROOT/build/dac.spice
 .include $ROOT/build/qcell.spice
+.include $ROOT/build/bias.spice
 
 .param code=0
 
@@ -9,10 +10,10 @@ vsupply vdd 0 {vdd}
 rcoil_p vdd out_p 4.9
 rcoil_n vdd out_n 4.9
 
-* bias diode stand-in
-ibias vdd vbn 20u
-rbias vdd vbn 1meg
-xdiode vbn vbn 0 0 sg13_lv_nmos w=8u l=2u ng=4
+* bias generator on the 20 uA reference
+iref vdd iref 20u
+rref vdd iref 1meg
+xbias vdd 0 iref vb vbn bias
 
 * code pins
 vcode2 code2 0 {vdd*floor(code/4)}
@@ -31,6 +32,7 @@ xdac tail vbn d2 d1 d0 vdd 0 dac
 setplot const
 let tail_ua = vector(8)
 let tail_v7 = 0
+let margins = vector(3)
 let k = 0
 while k < 8
   alterparam code = $&k
@@ -38,6 +40,9 @@ while k < 8
   op
   let const.tail_ua[k] = i(vsense)*1e6
   let const.tail_v7 = v(tail)
+  let const.margins[0] = v(xdac.drain0) - @n.xdac.xmu0a.nsg13_lv_nmos[vdss]
+  let const.margins[1] = v(xdac.drain1) - @n.xdac.xmu1a.nsg13_lv_nmos[vdss]
+  let const.margins[2] = v(xdac.drain2) - @n.xdac.xmu2a.nsg13_lv_nmos[vdss]
   let const.k = const.k + 1
 end
 setplot const
@@ -49,6 +54,9 @@ let offset = mean(tail_ua)-slope*mean(codes)
 let error_pct = 100*vecmax(abs(tail_ua-offset-slope*codes))/slope
 let steps = tail_ua[1,7]-tail_ua[0,6]
 let rising = vecmin(steps) gt 0
+
+* unit sinks' margin above saturation at code 7, the last code run
+let headroom_mv = 1000 * vecmin(margins)
 
 if tail_ua[7] ge 10
   let c0 = tail_ua[0]
@@ -68,6 +76,7 @@ if tail_ua[7] ge 10
   echo "tail_ua_c6 = $&c6"
   echo "tail_ua_c7 = $&c7"
   echo "tail_v_c7 = $&tail_v7"
+  echo "headroom_mv = $&headroom_mv"
   echo "step_error_pct = $&error_pct"
   echo "monotonic = $&rising"
 end

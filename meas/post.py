@@ -23,10 +23,13 @@ def _ac(data, options):
     ]
 
     # the same sweep at the ends of the code range
+    end_gains = []
     for code in (0, 7):
         ends = read(options.folder / f"ac_code{code}.txt", ("frequency",), ("vin", "vout", "zin"))
-        results.append((f"gain_db_code{code}", rf.gain_db(ends["frequency"], ends["vout"], ends["vin"]), ""))
+        end_gains.append(rf.gain_db(ends["frequency"], ends["vout"], ends["vin"]))
+        results.append((f"gain_db_code{code}", end_gains[-1], ""))
         results.append((f"s11_max_db_code{code}", rf.s11_max_db(ends["frequency"], ends["zin"]), ""))
+    results.append(("gain_span_db", end_gains[1] - end_gains[0], ""))
     return results
 
 

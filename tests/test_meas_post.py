@@ -72,6 +72,7 @@ def test_ac(run_dir, capsys):
     assert values["coupling_gain"] == pytest.approx(0.6 * math.sqrt(2), rel=1e-6)
     assert values["gain_db_code0"] == pytest.approx(20 * math.log10(5), abs=1e-3)
     assert values["gain_db_code7"] == pytest.approx(20 * math.log10(20), abs=1e-3)
+    assert values["gain_span_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
     assert values["s11_max_db_code0"] == pytest.approx(20 * math.log10(25 / 75), abs=1e-3)
     assert values["s11_max_db_code7"] == pytest.approx(20 * math.log10(50 / 150), abs=1e-3)
 

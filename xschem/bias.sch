@@ -11,12 +11,12 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=iref}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=vb}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MBN l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {four DAC unit fingers at 20 uA, so a unit of three carries 15 uA} 60 40 0 0 0.2 0.2 {}
+T {0.1 V overdrive at 20 uA, four fingers of the DAC unit's six} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 520 0 0 0 {name=RF w=0.5u l=35u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=iref}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vbn}
@@ -25,7 +25,7 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 sp
 C {lab_pin.sym} 1040 -30 0 1 {name=l7 lab=vbn}
 C {lab_pin.sym} 1040 30 0 1 {name=l8 lab=vss}
 T {about 0.9 pF, with RF keeps DAC tail kickback off the reference diode} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MS l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MS l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 1 {name=l9 lab=pgate}
 C {lab_pin.sym} 1540 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 1580 30 0 1 {name=l11 lab=vss}

@@ -1,18 +1,18 @@
-* dac: 3-bit binary sink for the qcell tail, 15 uA a step, code 0 off
+* dac: 3-bit binary sink for the qcell tail, 35 uA a step, code 0 off
 .subckt dac tail vbn d2 d1 d0 vdd vss
 * unit sinks, matched, placed as one common-centroid row 2 1 2 0 2 1 2 by bit
-XMU2A drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, 15 uA at 0.15 V overdrive, same finger density as the bias diode
-XMU2B drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
-XMU2C drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
-XMU2D drain2 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
-XMU1A drain1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
-XMU1B drain1 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A
-XMU0A drain0 vbn vss vss sg13_lv_nmos w=6u l=2u ng=3 ; unit, matched to MU2A, centre of the row
+XMU2A drain2 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, 35 uA at 0.1 V overdrive, 5 um fingers as the bias diode
+XMU2B drain2 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A
+XMU2C drain2 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A
+XMU2D drain2 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A
+XMU1A drain1 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A
+XMU1B drain1 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A
+XMU0A drain0 vbn vss vss sg13_lv_nmos w=30u l=2u ng=6 ; unit, matched to MU2A, centre of the row
 
 * group switches
-XMS2 tail gate2 drain2 vss sg13_lv_nmos w=12u l=0.13u ng=8 ; 2 fingers a unit, so every group drops the same few mV
-XMS1 tail gate1 drain1 vss sg13_lv_nmos w=6u l=0.13u ng=4 ; half of MS2
-XMS0 tail gate0 drain0 vss sg13_lv_nmos w=3u l=0.13u ng=2 ; quarter of MS2
+XMS2 tail gate2 drain2 vss sg13_lv_nmos w=32u l=0.13u ng=16 ; 4 fingers a unit, so every group drops the same 15 mV
+XMS1 tail gate1 drain1 vss sg13_lv_nmos w=16u l=0.13u ng=8 ; half of MS2
+XMS0 tail gate0 drain0 vss sg13_lv_nmos w=8u l=0.13u ng=4 ; quarter of MS2
 
 * bit 2 buffer
 XMN2A d2_n d2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; small pin load
