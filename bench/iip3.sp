@@ -1,14 +1,15 @@
-pirqtank iip3: two tones of -30 dBm each, 20 MHz apart around 1.96 GHz
+pirqtank iip3: two tones of -40 dBm each, 20 MHz apart around 1.96 GHz, then of -45 dBm
 .param code=4
+.param amplitude=6.3246m
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/pirqtank_core.spice
 .include $ROOT/netlist/pirqtank.spice
 
 vdd vdd 0 {vdd}
-* -30 dBm available from 50 ohm is 20 mV of EMF for each tone
-vtone1 emf1 0 dc 0 sin(0 20m 1.95e9)
-vtone2 emf emf1 dc 0 sin(0 20m 1.97e9)
+* -40 dBm available from 50 ohm is 6.3246 mV of EMF for each tone, -45 dBm is 3.5566 mV
+vtone1 emf1 0 dc 0 sin(0 {amplitude} 1.95e9)
+vtone2 emf emf1 dc 0 sin(0 {amplitude} 1.97e9)
 rport emf port 50
 xfix vdd port out_p out_n amplifier_fixture code={code}
 
@@ -21,5 +22,15 @@ tran 5p 130n 0 10p
 linearize
 let vout = v(out_p) - v(out_n)
 wrdata iip3.txt vout
+
+* the same tones 5 dB lower, for the IM3 slope
+alterparam amplitude=3.5566m
+reset
+* reset drops the save list, and every node would be kept without it
+save v(out_p) v(out_n)
+tran 5p 130n 0 10p
+linearize
+let vout = v(out_p) - v(out_n)
+wrdata iip3_low.txt vout
 .endc
 .end

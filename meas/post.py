@@ -35,9 +35,19 @@ def _noise(data, options):
 
 
 def _iip3(data, options):
-    figure = spectrum.iip3_dbm(data["time"], data["vout"], options.f1, options.f2,
-                               options.pin_dbm, options.t_start, options.t_stop)
-    return [("iip3_dbm", figure, "")]
+    if not options.pin_low_dbm < options.pin_dbm:
+        raise MeasurementError(f"--pin-low-dbm {options.pin_low_dbm:g} must be below "
+                               f"--pin-dbm {options.pin_dbm:g}")
+    low = read(options.folder / "iip3_low.txt", ("time", "vout"))
+    intercepts = [spectrum.iip3_dbm(run["time"], run["vout"], options.f1, options.f2, pin,
+                                    options.t_start, options.t_stop)
+                  for run, pin in ((data, options.pin_dbm), (low, options.pin_low_dbm))]
+
+    # the figure stands only where IM3 still grows 3 dB per dB
+    slope = spectrum.im3_slope(options.pin_dbm, intercepts[0], options.pin_low_dbm, intercepts[1])
+    return [("iip3_dbm", None if slope.reason else intercepts[0], f"iip3_dbm, {slope.reason}"),
+            ("iip3_low_dbm", intercepts[1], ""),
+            ("im3_slope", slope.db_per_db, "")]
 
 
 def _kick(data, options):
@@ -82,7 +92,10 @@ def _parser():
     iip3 = benches.add_parser("iip3")
     iip3.add_argument("--f1", type=float, default=1.95e9, help="lower tone in Hz")
     iip3.add_argument("--f2", type=float, default=1.97e9, help="upper tone in Hz")
-    iip3.add_argument("--pin-dbm", type=float, required=True, help="available power of each tone")
+    iip3.add_argument("--pin-dbm", type=float, required=True,
+                      help="available power of each tone in iip3.txt, in dBm")
+    iip3.add_argument("--pin-low-dbm", type=float, required=True,
+                      help="the same in iip3_low.txt, the lower level for the IM3 slope")
     iip3.add_argument("--t-start", type=float, required=True, help="window start in s")
     iip3.add_argument("--t-stop", type=float, required=True, help="window stop in s")
 

@@ -1,6 +1,7 @@
 """Tone amplitudes from transient records on ngspice's adaptive time steps."""
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.interpolate import CubicSpline
@@ -12,6 +13,14 @@ PERIOD_TOLERANCE = 1e-3
 OVERSAMPLING = 32
 FLOOR_BINS = 2
 FLOOR_MARGIN_DB = 20
+IM3_SLOPE = 3
+SLOPE_TOLERANCE = 0.2
+
+
+@dataclass
+class Slope:
+    db_per_db: float
+    reason: str
 
 
 def _check_whole_periods(f, span):
@@ -122,3 +131,24 @@ def iip3_dbm(t, vout, f1, f2, pin_dbm, t_start, t_stop):
     sides = [pin_dbm + 10 * np.log10(fundamental1 / im3_1),
              pin_dbm + 10 * np.log10(fundamental2 / im3_2)]
     return float(min(sides))
+
+
+def im3_slope(pin_dbm, iip3, other_pin_dbm, other_iip3):
+    """Slope of IM3 against tone power in dB/dB, from the IIP3 read at two tone levels.
+
+    The IIP3 is pin + (fundamental - IM3) / 2 in dB, so it stays put only where IM3
+    grows 3 dB per dB. The reason is empty when the slope is within SLOPE_TOLERANCE of
+    that, and the two levels can come in either order.
+    """
+    levels = (pin_dbm, iip3, other_pin_dbm, other_iip3)
+    if not all(math.isfinite(level) for level in levels):
+        raise MeasurementError(f"tone levels and IIP3 figures {levels} must be finite")
+    if pin_dbm == other_pin_dbm:
+        raise MeasurementError(f"both runs are at {pin_dbm:g} dBm, so there is no slope")
+
+    slope = IM3_SLOPE - 2 * (iip3 - other_iip3) / (pin_dbm - other_pin_dbm)
+    if abs(slope - IM3_SLOPE) <= SLOPE_TOLERANCE:
+        return Slope(slope, "")
+    low, high = sorted((pin_dbm, other_pin_dbm))
+    return Slope(slope, f"IM3 grows {slope:.2f} dB per dB between {low:g} and {high:g} dBm, "
+                 f"not {IM3_SLOPE} within {SLOPE_TOLERANCE}")

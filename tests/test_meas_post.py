@@ -120,18 +120,84 @@ def test_noise(run_dir, capsys):
 
 # transients
 
-def test_iip3(run_dir, capsys):
+def write_two_tone(path, pin_dbm, fifth=0.0):
+    """Two tones of 10 mV at -30 dBm through 10 x - 40 x^3 + fifth x^5."""
     time = adaptive_grid(120e-9, 16e-12, seed=7)
-    x = 0.01 * (np.cos(2 * np.pi * 1.95e9 * time) + np.cos(2 * np.pi * 1.97e9 * time))
-    write_wrdata(run_dir / "iip3.txt", {"time": time, "vout": 10 * x - 40 * x**3})
-    arguments = ["iip3", "--pin-dbm", "-30", "--t-start", "10e-9", "--t-stop", "110e-9"]
-    assert post.main(arguments) == 0
-    assert figures(capsys.readouterr().out)["iip3_dbm"] == pytest.approx(5.225, abs=0.01)
+    amplitude = 0.01 * 10 ** ((pin_dbm + 30) / 20)
+    x = amplitude * (np.cos(2 * np.pi * 1.95e9 * time) + np.cos(2 * np.pi * 1.97e9 * time))
+    write_wrdata(path, {"time": time, "vout": 10 * x - 40 * x**3 + fifth * x**5})
+
+
+def iip3_arguments(pin_dbm, pin_low_dbm):
+    return ["iip3", "--pin-dbm", str(pin_dbm), "--pin-low-dbm", str(pin_low_dbm),
+            "--t-start", "10e-9", "--t-stop", "110e-9"]
+
+
+def test_iip3(run_dir, capsys):
+    write_two_tone(run_dir / "iip3.txt", -30)
+    write_two_tone(run_dir / "iip3_low.txt", -35)
+    assert post.main(iip3_arguments(-30, -35)) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["iip3_dbm"] == pytest.approx(5.225, abs=0.01)
+    assert values["iip3_low_dbm"] == pytest.approx(5.225, abs=0.01)
+    assert values["im3_slope"] == pytest.approx(3, abs=0.01)
+
+
+# The fifth-order term bends the IM3 slope to 2.53 between -35 and -30 dBm and to 2.96 below.
+# The record's nine digits and the spline floor take about 0.03 off the lower pair.
+@pytest.mark.parametrize("pin_dbm, holds", [(-30, False), (-40, True)])
+def test_iip3_slope_rule(run_dir, capsys, pin_dbm, holds):
+    write_two_tone(run_dir / "iip3.txt", pin_dbm, fifth=3e4)
+    write_two_tone(run_dir / "iip3_low.txt", pin_dbm - 5, fifth=3e4)
+    assert post.main(iip3_arguments(pin_dbm, pin_dbm - 5)) == 0
+    output = capsys.readouterr().out
+    values = figures(output)
+    assert {"iip3_low_dbm", "im3_slope"} <= set(values)
+    if holds:
+        assert values["im3_slope"] == pytest.approx(2.96, abs=0.05)
+        assert "iip3_dbm" in values
+    else:
+        assert values["im3_slope"] == pytest.approx(2.53, abs=0.02)
+        assert "iip3_dbm" not in values
+        assert output.startswith("iip3: no figure: iip3_dbm, IM3 grows 2.53 dB per dB")
+
+
+def test_iip3_swapped_records(run_dir, capsys):
+    write_two_tone(run_dir / "iip3.txt", -45)
+    write_two_tone(run_dir / "iip3_low.txt", -40)
+    assert post.main(iip3_arguments(-40, -45)) == 0
+    output = capsys.readouterr().out
+    assert "iip3_dbm" not in figures(output)
+    assert figures(output)["im3_slope"] == pytest.approx(-1, abs=0.05)
+    assert output.startswith("iip3: no figure: iip3_dbm, ")
+
+
+def test_iip3_levels_in_wrong_order_fail(run_dir, capsys):
+    write_two_tone(run_dir / "iip3.txt", -40)
+    write_two_tone(run_dir / "iip3_low.txt", -45)
+    assert post.main(iip3_arguments(-45, -40)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "--pin-low-dbm -40 must be below --pin-dbm -45" in captured.err
+
+
+def test_iip3_without_low_record_fails(run_dir, capsys):
+    write_two_tone(run_dir / "iip3.txt", -40)
+    assert post.main(iip3_arguments(-40, -45)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "iip3_low.txt: no such data file" in captured.err
 
 
 def test_iip3_needs_window(run_dir):
     with pytest.raises(SystemExit) as leave:
-        post.main(["iip3", "--pin-dbm", "-30"])
+        post.main(["iip3", "--pin-dbm", "-30", "--pin-low-dbm", "-35"])
+    assert leave.value.code != 0
+
+
+def test_iip3_needs_low_level(run_dir):
+    with pytest.raises(SystemExit) as leave:
+        post.main(["iip3", "--pin-dbm", "-40", "--t-start", "10e-9", "--t-stop", "110e-9"])
     assert leave.value.code != 0
 
 

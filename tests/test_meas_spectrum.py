@@ -58,9 +58,9 @@ def test_tran_gain(order):
 
 # two tones
 
-def two_tone(amplitude, linear, cubic):
+def two_tone(amplitude, linear, cubic, fifth=0.0):
     x = cosine(amplitude, F1) + cosine(amplitude, F2)
-    return linear * x + cubic * x**3
+    return linear * x + cubic * x**3 + fifth * x**5
 
 
 def test_iip3_of_cubic():
@@ -117,3 +117,74 @@ def test_iip3_window_without_floor_bins_raises():
     vout = two_tone(0.01, 10.0, -40.0)
     with pytest.raises(MeasurementError, match="two periods of the tone spacing"):
         spectrum.iip3_dbm(TIME, vout, 1.94e9, 1.96e9, -30, T_START, T_START + 50e-9)
+
+
+# IM3 slope
+
+LINEAR, CUBIC, FIFTH = 10.0, -40.0, 3e4
+
+
+def tone_amplitude(pin_dbm):
+    """10 mV a tone at -30 dBm, as in the two-tone tests above."""
+    return 0.01 * 10 ** ((pin_dbm + 30) / 20)
+
+
+def fifth_order_iip3(pin_dbm):
+    # fundamental and IM3 amplitudes of a1 x + a3 x^3 + a5 x^5 for two equal tones
+    amplitude = tone_amplitude(pin_dbm)
+    fundamental = LINEAR * amplitude + 9 / 4 * CUBIC * amplitude**3 + 25 / 4 * FIFTH * amplitude**5
+    im3 = abs(3 / 4 * CUBIC * amplitude**3 + 25 / 8 * FIFTH * amplitude**5)
+    return pin_dbm + 10 * np.log10(abs(fundamental) / im3)
+
+
+def measured_iip3(pin_dbm, label_dbm=None):
+    vout = two_tone(tone_amplitude(pin_dbm), LINEAR, CUBIC, FIFTH)
+    label = pin_dbm if label_dbm is None else label_dbm
+    return spectrum.iip3_dbm(TIME, vout, F1, F2, label, T_START, T_STOP)
+
+
+@pytest.mark.parametrize("high, low, holds", [(-30, -35, False), (-35, -40, True), (-40, -45, True)])
+def test_im3_slope_of_fifth_order(high, low, holds):
+    # The fifth-order term lifts the IIP3 by 1.2 dB between -35 and -30 dBm (slope 2.53).
+    expected = 3 - 2 * (fifth_order_iip3(high) - fifth_order_iip3(low)) / (high - low)
+    figures = {pin: measured_iip3(pin) for pin in (high, low)}
+    for first, second in ((high, low), (low, high)):
+        slope = spectrum.im3_slope(first, figures[first], second, figures[second])
+        assert slope.db_per_db == pytest.approx(expected, abs=0.01)
+        assert (slope.reason == "") == holds
+    if not holds:
+        assert slope.reason == "IM3 grows 2.53 dB per dB between -35 and -30 dBm, not 3 within 0.2"
+
+
+def test_im3_slope_of_pure_cubic():
+    figures = [spectrum.iip3_dbm(TIME, two_tone(tone_amplitude(pin), LINEAR, CUBIC), F1, F2, pin,
+                                 T_START, T_STOP) for pin in (-30, -35)]
+    slope = spectrum.im3_slope(-30, figures[0], -35, figures[1])
+    assert slope.db_per_db == pytest.approx(3, abs=0.01)
+    assert slope.reason == ""
+
+
+def test_im3_slope_of_swapped_runs_refuses():
+    # The -45 dBm record read as the -40 dBm run and the other way round.
+    slope = spectrum.im3_slope(-40, measured_iip3(-45, label_dbm=-40),
+                               -45, measured_iip3(-40, label_dbm=-45))
+    assert slope.db_per_db == pytest.approx(-1, abs=0.05)
+    assert "not 3 within 0.2" in slope.reason
+
+
+@pytest.mark.parametrize("slope_error, holds", [(0.19, True), (-0.19, True), (0.21, False), (-0.21, False)])
+def test_im3_slope_tolerance(slope_error, holds):
+    # IIP3 = pin + (fundamental - IM3) / 2, so IM3 slope 3 + e moves it by -e / 2 per dB
+    slope = spectrum.im3_slope(-40, -5 - slope_error * 2.5, -45, -5.0)
+    assert slope.db_per_db == pytest.approx(3 + slope_error, abs=1e-9)
+    assert (slope.reason == "") == holds
+
+
+def test_im3_slope_of_one_level_raises():
+    with pytest.raises(MeasurementError, match="both runs are at -40 dBm"):
+        spectrum.im3_slope(-40, -5.0, -40, -5.1)
+
+
+def test_im3_slope_of_nan_raises():
+    with pytest.raises(MeasurementError, match="must be finite"):
+        spectrum.im3_slope(-40, float("nan"), -45, -5.0)
