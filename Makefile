@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics typical test pytest signoff clean
+.PHONY: all venv netlists schematics typical crossings test pytest signoff clean
 
 all: netlists typical
 
@@ -49,6 +49,17 @@ typical: netlists venv
 	signoff sim signoff/pirqtank.toml ac --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml noise --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml tran --corner tt --samples 0
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow
+CROSSING_BENCHES := ac noise kick dac bias bias_start startup
+
+crossings: netlists venv
+	@rm -f build/crossings.log; failed=0; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/pirqtank.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
+	    || { echo "crossings: $$bench at $$corner missed a row or failed" | tee -a build/crossings.log; failed=1; }; \
+	done; done; grep -E "^[a-z_]+ [a-z_]+( code=[0-9])?: " build/crossings.log; exit $$failed
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -121,3 +121,75 @@ A second reading of the plan added three cases.
      - The bias has no self-biased loop, so it has no zero-current state. Rows still start it from
        forced-off gates with the supply steady and under a 1 ms ramp.
      - ``bias_start_forced`` and ``bias_start_slow`` at every corner
+
+The review of the first circuit and of the revised plan found ten more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR15
+     - Tones of -30 dBm are already past the weakly nonlinear range, where IM3 grows 2.55 dB per
+       dB, so the first circuit's -3.65 dBm was about 1 dB optimistic.
+     - medium
+     - Tones of -40 dBm and a second run 5 dB lower. No figure is printed unless the IM3 slope
+       is 3 dB per dB within 0.2.
+     - ``iip3``, ``iip3_stretch``, and the slope tests on a cubic with a fifth-order term
+   * - DR16
+     - MX was shrunk for IIP3 until the Q-cell trimmed almost nothing, 0.9 dB from code 0 to 7
+       at tt.
+     - medium
+     - MX is 3 um by 0.5 um at 70 uA a side, so x is about 0.19 at code 4 and 0.25 at code 7,
+       without degeneration.
+     - ``gain_span`` at tt, ``stability`` at every code and corner, ``iip3``
+   * - DR17
+     - The DAC units sat 20 mV above saturation at ss_hot and code 7, and the steps compressed
+       by 8.5%.
+     - medium
+     - Units and bias diode at 0.1 V of overdrive, switches at four fingers a unit.
+     - ``dac_headroom`` at every corner, ``dac_step``
+   * - DR18
+     - ``make`` stopped in a fresh clone because only CI made the Python environment.
+     - medium
+     - The Makefile makes the environment, and CI installs the venv module where it is missing.
+     - ``make`` and ``.ci/run`` in fresh clones
+   * - DR19
+     - The leaf schematics are typed-out grids of symbols, so the topology cannot be read.
+     - medium
+     - The leaves are to be drawn in their topology, with the writer and the SPICE copies
+       removed. This belongs with the model and the datasheet and is not done yet.
+     - listed in ``signoff/pending``
+   * - DR20
+     - Once rows run on the extracted core, a fault that patches only a schematic is not
+       simulated, because the layout keeps the old circuit.
+     - high
+     - The layout script reads every size from the netlisted leaves, and a fault's build remakes
+       the layout. A fault that changes a connection patches the script as well.
+     - the faults check of ``signoff/pirqtank.toml``
+   * - DR21
+     - A calculation that reads a device by its instance name breaks on the extracted core,
+       whose devices are renumbered and split.
+     - high
+     - Belongs with the noise calculation, which is not built yet.
+     - listed in ``signoff/pending``
+   * - DR22
+     - The first revised Q-cell band could not give a 2 dB span at tt.
+     - medium
+     - The band of DR16, with no floor at ff_cold.
+     - ``gain_span``, ``stability``
+   * - DR23
+     - A model whose only cubic term is at the input gives the same IIP3 at every code.
+     - medium
+     - Belongs with the Verilog-A model, which is not built yet.
+     - listed in ``signoff/pending``
+   * - DR24
+     - Benches probed inner nets by their hierarchical names, which a layout fault does not keep.
+     - medium
+     - gate_p and gate_n are core nets, and gate_p, gate_n, tail, vb and vbn are labelled on
+       metal in the core's top cell.
+     - the ac bench on the extracted core

@@ -44,3 +44,39 @@ sized at two fingers a unit to keep their drop at 10 to 14 mV.
 ## A comparison in a control block wrote a file
 `let rising = vecmin(steps) > 0` in a `.control` block redirected the output to a file named `0`.
 Control expressions use `gt` and `ge`.
+
+## The Q-cell trimmed 0.9 dB
+With MX at 1 um by 0.5 um and 15 uA units the cancellation x was near 0.1 at code 4, and codes 0
+to 7 moved the gain at tt by 0.9 dB. MX is now 3 um by 0.5 um in two fingers on 35 uA units, so x
+is about 0.19 at code 4 and 0.25 at code 7, and the span at tt is 2.5 dB (`signoff sim
+signoff/pirqtank.toml ac --corner tt`).
+
+## DAC units near the edge of saturation
+The 6 um by 2 um units ran at 0.15 V of overdrive and sat 20 mV above saturation at ss_hot and
+code 7. The units are 30 um by 2 um in 5 um fingers, at 0.1 V of overdrive like the 20 um bias
+diode, and the switches have four fingers a unit. The dac bench prints the least margin of a
+unit's drain above its saturation voltage at code 7, 143 mV at ss_hot.
+
+## Unit current above the mirror ratio
+The units carry 35 uA, not the 30 uA of their width ratio to the bias diode. Their drains sit near
+0.5 V against the diode's 0.31 V, and at L = 2 um that still moves the current by about 15%.
+The figure is taken as simulated, and the comment beside the unit gives it.
+
+## Switch fingers off the 10 nm grid
+A 7.5 um switch in four fingers asks for 1.875 um fingers, which the kit's PCell cannot contact.
+The switches are 8, 16 and 32 um, 2 um a finger.
+
+## IIP3 against the trim range
+Once the Q-cell trims 2.5 dB its third-order term dominates. At -40 and -45 dBm tones at tt the
+IIP3 is -2.7 dBm at code 0, -9.8 dBm at code 4 and -9.9 dBm at code 7 (`signoff sim
+signoff/pirqtank.toml iip3 --corner tt --at code=0,7`), so the binding -12 dBm holds and the
+-8 dBm stretch does not. A smaller MX (2.5 um) on 35 uA units gave -8.6 dBm with the same span,
+but its unit headroom at ss_hot fell to 72 mV, and 40 uA units with 3 um MX gave -9.8 dBm. The
+cell's IP3 grows with its overdrive at a fixed x, and the overdrive is what the DAC's headroom
+pays for, so we keep the 3 um cell and its 143 mV of headroom.
+
+## IIP3 read at the wrong drive level
+At -30 dBm tones the reworked circuit read -9.1 dBm, and a scratch run at 2 mV of EMF, which was
+taken for -40 dBm, read 0 dBm. 2 mV from 50 ohm is -50 dBm, because the power goes with the
+square of the amplitude, so the scratch figure was 10 dB high. The bench drives 6.32 mV
+(-40 dBm) and 3.56 mV (-45 dBm).
