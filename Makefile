@@ -44,6 +44,24 @@ build/%.spice: xschem/%.sch
 	@test -s $@
 	@if grep -q "IS MISSING" $@; then echo "$@: xschem did not find a symbol"; rm -f $@; exit 1; fi
 
+# the drawn core, from the kit's generators sized by the leaf netlists
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout
+layout: build/pirqtank_core.gds
+
+# Magic exits 0 after a Tcl error, so the old GDS is removed first and the new one must exist.
+build/pirqtank_core.gds: layout/pirqtank_core.tcl build/pirqtank_core.spice
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pirqtank_core.tcl > build/layout.log 2>&1 \
+	  || { tail -20 build/layout.log; exit 1; }
+	@if grep -q "^Error" build/layout.log; then grep "^Error" build/layout.log; rm -f $@; exit 1; fi
+	@test -s $@
+
+doc/pirqtank_core.png: build/pirqtank_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # typical ac, noise and tran figures
 typical: netlists venv
 	signoff sim signoff/pirqtank.toml ac --corner tt --samples 0

@@ -42,11 +42,11 @@ C {sg13g2_pr/cap_cmim.sym} 520 220 0 0 {name=CN2 model=cap_cmim w=3.8u l=3.8u m=
 C {lab_pin.sym} 520 190 0 1 {name=l15 lab=gate_n}
 C {lab_pin.sym} 520 250 0 1 {name=l16 lab=out_p}
 T {mirror of CN1} 580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1040 220 0 0 {name=RB1 w=0.5u l=556u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1040 220 0 0 {name=RB1 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1040 190 0 1 {name=l17 lab=gate_p}
 C {lab_pin.sym} 1040 250 0 1 {name=l18 lab=vb}
 T {7.5 kohm, over 50 x the gate node reactance} 1100 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1560 220 0 0 {name=RB2 w=0.5u l=556u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1560 220 0 0 {name=RB2 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {lab_pin.sym} 1560 190 0 1 {name=l19 lab=gate_n}
 C {lab_pin.sym} 1560 250 0 1 {name=l20 lab=vb}
 T {mirror of RB1} 1620 260 0 0 0.2 0.2 {}
