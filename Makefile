@@ -12,9 +12,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics typical crossings test pytest signoff clean
+.PHONY: all venv netlists schematics layout rules typical crossings test pytest signoff clean
 
-all: netlists typical
+all: netlists layout doc/pirqtank_core.png typical
 
 venv: $(VENV)/.ready
 
@@ -46,9 +46,7 @@ build/%.spice: xschem/%.sch
 
 # the drawn core, from the kit's generators sized by the leaf netlists
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: layout
 layout: build/pirqtank_core.gds
 
 # Magic exits 0 after a Tcl error, so the old GDS is removed first and the new one must exist.
@@ -59,8 +57,12 @@ build/pirqtank_core.gds: layout/pirqtank_core.tcl build/pirqtank_core.spice
 	@if grep -q "^Error" build/layout.log; then grep "^Error" build/layout.log; rm -f $@; exit 1; fi
 	@test -s $@
 
-doc/pirqtank_core.png: build/pirqtank_core.gds layout/png.py
-	$(PYTHON_EXE) layout/png.py $< $@
+doc/pirqtank_core.png: build/pirqtank_core.gds layout/png.py | venv
+	$(PYTHON) layout/png.py $< $@
+
+# LU.b and the wide-line spacing rules, measured on the core by our own script
+rules: build/pirqtank_core.gds venv
+	$(PYTHON) layout/rules.py $< --cell pirqtank_core
 
 # typical ac, noise and tran figures
 typical: netlists venv
@@ -82,10 +84,10 @@ crossings: netlists venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists layout venv
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

@@ -106,7 +106,9 @@ A second reading of the plan added three cases.
      - high
      - The core becomes the listed leaf once drawn, with a configuration of kind analog of its own
        whose benches load the extracted core and run gain, nf, s11 and stability.
-     - the layout is not built yet and is listed in ``signoff/pending``
+     - ``signoff/pirqtank.toml`` lists the drawn core with its layout, so every locked row runs
+       on the extracted core, and ``signoff/pirqtank_core.toml`` holds DRC, LVS and the core's
+       own rows
    * - DR13
      - A large kick drives the Q-cell into limiting, so a tank that would ring for 10 ns can still
        pass the halving row, and a sustained oscillation smaller than half the kick passes too.

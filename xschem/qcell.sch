@@ -22,11 +22,11 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=out_p}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
 T {matched to MX1, interleaved ABBA} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CT1 model=cap_cmim w=15.9u l=15.9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CT1 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=out_p}
 C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=out_n}
-T {tank trim, top plate on out_p} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CT2 model=cap_cmim w=15.9u l=15.9u m=1 spiceprefix=X}
+T {365 fF tank trim, puts the extracted peak at 1.96 GHz, top plate on out_p} 1100 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CT2 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 1 {name=l11 lab=out_n}
 C {lab_pin.sym} 1560 30 0 1 {name=l12 lab=out_p}
 T {mirror of CT1, so both outputs see the same plate} 1620 40 0 0 0.2 0.2 {}

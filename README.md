@@ -33,60 +33,88 @@ gm over temperature.
 
 ## Results
 
-From the sign-off run `signoff run signoff/pirqtank.toml` (signoff 1.6c) of 2026-12-24 on the
-commit that carries this table. Every figure comes from the schematic, with estimated wire loads;
-nothing is extracted from a layout yet, and no figure comes from the model. Code 4 unless stated.
+From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
+signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24 on the commit that carries this table.
+Every locked row is simulated on the core extracted from its layout by Magic (capacitance only,
+the coils and the bench fixture around it). Code 4 unless stated. No figure comes from a model yet.
 
 | row | limit | worst | where | least to greatest |
 |---|---|---|---|---|
-| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 21.55 dB | tt | |
-| gain | at least 10 dB | 17.78 dB | ss_hot | 17.78 to 21.55 dB |
-| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.23 dB | ss_hot | 1.95 to 3.23 dB |
-| nf_typ_stretch (stretch) | at most 3.5 dB | 2.51 dB | tt | |
-| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -13.7 dB | ff_cold | -19.7 to -13.7 dB |
-| iip3, two tones 20 MHz apart | at least -12 dBm | -3.65 dBm | tt | |
-| iip3_stretch (stretch) | at least -8 dBm | -3.65 dBm | tt | |
-| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.23 ns | ff_cold, code 7 | 1.05 to 1.23 ns |
-| power at 1.2 V and 27 C | at most 10 mW | 4.28 mW | tt | |
-| function_typ, transient gain | at least 14 dB | 21.48 dB | tt | |
-| function, transient gain | at least 10 dB | 17.38 dB | ss_hot | 17.38 to 21.48 dB |
-| startup, settling after a 100 ns supply ramp | at most 2 us | 0.061 us | ss_hot | |
-| gain_mismatch, 20 samples | at least 14 dB | 21.32 dB | tt | 21.32 to 22.02 dB |
-| s11_mismatch, 20 samples | at most -8 dB | -14.5 dB | tt | -16.4 to -14.5 dB |
-| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.17 ns | tt | |
+| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.55 dB | tt | |
+| gain | at least 10 dB | 18.37 dB | ss_hot | 18.37 to 22.55 dB |
+| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.29 dB | ss_hot | 2.00 to 3.29 dB |
+| nf_typ_stretch (stretch) | at most 3.5 dB | 2.56 dB | tt | |
+| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -12.8 dB | ff_cold | -18.1 to -12.8 dB |
+| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -9.27 dBm | tt | |
+| iip3_stretch (stretch) | at least -8 dBm | -9.27 dBm, missed | tt | |
+| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.63 ns | ff_cold, code 7 | 1.03 to 1.63 ns |
+| power at 1.2 V and 27 C | at most 10 mW | 4.64 mW | tt | |
+| function_typ, transient gain | at least 14 dB | 22.44 dB | tt | |
+| function, transient gain | at least 10 dB | 17.93 dB | ss_hot | 17.93 to 22.44 dB |
+| startup, settling after a 100 ns supply ramp | at most 2 us | 0.076 us | ss_hot | |
+| gain_mismatch, 20 samples | at least 14 dB | 22.09 dB | tt | 22.09 to 22.84 dB |
+| s11_mismatch, 20 samples | at most -8 dB | -13.9 dB | tt | -16.0 to -13.9 dB |
+| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.42 ns | tt | 1.41 to 1.42 ns |
 | model_gain | at most 1 dB | not built | | |
 | noise_share | 0.45 to 0.65 | not built | | |
 | noise_calc | at most 10% | not built | | |
 
-Our own rows on the blocks, from the same run:
+Our own rows, from the same runs. The gain span and the kick amplitude come from the extracted
+core like the locked rows. The bias and DAC rows come from the benches of those two leaves,
+which simulate their schematics (extraction adds only capacitance, which these DC and start-up
+figures barely see).
 
-| row | limit | worst | where |
-|---|---|---|---|
-| bias_gm_temp, pair gm against 27 C, -40 to 105 C at tt | at most 10% | 6.7% | tt, 105 C |
-| bias_gm, pair gm against typical | at most 20% | 13.0% | ss_hot |
-| bias_current | at most 0.4 mA | 0.103 mA | ff_cold |
-| bias_start_forced, from forced-off gates | at most 2 us | 0.076 us | ss_hot |
-| bias_start_slow, after a 1 ms ramp | at most 2 us | 0 us | every corner |
-| kick_amplitude | at most 20 mV | 7.5 mV | ff_cold |
-| dac_monotonic | 1 | 1 | every corner |
-| dac_step, worst deviation from the best-fit line | at most 10% of a step | 8.5% | ss_hot |
+| row | limit | worst | where | netlist |
+|---|---|---|---|---|
+| gain_span, gain at code 7 less code 0 | at least 2 dB | 2.38 dB | tt | extracted |
+| kick_amplitude | at most 20 mV | 8.0 mV | ff_cold | extracted |
+| bias_gm_temp, pair gm against 27 C, -40 to 105 C at tt | at most 10% | 6.7% | tt, -40 C | schematic |
+| bias_gm, pair gm against typical | at most 20% | 16.1% | ff_cold | schematic |
+| bias_current | at most 0.4 mA | 0.112 mA | ff_cold | schematic |
+| bias_start_forced, from forced-off gates | at most 2 us | 0.069 us | ss_cold | schematic |
+| bias_start_slow, after a 1 ms ramp | at most 2 us | 0 us | every corner | schematic |
+| dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 143 mV | ss_hot | schematic |
+| dac_monotonic | 1 | 1 | every corner | schematic |
+| dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.6% | ss_hot | schematic |
+| core_area, drawn core without coils | at most 60000 um2 | 23024 um2 | | layout |
+| core_balance, common mode over differential output | at most -40 dB | -85 dB | | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
-(1.08 V, -40 C), with the rsil and MIM corners that go with them. What is still open is listed in
-`signoff/pending`.
+(1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
+at 1.960 GHz and the coupling gain A is 0.86. The crossings of the ranges (fast and hot at low
+supply, passives against transistors) are recorded in `doc/crossings.md`. What is still open is
+listed in `signoff/pending`.
+
+## The drawn core
+
+![pirqtank_core](doc/pirqtank_core.png)
+
+The core without its coils is drawn in Magic by `layout/pirqtank_core.tcl`, which places the
+kit's device generators and takes every size from the netlisted leaves. It measures 242 um by
+95 um (23024 um2). The pair sits on the centre line with its inputs at the bottom and its outputs
+at the top, M1 and M2 interleaved in ten 4-finger units with a dummy at each end, and the
+coupling, input shunt, neutralizing and trim caps mirrored about the centre. The bias and the DAC
+sit to the right behind a column of substrate ties, the DAC sinks in one row by bit (2 1 2 0 2 1
+2) with dummies. `signoff run signoff/pirqtank_core.toml` passes the kit's DRC and LVS on it, and
+`layout/rules.py` measures LU.b and the wide-line spacing rules on the same GDS with no
+violation.
 
 ## Building and checking
 
 ```
-make          # netlists the leaves and prints the typical ac, noise and tran figures
-make test     # what CI runs: the Python tests, then signoff run on each configuration
+make            # netlists the leaves, draws the core, writes its picture, prints the typical ac, noise and tran figures
+make test       # what CI runs: the Python tests, the rule script on the core, then signoff run on each configuration
+make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 ```
 
-Both need ngspice, xschem, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the packages
-in `requirements.txt` (`.ci/run` makes such an environment). The project needs the `signoff`
-command, the sign-off tool of these machines, which runs the benches at each corner and holds every
-figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the pending list.
+They need ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with its venv
+module. The Makefile makes a Python environment with the packages in `requirements.txt` under
+`$HOME/.cache/pirqtank-venv`. The project needs the `signoff` command, the sign-off tool of these
+machines, which runs the benches at each corner and holds every figure to the specification. Its
+last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failure is on the pending list. `signoff/pirqtank.toml` holds the amplifier's rows on the
+extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction and two rows of
+its own.
 
 ## Layout of the tree
 
@@ -95,14 +123,27 @@ figure to the specification. Its last line is the verdict, and only `SIGNOFF PAS
 | `xschem/source/` | the four leaves as SPICE subcircuits, with the reason for each size |
 | `xschem/*.sch` | the leaf schematics, typed out from the sources by `xschem/draw.py` |
 | `netlist/` | the core, the top level with its coils, and the coil model |
+| `layout/` | the core's layout script, the rule script and the picture script |
 | `bench/` | ngspice testbenches and their shared fixture |
 | `meas/` | the measurement code that turns bench output into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the schematics, test cases and planted faults |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, kept out of CI |
+| `tests/` | tests of the measurement code, the rule script and the schematics, test cases and planted faults |
+| `doc/` | the design review, the design notes, the crossings and the layout picture |
 
 ## Known misses
+
+The IIP3 stretch row (-8 dBm) is missed at -9.27 dBm. The Q-cell's trim range and its linearity
+pull against each other through the DAC's headroom (design notes, "IIP3 against the trim range").
 
 The noise-figure test on a hot pad keeps one case that fails as expected: a resistor given
 `temp=16.85` makes its noise at 317 K in ngspice 45, not 290 K. The noise bench avoids this with a
 resistor model of `tnom=0`.
+
+The kit's DRC deck, which `signoff` runs, leaves parts of two rules unchecked. Its LU.b flags an
+N+ area only when no part of it lies within 20 um of a tie, and its wide-metal checks miss a gap
+beside a wide line. On small test layouts, the kit's `run_drc.py` (tables metal1 and latchup)
+reported nothing for two 0.31 um Metal1 lines 0.21 um apart, two 11 um lines 0.3 um apart over
+12 um, and an N+ strip running from 8 to 68 um away from its only tie, while `layout/rules.py`
+reported all three. CI runs `layout/rules.py` on the core, so these two rules are held by our own
+script.

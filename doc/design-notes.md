@@ -80,3 +80,40 @@ At -30 dBm tones the reworked circuit read -9.1 dBm, and a scratch run at 2 mV o
 taken for -40 dBm, read 0 dBm. 2 mV from 50 ohm is -50 dBm, because the power goes with the
 square of the amplitude, so the scratch figure was 10 dB high. The bench drives 6.32 mV
 (-40 dBm) and 3.56 mV (-45 dBm).
+
+## MIM caps clamped at 30 um
+Magic's cap_cmim generator limits w and l to 30 um unless it is given a larger maximum, so the
+45 um vb decoupling cap came out 30 um square and LVS reported the size. The layout script passes
+`wmax` and `lmax` from the netlisted size.
+
+## Two rsil snakes in one cell
+The rsil generator draws its snake relative to the cursor box, so two meanders with the same
+parameters put two offset copies into one shared cell. Each snake is now made at the origin and
+moved into place. The generator also leaves a 0.05 um gap in the end poly of the last finger, at
+its bottom for an even finger count and at its top for an odd one, and the script paints it.
+
+## Gate pads under the Metal1 minimum area
+With `viagate 0` the unused gate contact pads are smaller than the Metal1 minimum area. Every
+pad row is covered by one Metal1 bar.
+
+## Extracted peak 1.7% low
+On the first extraction the gain at tt peaked at 1.927 GHz instead of 1.96 GHz, because the
+routing adds capacitance to the outputs. Ct went from 15.9 um to 15.6 um square (365 fF), which
+puts the extracted peak at 1.960 GHz and brings the span at tt back from 1.90 dB to 2.38 dB.
+
+## Coupling gain lower after extraction
+The gate buses and the TopMetal1 strips that join Cc and Cn add capacitance to the gate nodes,
+so A fell from 0.96 on the schematic to 0.86 extracted. That is inside the 0.75 to 1.0 that the
+match and the noise share need, and the worst S11 stays at -12.8 dB, so Cc was kept.
+
+## Extracted rsil shorter than drawn
+Magic extracts the 20-finger RB meander as l = 26.15 um with 19 bends against the schematic's
+27.1 um, and RF as 34.25 um against 35 um. LVS does not compare resistor bodies, so both match,
+and the extracted RB simulates about 3% below the schematic's 7.6 kohm. The rows on the
+extracted core carry that difference.
+
+## A core configuration with only an area row
+`signoff run signoff/pirqtank_core.toml` stopped with "no binding row is measured by a bench"
+while the area was the only row of our own. The core's configuration now also runs a balance
+bench on the extracted core in its fixture, whose common-mode output is 85 dB below the
+differential output at tt.
