@@ -67,13 +67,13 @@ A 7.5 um switch in four fingers asks for 1.875 um fingers, which the kit's PCell
 The switches are 8, 16 and 32 um, 2 um a finger.
 
 ## IIP3 against the trim range
-Once the Q-cell trims 2.5 dB its third-order term dominates. At -40 and -45 dBm tones at tt the
-IIP3 is -2.7 dBm at code 0, -9.8 dBm at code 4 and -9.9 dBm at code 7 (`signoff sim
-signoff/pirqtank.toml iip3 --corner tt --at code=0,7`), so the binding -12 dBm holds and the
--8 dBm stretch does not. A smaller MX (2.5 um) on 35 uA units gave -8.6 dBm with the same span,
-but its unit headroom at ss_hot fell to 72 mV, and 40 uA units with 3 um MX gave -9.8 dBm. The
-cell's IP3 grows with its overdrive at a fixed x, and the overdrive is what the DAC's headroom
-pays for, so we keep the 3 um cell and its 143 mV of headroom.
+Once the Q-cell trims 2.4 dB its third-order term dominates. At -40 and -45 dBm tones at tt on
+the extracted core the IIP3 is -2.3 dBm at code 0, -9.3 dBm at code 4 and -9.4 dBm at code 7
+(`signoff sim signoff/pirqtank.toml iip3 --corner tt --at code=0,4,7`), so the binding -12 dBm
+holds and the -8 dBm stretch does not. The cell's IP3 grows with its overdrive at a fixed
+cancellation, and the overdrive is paid for with the DAC's headroom. Five attempts on the
+extracted core are recorded in `doc/attempts/iip3_stretch.md`. The one that meets the stretch
+row leaves 7 mV of headroom and 0.1% of step error at ss_hot, so we keep the 3 um cell.
 
 ## IIP3 read at the wrong drive level
 At -30 dBm tones the reworked circuit read -9.1 dBm, and a scratch run at 2 mV of EMF, which was
