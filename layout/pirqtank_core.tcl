@@ -99,6 +99,16 @@ proc mos {inst device type x y nf {flip 0} {extra {}}} {
 
 proc g {inst key} {global geo; dict get $geo($inst) $key}
 
+# devices left to right from x, each entry {instance device fingers}
+proc row {type x y entries} {
+    global gap
+    foreach entry $entries {
+        lassign $entry inst device fingers
+        mos $inst $device $type $x $y $fingers
+        set x [expr {[g $inst urx] + $gap}]
+    }
+}
+
 proc colx {inst index} {
     set pitch [expr {[g $inst l] + 0.38}]
     if {[g $inst flip]} {
@@ -471,30 +481,17 @@ cap CF CF [expr {[right CB] + 3.0}] $ybottomrow
 rsil RF RF [expr {[right CF] + 3.0}] $ybottomrow
 
 set ynmos [expr {$ybias + 1.5}]
-set x $xright
-mos MR MR sg13_lv_nmos $x $ynmos 1
-set x [expr {[g MR urx] + 2.0}]
-mos BD1 MBN sg13_lv_nmos $x $ynmos 1
-set x [expr {[g BD1 urx] + $gap}]
-mos MBN MBN sg13_lv_nmos $x $ynmos $size(MBN,ng)
-set x [expr {[g MBN urx] + $gap}]
-mos MS MS sg13_lv_nmos $x $ynmos $size(MS,ng)
-set x [expr {[g MS urx] + $gap}]
-mos BD2 MBN sg13_lv_nmos $x $ynmos 1
+mos MR MR sg13_lv_nmos $xright $ynmos 1
+row sg13_lv_nmos [expr {[g MR urx] + 2.0}] $ynmos \
+    [list {BD1 MBN 1} [list MBN MBN $size(MBN,ng)] [list MS MS $size(MS,ng)] {BD2 MBN 1}]
 set ynmostop [expr {max([g MBN ury], [g MR ury])}]
 set yiref [expr {$ynmostop + 1.0}]
 set ypgate [expr {$ynmostop + 2.0}]
 set yvbstrap [expr {$ynmostop + 3.0}]
 
 set ypmos [expr {$ynmostop + 4.1}]
-set x [g BD1 llx]
-mos PD3 MPD sg13_lv_pmos $x $ypmos 1
-set x [expr {[g PD3 urx] + $gap}]
-mos MPD MPD sg13_lv_pmos $x $ypmos $size(MPD,ng)
-set x [expr {[g MPD urx] + $gap}]
-mos MPR MPR sg13_lv_pmos $x $ypmos $size(MPR,ng)
-set x [expr {[g MPR urx] + $gap}]
-mos PD4 MPD sg13_lv_pmos $x $ypmos 1
+row sg13_lv_pmos [g BD1 llx] $ypmos \
+    [list {PD3 MPD 1} [list MPD MPD $size(MPD,ng)] [list MPR MPR $size(MPR,ng)] {PD4 MPD 1}]
 set ypmostop [expr {max([g MPD ury], [g MPR ury])}]
 set yntap [expr {$ypmostop + 0.6}]
 
