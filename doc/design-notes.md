@@ -48,8 +48,9 @@ Control expressions use `gt` and `ge`.
 ## The Q-cell trimmed 0.9 dB
 With MX at 1 um by 0.5 um and 15 uA units the cancellation x was near 0.1 at code 4, and codes 0
 to 7 moved the gain at tt by 0.9 dB. MX is now 3 um by 0.5 um in two fingers on 35 uA units, so x
-is about 0.19 at code 4 and 0.25 at code 7, and the span at tt is 2.5 dB (`signoff sim
-signoff/pirqtank.toml ac --corner tt`).
+is about 0.19 at code 4 and 0.25 at code 7. The span at tt is 2.47 dB on the schematic and
+2.38 dB on the extracted core (`signoff sim signoff/pirqtank.toml ac --corner tt`, with and
+without `--schematic`).
 
 ## DAC units near the edge of saturation
 The 6 um by 2 um units ran at 0.15 V of overdrive and sat 20 mV above saturation at ss_hot and
