@@ -77,7 +77,7 @@ figures barely see).
 | dac_monotonic | 1 | 1 | every corner | schematic |
 | dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.6% | ss_hot | schematic |
 | core_area, drawn core without coils | at most 60000 um2 | 23024 um2 | | layout |
-| core_balance, common mode over differential output | at most -40 dB | -85 dB | | extracted |
+| core_balance, common mode over differential output | at most -40 dB | -84.3 dB | ss_cold | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
 (1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
