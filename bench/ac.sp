@@ -21,15 +21,15 @@ let zin = v(port) / (-i(vport))
 let coupling = v(xfix.xdut.xcore.gate_p) / v(xfix.in_n)
 wrdata ac.txt vin vout zin coupling
 
-* the match at the ends of the code range
-foreach end_code 0 7
-  alterparam code=$end_code
+* every other code, for the trim curve and the match at the ends
+foreach other_code 0 1 2 3 5 6 7
+  alterparam code=$other_code
   reset
   ac lin 121 1.5e9 2.4e9
   let vin = v(xfix.in_p) - v(xfix.in_n)
   let vout = v(out_p) - v(out_n)
   let zin = v(port) / (-i(vport))
-  wrdata ac_code{$end_code}.txt vin vout zin
+  wrdata ac_code{$other_code}.txt vin vout zin
 end
 .endc
 .end

@@ -18,7 +18,7 @@ xfix vdd port out_p out_n amplifier_fixture code={code}
 set wr_singlescale
 set wr_vecnames
 op
-noise v(out_p, out_n) vport lin 5 1.94e9 1.98e9
+noise v(out_p, out_n) vport lin 51 1.71e9 2.21e9
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise.txt inoise
