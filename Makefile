@@ -12,9 +12,9 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics layout rules typical crossings test pytest signoff clean
+.PHONY: all venv netlists schematics layout model model-sweeps rules typical crossings test pytest signoff clean
 
-all: netlists layout doc/pirqtank_core.png typical
+all: netlists layout model doc/pirqtank_core.png typical
 
 venv: $(VENV)/.ready
 
@@ -60,6 +60,18 @@ build/pirqtank_core.gds: layout/pirqtank_core.tcl build/pirqtank_core.spice
 doc/pirqtank_core.png: build/pirqtank_core.gds layout/png.py | venv
 	$(PYTHON) layout/png.py $< $@
 
+# the behavioural model, compiled for ngspice
+model: build/pirqtank.osdi
+
+build/pirqtank.osdi: model/pirqtank.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+# gain and IIP3 against code at every corner and P1dB at tt, on the models that the last
+# sign-off run fitted; too long for CI on the transistors
+model-sweeps: model venv
+	$(PYTHON) -m meas.sweeps build/signoff/pirqtank build/sweeps doc/model_sweeps.md
+
 # LU.b and the wide-line spacing rules, measured on the core by our own script
 rules: build/pirqtank_core.gds venv
 	$(PYTHON) layout/rules.py $< --cell pirqtank_core
@@ -84,7 +96,7 @@ crossings: netlists venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest rules signoff

@@ -1,5 +1,6 @@
 pirqtank noise: noise figure at 1.96 GHz, source resistor at 290 K
 .param code=4
+.param rsource=50
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/pirqtank_core.spice
@@ -11,7 +12,7 @@ vport emf 0 dc 0 ac 1
 * ngspice 45 adds tnom in Celsius to the noise temperature of a resistor given an instance temp,
 * so the resistor takes a model with tnom=0.
 .model port_resistor r tnom=0
-rport emf port port_resistor r=50 temp=16.85
+rport emf port port_resistor r={rsource} temp=16.85
 xfix vdd port out_p out_n amplifier_fixture code={code}
 
 .control

@@ -1,5 +1,6 @@
 pirqtank tran: a -40 dBm tone at 1.96 GHz through the whole circuit, and its supply power
 .param code=4
+.param amplitude=6.325m
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/pirqtank_core.spice
@@ -7,7 +8,7 @@ pirqtank tran: a -40 dBm tone at 1.96 GHz through the whole circuit, and its sup
 
 vdd vdd 0 {vdd}
 * -40 dBm available from 50 ohm is 6.32 mV of EMF
-vport emf 0 dc 0 sin(0 6.325m 1.96e9)
+vport emf 0 dc 0 sin(0 {amplitude} 1.96e9)
 rport emf port 50
 xfix vdd port out_p out_n amplifier_fixture code={code}
 

@@ -60,8 +60,9 @@ def spiceinit(folder, osdi=()):
 def bench_deck(bench, run, params=None, amplifier=None):
     """A bench deck on this corner's core, or on the amplifier text given in its place.
 
-    The core's include is replaced by the corner's header and netlist. With amplifier set,
-    the top level's include goes as well and that text (a pirqtank subcircuit) stands in.
+    The corner's header comes first and the core's include gives way to the corner's
+    netlist. With amplifier set, the top level's include goes as well and that text (a
+    pirqtank subcircuit) stands in.
     Each entry of params replaces the deck's own .param line of that name.
     """
     path = ROOT / bench
@@ -69,8 +70,11 @@ def bench_deck(bench, run, params=None, amplifier=None):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read: {error}") from None
-    if not lines or not any(CORE_INCLUDE.match(line) for line in lines):
-        raise MeasurementError(f"{path}: no include of the core to replace")
+    if not lines:
+        raise MeasurementError(f"{path}: empty deck")
+    has_core = any(CORE_INCLUDE.match(line) for line in lines)
+    if amplifier is not None and not has_core:
+        raise MeasurementError(f"{path}: no amplifier for the model to stand in for")
 
     body = []
     for line in lines[1:]:
@@ -86,7 +90,8 @@ def bench_deck(bench, run, params=None, amplifier=None):
         body[hits[0]] = f".param {name}={value}"
 
     cells = [f".include {run.header}"]
-    cells += [f".include {run.netlist}"] if amplifier is None else [amplifier.rstrip()]
+    if has_core:
+        cells += [f".include {run.netlist}"] if amplifier is None else [amplifier.rstrip()]
     return "\n".join([lines[0]] + cells + body) + "\n"
 
 

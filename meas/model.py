@@ -1,0 +1,334 @@
+"""Fit of the Verilog-A model to the extracted transistors at one corner, and both side by side.
+
+The transistors run in the benches' own fixture at codes 0, 4 and 7. The input and output
+admittances and the gain give the linear parameters, the noise at two source resistances
+gives the two noise sources, and the two-tone runs at codes 0 and 4 give the pair's and the
+Q-cell's limits. The model then runs in the same decks, and code 7 shows how well it predicts.
+"""
+
+import math
+import sys
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasurementError, rf, run, spectrum
+from meas.wrdata import read
+
+F0 = 1.96e9
+FIT_BAND = (1.8e9, 2.1e9)
+INPUT_BAND = (1.5e9, 2.4e9)
+FIT_CODES = (0, 4, 7)
+SOURCE_RESISTANCES = (50, 100)
+OSDI = run.ROOT / "build/pirqtank.osdi"
+
+# the iip3 bench's tones and window
+TONES = (1.95e9, 1.97e9)
+PIN_DBM, PIN_LOW_DBM = -40, -45
+WINDOW = (30e-9, 130e-9)
+
+# a fit that moves the IIP3 by less than this is done
+IIP3_TOLERANCE_DB = 0.05
+FIT_STEPS = 8
+
+WRAPPER = """\
+.subckt pirqtank vdd vss in_p in_n out_p out_n iref d2 d1 d0
+nmodel in_p in_n out_p out_n d2 d1 d0 vdd vss pirqtank_fit
+* the reference pin sinks its current near the bias diode's voltage
+riref iref vss 25k
+.ends pirqtank
+"""
+
+
+@dataclass(frozen=True)
+class Parameters:
+    gin: float
+    cin: float
+    lin: float
+    gm: float
+    vp: float
+    rp: float
+    cp: float
+    lp: float
+    gx4: float
+    nx: float
+    vx4: float
+    sv: float = 0.0
+    si: float = 0.0
+
+    def card(self):
+        values = " ".join(f"{field.name}={getattr(self, field.name):.6g}" for field in fields(self))
+        return f".model pirqtank_fit pirqtank {values}\n"
+
+    def amplifier(self):
+        return self.card() + WRAPPER
+
+    def resonance(self):
+        return 1 / (2 * math.pi * math.sqrt(self.lp * self.cp))
+
+    def loaded_q(self):
+        """Q of the tank with the Q-cell at code 4, mixer load left out."""
+        conductance = 1 / self.rp - self.gx4
+        if conductance <= 0:
+            raise MeasurementError("the Q-cell cancels the whole tank loss at code 4")
+        return 1 / (conductance * 2 * math.pi * self.resonance() * self.lp)
+
+
+# linear fits
+
+def _band(freq, band, *vectors):
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 3 or not band[0] <= F0 <= band[1]:
+        raise MeasurementError(f"fewer than 3 sweep points from {band[0]:g} to {band[1]:g} Hz, "
+                               f"or {F0:g} Hz outside")
+    return (freq[inside],) + tuple(vector[inside] for vector in vectors)
+
+
+def fit_shunt(freq, admittance, band=FIT_BAND):
+    """Parallel G, C and L: G as at f0, C and L that match the susceptance over the band.
+
+    The coils' loss grows with frequency, so G is taken where the gain is judged.
+    """
+    freq, admittance = _band(np.asarray(freq, float), band, np.asarray(admittance, complex))
+    omega0, ratio = 2 * np.pi * F0, freq / F0
+    (capacitive, inductive), *_ = np.linalg.lstsq(
+        np.column_stack([ratio, -1 / ratio]), admittance.imag, rcond=None)
+    capacitance, inverse_inductance = capacitive / omega0, inductive * omega0
+    if capacitance <= 0 or inverse_inductance <= 0:
+        raise MeasurementError(
+            f"the admittance is no parallel LC over the band (C {capacitance:.3g} F, "
+            f"1/L {inverse_inductance:.3g} 1/H)")
+    conductance = float(np.interp(F0, freq, admittance.real))
+    return conductance, float(capacitance), float(1 / inverse_inductance)
+
+
+def shunt_admittance(freq, conductance, capacitance, inductance):
+    omega = 2 * np.pi * np.asarray(freq, float)
+    return conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance)
+
+
+def fit_transconductance(freq, gain, side_admittance):
+    """Pair transconductance from the gain and the whole admittance on each output."""
+    freq, gain, side_admittance = _band(np.asarray(freq, float), FIT_BAND,
+                                        np.asarray(gain, complex),
+                                        np.asarray(side_admittance, complex))
+    current = gain * side_admittance
+    if np.mean(current.real) <= 0:
+        raise MeasurementError("the output is not in phase with the input")
+    return float(np.mean(np.abs(current)))
+
+
+def q_cell_growth(gx4, gx7):
+    """Exponent of the Q-cell's conductance against code, from codes 4 and 7."""
+    if not gx4 > 0 or not gx7 > 0:
+        raise MeasurementError(f"the Q-cell adds no conductance (code 4: {gx4:.3g} S, "
+                               f"code 7: {gx7:.3g} S)")
+    return min(max(math.log(gx7 / gx4) / math.log(7 / 4), 0.0), 2.0)
+
+
+def fit_noise(excess, series_excess, shunt_excess):
+    """Series and shunt noise densities that give the transistors' excess noise factor.
+
+    Each argument maps a source resistance to the excess noise factor: the transistors'
+    over the noiseless model's, and the model's for a unit series and a unit shunt density.
+    """
+    resistances = sorted(excess)
+    if len(resistances) < 2:
+        raise MeasurementError("the noise fit needs two source resistances")
+    matrix = np.array([[series_excess[r], shunt_excess[r]] for r in resistances])
+    target = np.array([excess[r] for r in resistances])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if np.all(solution >= 0):
+        return float(solution[0]), float(solution[1])
+
+    # One source alone where the pair would need a negative density.
+    best = None
+    for column in (0, 1):
+        scale = float(matrix[:, column] @ target / (matrix[:, column] @ matrix[:, column]))
+        if scale < 0:
+            continue
+        residual = float(np.sum((matrix[:, column] * scale - target) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, column, scale)
+    if best is None:
+        raise MeasurementError("the transistors' excess noise is negative")
+    densities = [0.0, 0.0]
+    densities[best[1]] = best[2]
+    return tuple(densities)
+
+
+# runs
+
+def _workdir(folder, name, osdi=()):
+    path = Path(folder) / name
+    path.mkdir(exist_ok=True)
+    run.spiceinit(path, osdi)
+    return path
+
+
+def _linear(corner, folder, amplifier=None):
+    """Gain, side input admittance and side output impedance data at each fit code."""
+    deck = run.bench_deck("bench/model/linear.sp", corner, amplifier=amplifier)
+    log = run.simulate(deck, folder, "linear")
+    results = {}
+    for code in FIT_CODES:
+        gain = read(folder / f"gain_code{code}.txt", ("frequency",), ("vin", "vout", "iin"))
+        output = read(folder / f"output_code{code}.txt", ("frequency",), ("vout",))
+        if not np.array_equal(gain["frequency"], output["frequency"]):
+            raise MeasurementError(f"code {code}: gain and output sweeps differ")
+        results[code] = {
+            "frequency": gain["frequency"],
+            "gain": gain["vout"] / gain["vin"],
+            "vin": gain["vin"],
+            "vout": gain["vout"],
+            "input": 2 * gain["iin"] / gain["vin"],
+            "output": 2 / output["vout"],
+        }
+    return results, log
+
+
+def _mixer_load(corner, folder, vout):
+    deck = run.bench_deck("bench/model/load.sp", corner, params={"vout": f"{vout:.6g}"})
+    run.simulate(deck, folder, "load")
+    load = read(folder / "load.txt", ("frequency",), ("yload",))
+    return load["frequency"], load["yload"]
+
+
+def _noise_factor(corner, folder, code, resistance, amplifier=None):
+    deck = run.bench_deck("bench/noise.sp", corner, amplifier=amplifier,
+                          params={"code": code, "rsource": resistance})
+    run.simulate(deck, folder, f"noise_code{code}_r{resistance}")
+    data = read(folder / "noise.txt", ("frequency", "inoise"))
+    return 10 ** (rf.nf_db(data["frequency"], data["inoise"], F0, resistance) / 10)
+
+
+def _iip3(corner, folder, code, amplifier=None):
+    """IIP3 at -40 dBm a tone, and the IM3 slope against the run 5 dB lower."""
+    deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier, params={"code": code})
+    run.simulate(deck, folder, f"iip3_code{code}")
+    intercepts = []
+    for name, pin in (("iip3.txt", PIN_DBM), ("iip3_low.txt", PIN_LOW_DBM)):
+        data = read(folder / name, ("time", "vout"))
+        intercepts.append(spectrum.iip3_dbm(data["time"], data["vout"], *TONES, pin, *WINDOW))
+    slope = spectrum.im3_slope(PIN_DBM, intercepts[0], PIN_LOW_DBM, intercepts[1])
+    return intercepts[0], slope.db_per_db
+
+
+def _fit_limit(measure, start, target):
+    """Secant search in log scale for the limit voltage whose IIP3 is the target."""
+    points = [(math.log(start), measure(start))]
+    guess = math.log(start) + (target - points[0][1]) / 20 * math.log(10)
+    for _ in range(FIT_STEPS):
+        value = measure(math.exp(guess))
+        points.append((guess, value))
+        if abs(value - target) <= IIP3_TOLERANCE_DB:
+            return math.exp(guess)
+        (x0, y0), (x1, y1) = points[-2:]
+        if y1 == y0:
+            break
+        guess = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+    raise MeasurementError(f"no limit voltage gives an IIP3 of {target:.2f} dBm "
+                           f"in {FIT_STEPS} steps (last {points[-1][1]:.2f} dBm)")
+
+
+def _gain_db(data):
+    return rf.gain_db(data["frequency"], data["vout"], data["vin"], F0)
+
+
+def main():
+    corner = run.corner()
+    if not OSDI.exists():
+        raise MeasurementError(f"{OSDI}: compiled model not found (make model)")
+    folder = corner.folder
+    figures = []
+
+    # transistors
+    transistors = _workdir(folder, "transistors")
+    linear, log = _linear(corner, transistors)
+    vout_dc = run.printed(log, ["vout_dc_code4"])["vout_dc_code4"]
+    load_freq, load = _mixer_load(corner, transistors, vout_dc)
+    for code in FIT_CODES:
+        if not np.array_equal(load_freq, linear[code]["frequency"]):
+            raise MeasurementError("the mixer load and the amplifier sweeps differ")
+    noise = {r: _noise_factor(corner, transistors, 4, r) for r in SOURCE_RESISTANCES}
+    iip3 = {code: _iip3(corner, transistors, code) for code in FIT_CODES}
+
+    # linear parameters
+    frequency = linear[4]["frequency"]
+    gin, cin, lin = fit_shunt(frequency, linear[4]["input"], INPUT_BAND)
+    outputs = {code: fit_shunt(frequency, linear[code]["output"] - load) for code in FIT_CODES}
+    tank = outputs[0][0]
+    _, cp, lp = outputs[4]
+    gx4, gx7 = tank - outputs[4][0], tank - outputs[7][0]
+    side = shunt_admittance(frequency, *outputs[4]) + load
+    gm = fit_transconductance(frequency, linear[4]["gain"], side)
+    parameters = Parameters(gin=gin, cin=cin, lin=lin, gm=gm, vp=0.3, rp=1 / tank, cp=cp,
+                            lp=lp, gx4=gx4, nx=q_cell_growth(gx4, gx7), vx4=0.3)
+
+    # noise sources
+    fitting = _workdir(folder, "fit", [OSDI])
+
+    def model_noise(trial, resistance):
+        return _noise_factor(corner, fitting, 4, resistance, trial.amplifier())
+
+    quiet = {r: model_noise(parameters, r) for r in SOURCE_RESISTANCES}
+    unit_series, unit_shunt = 1e-18, 1e-23
+    series = {r: (model_noise(replace(parameters, sv=unit_series), r) - quiet[r]) / unit_series
+              for r in SOURCE_RESISTANCES}
+    shunt = {r: (model_noise(replace(parameters, si=unit_shunt), r) - quiet[r]) / unit_shunt
+             for r in SOURCE_RESISTANCES}
+    sv, si = fit_noise({r: noise[r] - quiet[r] for r in SOURCE_RESISTANCES}, series, shunt)
+    parameters = replace(parameters, sv=sv, si=si)
+
+    # pair's limit at code 0, then the Q-cell's at code 4
+    def pair_iip3(vp):
+        return _iip3(corner, fitting, 0, replace(parameters, vp=vp).amplifier())[0]
+
+    parameters = replace(parameters, vp=_fit_limit(pair_iip3, parameters.vp, iip3[0][0]))
+
+    def cell_iip3(vx4):
+        return _iip3(corner, fitting, 4, replace(parameters, vx4=vx4).amplifier())[0]
+
+    parameters = replace(parameters, vx4=_fit_limit(cell_iip3, parameters.vp, iip3[4][0]))
+    (folder / "pirqtank_fit.spice").write_text(
+        f"* pirqtank model fitted at {corner.name}, written by meas.model\n" + parameters.card())
+
+    # the model in the same decks
+    model = _workdir(folder, "model", [OSDI])
+    amplifier = parameters.amplifier()
+    model_linear, _ = _linear(corner, model, amplifier)
+    for code in FIT_CODES:
+        suffix = "" if code == 4 else f"_code{code}"
+        model_gain, transistor_gain = _gain_db(model_linear[code]), _gain_db(linear[code])
+        model_nf = 10 * math.log10(_noise_factor(corner, model, code, 50, amplifier))
+        model_iip3 = _iip3(corner, model, code, amplifier)[0]
+        figures += [
+            (f"gain_error_db{suffix}", abs(model_gain - transistor_gain)),
+            (f"model_gain_db{suffix}", model_gain),
+            (f"transistor_gain_db{suffix}", transistor_gain),
+            (f"model_nf_db{suffix}", model_nf),
+            (f"model_iip3_dbm{suffix}", model_iip3),
+            (f"transistor_iip3_dbm{suffix}", iip3[code][0]),
+            (f"transistor_im3_slope{suffix}", iip3[code][1]),
+            (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0]),
+        ]
+    figures += [
+        ("transistor_nf_db", 10 * math.log10(noise[50])),
+        ("model_f0_ghz", parameters.resonance() / 1e9),
+        ("model_q", parameters.loaded_q()),
+        ("model_gm_ms", parameters.gm * 1e3),
+        ("model_gx4_ms", parameters.gx4 * 1e3),
+        ("model_vp_mv", parameters.vp * 1e3),
+        ("model_vx4_mv", parameters.vx4 * 1e3),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
