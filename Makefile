@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics layout rules typical crossings test pytest signoff clean
+.PHONY: all venv netlists schematics layout rules typical crossings curves test pytest signoff clean
 
 all: netlists layout doc/pirqtank_core.png typical
 
@@ -80,6 +80,10 @@ crossings: netlists venv
 	  signoff sim crossings/pirqtank.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
 	    || { echo "crossings: $$bench at $$corner missed a row or failed" | tee -a build/crossings.log; failed=1; }; \
 	done; done; grep -E "^[a-z_]+ [a-z_]+( code=[0-9])?: " build/crossings.log; exit $$failed
+
+# datasheet curves from the last sign-off run, or from the signoff sim runs beside it
+curves: venv
+	$(PYTHON) doc/curves.py build/signoff/pirqtank --out doc/curves
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
