@@ -22,7 +22,7 @@ not simulations.
      - high
      - A is the full capacitive divider. Cn equal to Cgd from the opposite output cancels the
        drain term, and Cc is about 25 times Cgs. A is read from the working circuit by .ac.
-     - ac bench writes the coupling gain; ``noise_share`` once the calculation exists
+     - the ac bench writes the coupling gain; ``noise_share`` at every corner
    * - DR2
      - The noise budget left out the coil's own loss noise, which the Q-cell does not cancel.
        With a 2.5 nH load the tank term is 0.65 and the noise figure reaches 5.1 to 5.7 dB at
@@ -36,7 +36,7 @@ not simulations.
      - high
      - The calculation takes every term (tank, Q-cell, RB, source coils) from simulated values.
        The share ratio stays the pair's alone.
-     - ``noise_calc``, not built yet and listed as pending
+     - ``noise_calc`` at every corner; the calc bench prints each term
    * - DR4
      - The plan's tank values did not resonate, and with MIM at most of the tank the cap corners
        move the resonance by about -4.4% and +5%, costing about 3 dB at ss_hot.
@@ -163,9 +163,9 @@ The review of the first circuit and of the revised plan found ten more cases.
    * - DR19
      - The leaf schematics are typed-out grids of symbols, so the topology cannot be read.
      - medium
-     - The leaves are to be drawn in their topology, with the writer and the SPICE copies
-       removed. This belongs with the model and the datasheet and is not done yet.
-     - listed in ``signoff/pending``
+     - The four leaves are drawn in xschem in their topology, with each device's reason beside
+       it, and netlisted by xschem. The writer and the SPICE copies are gone.
+     - LVS of the core against the netlisted leaves; ``tests/test_schematics.py``
    * - DR20
      - Once rows run on the extracted core, a fault that patches only a schematic is not
        simulated, because the layout keeps the old circuit.
@@ -177,8 +177,11 @@ The review of the first circuit and of the revised plan found ten more cases.
      - A calculation that reads a device by its instance name breaks on the extracted core,
        whose devices are renumbered and split.
      - high
-     - Belongs with the noise calculation, which is not built yet.
-     - listed in ``signoff/pending``
+     - The calc bench finds each device's fingers in the extracted netlist by their nets, sums
+       them into one copy, and biases that copy at the extracted circuit's node voltages. It
+       fails when a device is missing. The model bench reads no device at all.
+     - ``noise_share``, ``noise_calc``; the finger-split, missing-device and garbled-netlist
+       cases of ``tests/test_calc.py``
    * - DR22
      - The first revised Q-cell band could not give a 2 dB span at tt.
      - medium
@@ -187,8 +190,9 @@ The review of the first circuit and of the revised plan found ten more cases.
    * - DR23
      - A model whose only cubic term is at the input gives the same IIP3 at every code.
      - medium
-     - Belongs with the Verilog-A model, which is not built yet.
-     - listed in ``signoff/pending``
+     - The Q-cell's conductance has its own tanh limit. The pair's limit is fitted at code 0 and
+       the cell's at code 4, and code 7 is a prediction.
+     - the model bench's IIP3 figures at codes 0, 4 and 7; ``doc/model_sweeps.md``
    * - DR24
      - Benches probed inner nets by their hierarchical names, which a layout fault does not keep.
      - medium

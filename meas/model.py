@@ -27,10 +27,11 @@ OSDI = run.ROOT / "build/pirqtank.osdi"
 TONES = (1.95e9, 1.97e9)
 PIN_DBM, PIN_LOW_DBM = -40, -45
 WINDOW = (30e-9, 130e-9)
+IM3_FREQUENCIES = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 
-# a fit that moves the IIP3 by less than this is done
-IIP3_TOLERANCE_DB = 0.05
-FIT_STEPS = 8
+# limit voltage of the runs that find each tanh's own IM3, and of a tanh left out
+TRIAL_LIMIT = 0.3
+LINEAR_LIMIT = 1e3
 
 WRAPPER = """\
 .subckt pirqtank vdd vss in_p in_n out_p out_n iref d2 d1 d0
@@ -127,30 +128,33 @@ def q_cell_growth(gx4, gx7):
     return min(max(math.log(gx7 / gx4) / math.log(7 / 4), 0.0), 2.0)
 
 
-def fit_noise(excess, series_excess, shunt_excess):
+def fit_noise(excess, series_excess, shunt_excess, reference=50):
     """Series and shunt noise densities that give the transistors' excess noise factor.
 
     Each argument maps a source resistance to the excess noise factor: the transistors'
     over the noiseless model's, and the model's for a unit series and a unit shunt density.
+    Where both densities would not come out positive, because the transistors' two sources
+    are correlated, one source alone meets the reference resistance exactly and the one
+    closer at the other resistance is kept.
     """
     resistances = sorted(excess)
-    if len(resistances) < 2:
-        raise MeasurementError("the noise fit needs two source resistances")
+    if len(resistances) != 2 or reference not in excess:
+        raise MeasurementError(f"the noise fit needs two source resistances, one of {reference} ohm")
     matrix = np.array([[series_excess[r], shunt_excess[r]] for r in resistances])
     target = np.array([excess[r] for r in resistances])
-    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    solution = np.linalg.solve(matrix, target)
     if np.all(solution >= 0):
         return float(solution[0]), float(solution[1])
 
-    # One source alone where the pair would need a negative density.
+    row = resistances.index(reference)
     best = None
     for column in (0, 1):
-        scale = float(matrix[:, column] @ target / (matrix[:, column] @ matrix[:, column]))
+        scale = target[row] / matrix[row, column]
         if scale < 0:
             continue
-        residual = float(np.sum((matrix[:, column] * scale - target) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, column, scale)
+        miss = abs(float(matrix[1 - row, column] * scale - target[1 - row]))
+        if best is None or miss < best[0]:
+            best = (miss, column, float(scale))
     if best is None:
         raise MeasurementError("the transistors' excess noise is negative")
     densities = [0.0, 0.0]
@@ -203,33 +207,37 @@ def _noise_factor(corner, folder, code, resistance, amplifier=None):
     return 10 ** (rf.nf_db(data["frequency"], data["inoise"], F0, resistance) / 10)
 
 
-def _iip3(corner, folder, code, amplifier=None):
-    """IIP3 at -40 dBm a tone, and the IM3 slope against the run 5 dB lower."""
+def _two_tone(corner, folder, code, amplifier=None):
+    """IIP3 at -40 dBm a tone, the IM3 slope against the run 5 dB lower, and both IM3 phasors."""
     deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier, params={"code": code})
     run.simulate(deck, folder, f"iip3_code{code}")
     intercepts = []
     for name, pin in (("iip3.txt", PIN_DBM), ("iip3_low.txt", PIN_LOW_DBM)):
         data = read(folder / name, ("time", "vout"))
         intercepts.append(spectrum.iip3_dbm(data["time"], data["vout"], *TONES, pin, *WINDOW))
+        if pin == PIN_DBM:
+            products = np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
+                                 for frequency in IM3_FREQUENCIES])
     slope = spectrum.im3_slope(PIN_DBM, intercepts[0], PIN_LOW_DBM, intercepts[1])
-    return intercepts[0], slope.db_per_db
+    return intercepts[0], slope.db_per_db, products
 
 
-def _fit_limit(measure, start, target):
-    """Secant search in log scale for the limit voltage whose IIP3 is the target."""
-    points = [(math.log(start), measure(start))]
-    guess = math.log(start) + (target - points[0][1]) / 20 * math.log(10)
-    for _ in range(FIT_STEPS):
-        value = measure(math.exp(guess))
-        points.append((guess, value))
-        if abs(value - target) <= IIP3_TOLERANCE_DB:
-            return math.exp(guess)
-        (x0, y0), (x1, y1) = points[-2:]
-        if y1 == y0:
-            break
-        guess = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
-    raise MeasurementError(f"no limit voltage gives an IIP3 of {target:.2f} dBm "
-                           f"in {FIT_STEPS} steps (last {points[-1][1]:.2f} dBm)")
+def fit_limit(target, quiet, trial, trial_limit=TRIAL_LIMIT):
+    """Limit voltage of a tanh whose IM3 turns the quiet run's products into the target's.
+
+    IM3 products add as phasors at these levels, and a tanh's grow as 1/limit^2, so the
+    trial run (the tanh at trial_limit) gives its products for a unit of 1/limit^2. The
+    fixture's mixer load has IM3 of its own, which the quiet run (no tanh) holds.
+    """
+    target, quiet, trial = (np.asarray(value, complex) for value in (target, quiet, trial))
+    unit = (trial - quiet) * trial_limit ** 2
+    size = float(np.sum(np.abs(unit) ** 2))
+    if size == 0:
+        raise MeasurementError("the tanh adds no IM3")
+    inverse_square = float(np.sum(((target - quiet) * np.conj(unit)).real)) / size
+    if not inverse_square > 0:
+        raise MeasurementError("the transistors' IM3 needs no compression from this tanh")
+    return 1 / math.sqrt(inverse_square)
 
 
 def _gain_db(data):
@@ -252,7 +260,7 @@ def main():
         if not np.array_equal(load_freq, linear[code]["frequency"]):
             raise MeasurementError("the mixer load and the amplifier sweeps differ")
     noise = {r: _noise_factor(corner, transistors, 4, r) for r in SOURCE_RESISTANCES}
-    iip3 = {code: _iip3(corner, transistors, code) for code in FIT_CODES}
+    iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
 
     # linear parameters
     frequency = linear[4]["frequency"]
@@ -281,16 +289,16 @@ def main():
     sv, si = fit_noise({r: noise[r] - quiet[r] for r in SOURCE_RESISTANCES}, series, shunt)
     parameters = replace(parameters, sv=sv, si=si)
 
-    # pair's limit at code 0, then the Q-cell's at code 4
-    def pair_iip3(vp):
-        return _iip3(corner, fitting, 0, replace(parameters, vp=vp).amplifier())[0]
+    # pair's limit from code 0, then the Q-cell's from code 4
+    def products(code, vp, vx4):
+        trial = replace(parameters, vp=vp, vx4=vx4).amplifier()
+        return _two_tone(corner, fitting, code, trial)[2]
 
-    parameters = replace(parameters, vp=_fit_limit(pair_iip3, parameters.vp, iip3[0][0]))
-
-    def cell_iip3(vx4):
-        return _iip3(corner, fitting, 4, replace(parameters, vx4=vx4).amplifier())[0]
-
-    parameters = replace(parameters, vx4=_fit_limit(cell_iip3, parameters.vp, iip3[4][0]))
+    off = LINEAR_LIMIT
+    vp = fit_limit(iip3[0][2], products(0, off, off), products(0, TRIAL_LIMIT, off))
+    quiet = products(4, vp, off)
+    vx4 = fit_limit(iip3[4][2], quiet, products(4, vp, TRIAL_LIMIT))
+    parameters = replace(parameters, vp=vp, vx4=vx4)
     (folder / "pirqtank_fit.spice").write_text(
         f"* pirqtank model fitted at {corner.name}, written by meas.model\n" + parameters.card())
 
@@ -302,7 +310,7 @@ def main():
         suffix = "" if code == 4 else f"_code{code}"
         model_gain, transistor_gain = _gain_db(model_linear[code]), _gain_db(linear[code])
         model_nf = 10 * math.log10(_noise_factor(corner, model, code, 50, amplifier))
-        model_iip3 = _iip3(corner, model, code, amplifier)[0]
+        model_iip3 = _two_tone(corner, model, code, amplifier)[0]
         figures += [
             (f"gain_error_db{suffix}", abs(model_gain - transistor_gain)),
             (f"model_gain_db{suffix}", model_gain),

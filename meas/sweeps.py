@@ -88,7 +88,7 @@ def main(argv=None):
     for name in CORNERS:
         corner, amplifier = _corner(options.run_folder, name, options.work)
         gains[name] = [_cell(tone_gain_db, corner, amplifier, code, -40) for code in CODES]
-        intercepts[name] = [_cell(lambda code: model._iip3(corner, corner.folder, code, amplifier)[0],
+        intercepts[name] = [_cell(lambda code: model._two_tone(corner, corner.folder, code, amplifier)[0],
                                   code) for code in CODES]
         if name == "tt":
             compression = _cell(compression_dbm, corner, amplifier)

@@ -89,11 +89,13 @@ def test_noise_fit_with_one_source_alone(sv, si):
     assert model.fit_noise(excess(sv, si), SERIES, SHUNT) == pytest.approx((sv, si), abs=1e-30)
 
 
-def test_noise_fit_falls_back_to_one_source():
-    # the exact pair would need a negative shunt density
-    target = excess(2e-18, -2e-24)
-    sv, si = model.fit_noise(target, SERIES, SHUNT)
-    assert si == 0 and sv > 0
+@pytest.mark.parametrize("sv, si", [(2e-18, -2e-24), (-1e-19, 1e-23)])
+def test_noise_fit_falls_back_to_one_source_at_50_ohm(sv, si):
+    # the exact pair would need a negative density; 50 ohm is still met exactly
+    target = excess(sv, si)
+    fitted = model.fit_noise(target, SERIES, SHUNT)
+    assert min(fitted) == 0 and max(fitted) > 0
+    assert SERIES[50] * fitted[0] + SHUNT[50] * fitted[1] == pytest.approx(target[50])
 
 
 def test_noise_fit_refuses_negative_excess():
@@ -106,19 +108,41 @@ def test_noise_fit_needs_two_resistances():
         model.fit_noise({50: 0.5}, SERIES, SHUNT)
 
 
-# limit search
+# limit fit: IM3 phasors add, a tanh's grow as 1/limit^2
 
-def test_limit_search_on_a_cubic():
-    # IIP3 grows 20 dB a decade of limit voltage, as a cubic's does
-    def measure(limit):
-        return -2.0 + 20 * math.log10(limit / 0.25)
-
-    assert model._fit_limit(measure, 0.3, -9.0) == pytest.approx(0.25 * 10 ** (-7 / 20), rel=1e-3)
+QUIET = np.array([2e-6 + 1e-6j, -1.5e-6 + 0.5e-6j])
+UNIT = np.array([-3e-7 + 4e-7j, 2e-7 - 3e-7j])
 
 
-def test_limit_search_gives_up_when_out_of_reach():
-    with pytest.raises(MeasurementError, match="no limit voltage"):
-        model._fit_limit(lambda limit: -3.0 + 0 * limit, 0.3, -9.0)
+def products(limit):
+    return QUIET + UNIT / limit ** 2
+
+
+def test_limit_fit_returns_the_limit():
+    assert model.fit_limit(products(0.45), QUIET, products(0.3), 0.3) == pytest.approx(0.45)
+
+
+def test_limit_fit_against_the_fixture_alone():
+    # with no IM3 of the fixture's own the answer is the same
+    fitted = model.fit_limit(UNIT / 0.45 ** 2, 0 * QUIET, UNIT / 0.3 ** 2, 0.3)
+    assert fitted == pytest.approx(0.45)
+
+
+def test_limit_fit_where_the_tanh_cancels_the_fixture():
+    # a tanh opposing the fixture's IM3 lowers the products before it raises them
+    quiet = -UNIT / 0.5 ** 2
+    target = quiet + UNIT / 0.2 ** 2
+    assert model.fit_limit(target, quiet, quiet + UNIT / 0.3 ** 2, 0.3) == pytest.approx(0.2)
+
+
+def test_limit_fit_refuses_an_expanding_tanh():
+    with pytest.raises(MeasurementError, match="no compression"):
+        model.fit_limit(QUIET - UNIT, QUIET, products(0.3), 0.3)
+
+
+def test_limit_fit_refuses_a_tanh_without_effect():
+    with pytest.raises(MeasurementError, match="no IM3"):
+        model.fit_limit(products(0.45), QUIET, QUIET, 0.3)
 
 
 # parameters

@@ -110,7 +110,8 @@ match and the noise share need, and the worst S11 stays at -12.8 dB, so Cc was k
 ## Extracted rsil shorter than drawn
 Magic extracts the 20-finger RB meander as l = 26.15 um with 19 bends against the schematic's
 27.1 um, and RF as 34.25 um against 35 um. LVS does not compare resistor bodies, so both match,
-and the extracted RB simulates about 3% below the schematic's 7.6 kohm. The rows on the
+and the extracted RB reads 7.25 kohm at tt against the schematic's 7.50 kohm, 3% lower
+(DC runs of copies of both in the calc bench). The rows on the
 extracted core carry that difference.
 
 ## A core configuration with only an area row
@@ -118,3 +119,37 @@ extracted core carry that difference.
 while the area was the only row of our own. The core's configuration now also runs a balance
 bench on the extracted core in its fixture, whose common-mode output is 85 dB below the
 differential output at tt.
+
+## The model would not find its operating point
+The first model in the bench's fixture stopped on a singular matrix at the balun's secondary. Its
+input coils were pure inductors from each input to vss, so with the balun's secondary across the
+inputs they formed a loop of inductors, which has no unique DC current. Every coil of the model
+now carries a 1 milliohm DC resistance (`rdc`), far below its reactance at 1.96 GHz.
+
+## The admittance fit found no inductor
+The least-squares fit of C and 1/L returned 1/L near zero. Its two columns, omega and 1/omega,
+are 20 decades apart, so the solver's cut-off treated the second as noise. The fit now works in
+f/f0 and f0/f, and scales back.
+
+## The input is no parallel LC near the tank's peak
+Over 1.8 to 2.1 GHz the input susceptance jumps where the output tank resonates, because the
+input conductance depends on the load through the pair's gds. A parallel LC fitted there came out
+with a negative inductance. The input is fitted over the whole 1.5 to 2.4 GHz sweep, and the gain
+at the pins does not depend on the input elements.
+
+## Model gain 0.3 dB off from a mean conductance
+The coils' series resistance makes the output conductance fall with frequency (2.25 mS at 1.8 GHz
+to 1.62 mS at 2.1 GHz at ss_hot). Its mean over the band put the model's tank loss 3% high at
+1.96 GHz. The fit takes each conductance at 1.96 GHz and fits only C and L over the band.
+
+## Model noise figure 0.26 dB low at ss_hot
+The transistors' noise at 50 and 100 ohm wanted a negative shunt density, because their series
+and shunt noise are correlated and the model's two sources are not. The fit's fallback split the
+error between both resistances. It now meets 50 ohm exactly with the one source that lands
+closer at 100 ohm.
+
+## A pure tanh read 0.15 dB of IM3 too little
+The known-answer run of the model's pair (two 10 mV tones, IM3 of -67.96 dBc expected) read
+-68.10 dBc with the benches' 10 ps step. The test deck uses a 2 ps step and reads within 0.01 dB.
+The benches keep 10 ps, and the model's limits are fitted to the transistors through the same
+deck and step.

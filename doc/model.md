@@ -1,0 +1,58 @@
+# The behavioural model
+
+`model/pirqtank.va` stands in for the amplifier with its four coils, between the bench's
+balun and the mixer load. It is continuous-time Verilog-A for OpenVAF, and `make model`
+compiles it to `build/pirqtank.osdi`. Its pins are the RF pins, the code pins, vdd and vss.
+
+## Equations
+
+Each side is a shunt element to its rail, and the pair and the Q-cell act on the differential
+voltages.
+
+| part | equation | parameters |
+|---|---|---|
+| input, each side to vss | i = gin v + cin dv/dt + (coil of lin) | gin, cin, lin |
+| pair | i(out_n to out_p) = gm vp tanh((v(in_p, in_n) + vn) / vp) / 2 | gm, vp |
+| tank, each side to vdd | i = v / rp + cp dv/dt + (coil of lp) | rp, cp, lp |
+| Q-cell | i(out_p to out_n) = -gx vx tanh(v(out_p, out_n) / vx) / 2 | gx4, nx, vx4 |
+| code | gx = gx4 (code/4)^nx, vx = vx4 (code/4)^(1-nx) | |
+| noise | vn, a series voltage of density sv; a shunt current of density si between the inputs | sv, si |
+
+The code is read from the d2, d1 and d0 pins against half the supply, as the circuit reads it.
+The Q-cell's conductance grows as code^nx, and its limit voltage as code^(1-nx). A cell in
+strong inversion has nx near 0.5 and a limit that grows as the square root of its current; one
+in weak inversion has nx near 1 and a fixed limit. Each tanh has a cubic term of 1/3 v^3/limit^2,
+so the IIP3 of either part alone sits at an input swing of twice its limit.
+
+Each coil is written with its current on an internal node, and carries a DC resistance of
+1 milliohm so that a loop through the balun's secondary stays solvable.
+
+## The fit
+
+The model bench (`python3 -m meas.model`) fits one parameter set at each corner, from the
+extracted core in the same fixture:
+
+1. `bench/model/linear.sp` takes the gain, the input current and the output impedance at codes
+   0, 4 and 7. `bench/model/load.sp` takes the mixer load's own admittance, which is removed
+   from the output.
+2. Each side's input and output admittance is fitted as a parallel G, C and L. G is taken at
+   1.96 GHz, and C and L over 1.8 to 2.1 GHz (the input over the whole 1.5 to 2.4 GHz sweep).
+   rp comes from code 0, gx4 and nx from the conductance that codes 4 and 7 take away, and gm
+   from the gain at code 4 over 1.8 to 2.1 GHz.
+3. `bench/noise.sp` runs at code 4 from 50 and 100 ohm. sv and si are solved so that the
+   model's noise factor meets both, or 50 ohm alone with one source where the pair would need a
+   negative density.
+4. `bench/iip3.sp` runs at codes 0, 4 and 7. vp is searched until the model's IIP3 at code 0
+   meets the transistors', then vx4 at code 4.
+5. The model runs the same decks at codes 0, 4 and 7 and prints its gain, noise figure and IIP3
+   beside the transistors'. The fitted card is left in the run folder as `pirqtank_fit.spice`.
+
+Code 7's gain and IIP3 are predictions of the model, and code 0's gain is one as well, since gm
+and the input come from code 4.
+
+## What the model leaves out
+
+The model is unilateral, so the input admittance does not follow the code as the circuit's does
+(the pair's gds ties it to the load). Its noise is input-referred, so its noise figure is the
+same at every code. The tank's loss is a constant conductance, met at 1.96 GHz, where the coils'
+series loss falls with frequency.
