@@ -235,9 +235,9 @@ def fit_limit(target, quiet, trial, trial_limit=TRIAL_LIMIT):
     if size == 0:
         raise MeasurementError("the tanh adds no IM3")
     inverse_square = float(np.sum(((target - quiet) * np.conj(unit)).real)) / size
-    if not inverse_square > 0:
-        raise MeasurementError("the transistors' IM3 needs no compression from this tanh")
-    return 1 / math.sqrt(inverse_square)
+
+    # Products that this tanh would only make worse leave it linear.
+    return 1 / math.sqrt(max(inverse_square, LINEAR_LIMIT ** -2))
 
 
 def _gain_db(data):

@@ -135,9 +135,8 @@ def test_limit_fit_where_the_tanh_cancels_the_fixture():
     assert model.fit_limit(target, quiet, quiet + UNIT / 0.3 ** 2, 0.3) == pytest.approx(0.2)
 
 
-def test_limit_fit_refuses_an_expanding_tanh():
-    with pytest.raises(MeasurementError, match="no compression"):
-        model.fit_limit(QUIET - UNIT, QUIET, products(0.3), 0.3)
+def test_limit_fit_leaves_a_needless_tanh_linear():
+    assert model.fit_limit(QUIET - UNIT, QUIET, products(0.3), 0.3) == model.LINEAR_LIMIT
 
 
 def test_limit_fit_refuses_a_tanh_without_effect():
