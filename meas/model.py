@@ -207,18 +207,25 @@ def _noise_factor(corner, folder, code, resistance, amplifier=None):
     return 10 ** (rf.nf_db(data["frequency"], data["inoise"], F0, resistance) / 10)
 
 
+class Unreadable(MeasurementError):
+    """A two-tone run whose products cannot be read, as in a circuit with almost no gain."""
+
+
 def _two_tone(corner, folder, code, amplifier=None):
     """IIP3 at -40 dBm a tone, the IM3 slope against the run 5 dB lower, and both IM3 phasors."""
     deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier, params={"code": code})
     run.simulate(deck, folder, f"iip3_code{code}")
     intercepts = []
-    for name, pin in (("iip3.txt", PIN_DBM), ("iip3_low.txt", PIN_LOW_DBM)):
-        data = read(folder / name, ("time", "vout"))
-        intercepts.append(spectrum.iip3_dbm(data["time"], data["vout"], *TONES, pin, *WINDOW))
-        if pin == PIN_DBM:
-            products = np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
-                                 for frequency in IM3_FREQUENCIES])
-    slope = spectrum.im3_slope(PIN_DBM, intercepts[0], PIN_LOW_DBM, intercepts[1])
+    try:
+        for name, pin in (("iip3.txt", PIN_DBM), ("iip3_low.txt", PIN_LOW_DBM)):
+            data = read(folder / name, ("time", "vout"))
+            intercepts.append(spectrum.iip3_dbm(data["time"], data["vout"], *TONES, pin, *WINDOW))
+            if pin == PIN_DBM:
+                products = np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
+                                     for frequency in IM3_FREQUENCIES])
+        slope = spectrum.im3_slope(PIN_DBM, intercepts[0], PIN_LOW_DBM, intercepts[1])
+    except MeasurementError as error:
+        raise Unreadable(f"code {code}: {error}") from None
     return intercepts[0], slope.db_per_db, products
 
 
@@ -244,12 +251,51 @@ def _gain_db(data):
     return rf.gain_db(data["frequency"], data["vout"], data["vin"], F0)
 
 
+def _fit_linear(linear, load):
+    frequency = linear[4]["frequency"]
+    gin, cin, lin = fit_shunt(frequency, linear[4]["input"], INPUT_BAND)
+    outputs = {code: fit_shunt(frequency, linear[code]["output"] - load) for code in FIT_CODES}
+    tank = outputs[0][0]
+    _, cp, lp = outputs[4]
+    gx4, gx7 = tank - outputs[4][0], tank - outputs[7][0]
+    side = shunt_admittance(frequency, *outputs[4]) + load
+    gm = fit_transconductance(frequency, linear[4]["gain"], side)
+    return Parameters(gin=gin, cin=cin, lin=lin, gm=gm, vp=LINEAR_LIMIT, rp=1 / tank, cp=cp,
+                      lp=lp, gx4=gx4, nx=q_cell_growth(gx4, gx7), vx4=LINEAR_LIMIT)
+
+
+def _fit_noise(corner, folder, parameters, noise):
+    def model_noise(trial, resistance):
+        return _noise_factor(corner, folder, 4, resistance, trial.amplifier())
+
+    quiet = {r: model_noise(parameters, r) for r in SOURCE_RESISTANCES}
+    unit_series, unit_shunt = 1e-18, 1e-23
+    series = {r: (model_noise(replace(parameters, sv=unit_series), r) - quiet[r]) / unit_series
+              for r in SOURCE_RESISTANCES}
+    shunt = {r: (model_noise(replace(parameters, si=unit_shunt), r) - quiet[r]) / unit_shunt
+             for r in SOURCE_RESISTANCES}
+    sv, si = fit_noise({r: noise[r] - quiet[r] for r in SOURCE_RESISTANCES}, series, shunt)
+    return replace(parameters, sv=sv, si=si)
+
+
+def _fit_limits(corner, folder, parameters, iip3):
+    """The pair's limit from code 0, then the Q-cell's from code 4."""
+    def products(code, vp, vx4):
+        trial = replace(parameters, vp=vp, vx4=vx4).amplifier()
+        return _two_tone(corner, folder, code, trial)[2]
+
+    off = LINEAR_LIMIT
+    vp = fit_limit(iip3[0][2], products(0, off, off), products(0, TRIAL_LIMIT, off))
+    quiet = products(4, vp, off)
+    vx4 = fit_limit(iip3[4][2], quiet, products(4, vp, TRIAL_LIMIT))
+    return replace(parameters, vp=vp, vx4=vx4)
+
+
 def main():
     corner = run.corner()
     if not OSDI.exists():
         raise MeasurementError(f"{OSDI}: compiled model not found (make model)")
     folder = corner.folder
-    figures = []
 
     # transistors
     transistors = _workdir(folder, "transistors")
@@ -260,45 +306,20 @@ def main():
         if not np.array_equal(load_freq, linear[code]["frequency"]):
             raise MeasurementError("the mixer load and the amplifier sweeps differ")
     noise = {r: _noise_factor(corner, transistors, 4, r) for r in SOURCE_RESISTANCES}
-    iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
 
-    # linear parameters
-    frequency = linear[4]["frequency"]
-    gin, cin, lin = fit_shunt(frequency, linear[4]["input"], INPUT_BAND)
-    outputs = {code: fit_shunt(frequency, linear[code]["output"] - load) for code in FIT_CODES}
-    tank = outputs[0][0]
-    _, cp, lp = outputs[4]
-    gx4, gx7 = tank - outputs[4][0], tank - outputs[7][0]
-    side = shunt_admittance(frequency, *outputs[4]) + load
-    gm = fit_transconductance(frequency, linear[4]["gain"], side)
-    parameters = Parameters(gin=gin, cin=cin, lin=lin, gm=gm, vp=0.3, rp=1 / tank, cp=cp,
-                            lp=lp, gx4=gx4, nx=q_cell_growth(gx4, gx7), vx4=0.3)
+    # A circuit with almost no gain leaves its IM3 in the simulation's floor. The model is then
+    # fitted without its limits, and model_limits_fitted = 0 says so.
+    try:
+        iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
+    except Unreadable as error:
+        iip3 = None
+        print(f"model: limits not fitted, two-tone run unreadable at {error}", file=sys.stderr)
 
-    # noise sources
+    # fit
     fitting = _workdir(folder, "fit", [OSDI])
-
-    def model_noise(trial, resistance):
-        return _noise_factor(corner, fitting, 4, resistance, trial.amplifier())
-
-    quiet = {r: model_noise(parameters, r) for r in SOURCE_RESISTANCES}
-    unit_series, unit_shunt = 1e-18, 1e-23
-    series = {r: (model_noise(replace(parameters, sv=unit_series), r) - quiet[r]) / unit_series
-              for r in SOURCE_RESISTANCES}
-    shunt = {r: (model_noise(replace(parameters, si=unit_shunt), r) - quiet[r]) / unit_shunt
-             for r in SOURCE_RESISTANCES}
-    sv, si = fit_noise({r: noise[r] - quiet[r] for r in SOURCE_RESISTANCES}, series, shunt)
-    parameters = replace(parameters, sv=sv, si=si)
-
-    # pair's limit from code 0, then the Q-cell's from code 4
-    def products(code, vp, vx4):
-        trial = replace(parameters, vp=vp, vx4=vx4).amplifier()
-        return _two_tone(corner, fitting, code, trial)[2]
-
-    off = LINEAR_LIMIT
-    vp = fit_limit(iip3[0][2], products(0, off, off), products(0, TRIAL_LIMIT, off))
-    quiet = products(4, vp, off)
-    vx4 = fit_limit(iip3[4][2], quiet, products(4, vp, TRIAL_LIMIT))
-    parameters = replace(parameters, vp=vp, vx4=vx4)
+    parameters = _fit_noise(corner, fitting, _fit_linear(linear, load), noise)
+    if iip3 is not None:
+        parameters = _fit_limits(corner, fitting, parameters, iip3)
     (folder / "pirqtank_fit.spice").write_text(
         f"* pirqtank model fitted at {corner.name}, written by meas.model\n" + parameters.card())
 
@@ -306,21 +327,25 @@ def main():
     model = _workdir(folder, "model", [OSDI])
     amplifier = parameters.amplifier()
     model_linear, _ = _linear(corner, model, amplifier)
+    figures = [("model_limits_fitted", 0 if iip3 is None else 1)]
     for code in FIT_CODES:
         suffix = "" if code == 4 else f"_code{code}"
         model_gain, transistor_gain = _gain_db(model_linear[code]), _gain_db(linear[code])
-        model_nf = 10 * math.log10(_noise_factor(corner, model, code, 50, amplifier))
-        model_iip3 = _two_tone(corner, model, code, amplifier)[0]
         figures += [
             (f"gain_error_db{suffix}", abs(model_gain - transistor_gain)),
             (f"model_gain_db{suffix}", model_gain),
             (f"transistor_gain_db{suffix}", transistor_gain),
-            (f"model_nf_db{suffix}", model_nf),
-            (f"model_iip3_dbm{suffix}", model_iip3),
-            (f"transistor_iip3_dbm{suffix}", iip3[code][0]),
-            (f"transistor_im3_slope{suffix}", iip3[code][1]),
-            (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0]),
+            (f"model_nf_db{suffix}", 10 * math.log10(_noise_factor(corner, model, code, 50,
+                                                                   amplifier))),
         ]
+        if iip3 is not None:
+            model_iip3 = _two_tone(corner, model, code, amplifier)[0]
+            figures += [
+                (f"model_iip3_dbm{suffix}", model_iip3),
+                (f"transistor_iip3_dbm{suffix}", iip3[code][0]),
+                (f"transistor_im3_slope{suffix}", iip3[code][1]),
+                (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0]),
+            ]
     figures += [
         ("transistor_nf_db", 10 * math.log10(noise[50])),
         ("model_f0_ghz", parameters.resonance() / 1e9),
