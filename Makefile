@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics layout rules typical crossings test pytest signoff clean
+.PHONY: all venv netlists schematic-pictures layout rules typical crossings test pytest signoff clean
 
 all: netlists layout doc/pirqtank_core.png typical
 
@@ -22,12 +22,6 @@ $(VENV)/.ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
-
-# schematics typed out from their sources
-schematics: $(LEAVES:%=xschem/%.sch)
-
-xschem/%.sch: xschem/source/%.spice xschem/draw.py | venv
-	$(PYTHON) xschem/draw.py $<
 
 # leaf netlists, and the core built from them for LVS and extraction
 netlists: $(LEAVES:%=build/%.spice) build/pirqtank_core.spice
@@ -43,6 +37,64 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $<
 	@test -s $@
 	@if grep -q "IS MISSING" $@; then echo "$@: xschem did not find a symbol"; rm -f $@; exit 1; fi
+
+# leaf schematics as pictures, exported by xschem as SVG without a display
+schematic-pictures: $(LEAVES:%=doc/schematic_%.png)
+
+define PICTURE_SCRIPT
+# The kit's cap and rsil symbols print their values through expressions that cannot read 21.6u,
+# so the values are worked out here.
+proc ev {args} {
+  set expression [join $$args]
+  regsub -all {([0-9.])u\M} $$expression {\1e-6} expression
+  if {[catch {uplevel #0 expr $$expression} result]} {return $$args}
+  return [to_eng $$result]
+}
+foreach {name symbol type} [xschem instance_list] {
+  if {$$symbol ne "sg13g2_pr/rsil.sym"} continue
+  regexp {expr_eng\((.*)\)} [xschem getprop symbol $$symbol template] -> expression
+  foreach key {w l b m} {
+    regsub {u$$} [xschem getprop instance $$name $$key] {e-6} value
+    regsub -all @$$key $$expression $$value expression
+  }
+  xschem setprop instance $$name value [to_eng $$expression] fast
+}
+
+# xschem leaves free text out of the drawing box, so the box is widened for the title and notes.
+xschem select_all
+lassign [xschem get bbox_selected] x1 y1 x2 y2
+xschem unselect_all
+set x1 [expr {$$x1 - 80}]
+set y1 [expr {$$y1 - 160}]
+set x2 [expr {$$x2 + 80}]
+set y2 [expr {$$y2 + 60}]
+set svg $$env(SVG)
+xschem print svg $$svg [expr {int(1.5 * ($$x2 - $$x1))}] [expr {int(1.5 * ($$y2 - $$y1))}] $$x1 $$y1 $$x2 $$y2
+
+# ImageMagick stops on the style classes of a large SVG, so every element gets its style written out.
+set handle [open $$svg]
+set text [read $$handle]
+close $$handle
+foreach {all class style} [regexp -all -inline {\.(l[0-9]+)\{([^\}]*)\}} $$text] {
+  set style [string trim [regsub -all {\s+} $$style { }]]
+  set text [string map [list "class=\"$$class\" style=\"" "style=\"$$style " "class=\"$$class\"" "style=\"$$style\""] $$text]
+}
+set handle [open $$svg w]
+puts -nonewline $$handle $$text
+close $$handle
+exit
+endef
+
+# $(file) runs when the recipe is expanded, before any of its lines, so the folder is made the same way.
+build/pictures/export.tcl: Makefile
+	$(shell mkdir -p $(@D))$(file >$@,$(PICTURE_SCRIPT))
+
+doc/schematic_%.png: xschem/%.sch build/pictures/export.tcl
+	@mkdir -p $(HOME)/.xschem
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) SVG=build/pictures/$*.svg xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0' --script build/pictures/export.tcl $<
+	@test -s build/pictures/$*.svg
+	convert -font DejaVu-Sans build/pictures/$*.svg -background white -flatten -colors 32 PNG8:$@
 
 # the drawn core, from the kit's generators sized by the leaf netlists
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -1,32 +1,18 @@
-"""The typed-out schematics netlist back to their sources."""
+"""Checks on the leaf schematics in xschem/."""
+import math
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "xschem"))
-import draw  # noqa: E402
-
 LEAVES = ["cg_pair", "qcell", "dac", "bias"]
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rsil", "cap_cmim"}
 
-
-def devices(text):
-    found = {}
-    for line in text.splitlines():
-        code = line.split(";")[0].strip()
-        if not code or code[0] not in "Xx":
-            continue
-        words = code.split()
-        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
-        params.pop("m", None)
-        params.setdefault("b", "0") if "rsil" in words else None
-        nodes = [word for word in words[1:] if "=" not in word]
-        found[words[0].upper()] = (tuple(nodes), tuple(sorted(params.items())))
-    return found
+# a size note counts as beside its device within this many xschem units, about three symbol heights
+NOTE_DISTANCE = 200
 
 
 def netlist(schematic, folder):
@@ -42,25 +28,52 @@ def netlist(schematic, folder):
     return (folder / "out.spice").read_text()
 
 
-@pytest.mark.parametrize("leaf", LEAVES)
-def test_committed_schematic_is_typed_out_from_source(leaf, tmp_path):
-    source = ROOT / "xschem/source" / f"{leaf}.spice"
-    draw.draw(source, tmp_path / f"{leaf}.sch")
-    assert (tmp_path / f"{leaf}.sch").read_text() == (ROOT / "xschem" / f"{leaf}.sch").read_text()
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    found = {}
+    for leaf in LEAVES:
+        folder = tmp_path_factory.mktemp(leaf)
+        found[leaf] = netlist(ROOT / "xschem" / f"{leaf}.sch", folder)
+    return found
+
+
+def core_instances():
+    found = {}
+    for line in (ROOT / "netlist/pirqtank_core.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            found[words[-1]] = words[1:-1]
+    return found
 
 
 @pytest.mark.parametrize("leaf", LEAVES)
-def test_schematic_netlists_to_source_devices(leaf, tmp_path):
-    source = (ROOT / "xschem/source" / f"{leaf}.spice").read_text()
-    text = netlist(ROOT / "xschem" / f"{leaf}.sch", tmp_path)
-    assert "IS MISSING" not in text
-    ports = re.search(r"^\.subckt\s+(.*)$", source, re.M | re.I).group(1).split()
-    assert re.search(r"^\.subckt\s+(.*)$", text, re.M).group(1).split() == ports
-    assert devices(text) == devices(source)
+def test_schematic_finds_every_symbol(leaf, netlists):
+    assert "IS MISSING" not in netlists[leaf]
 
 
-def test_unknown_device_is_refused(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text("* bad\n.subckt bad a b\nXQ1 a b nokit_device w=1u\n.ends\n")
-    with pytest.raises(SystemExit):
-        draw.parse(bad)
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_ports_in_core_instance_order(leaf, netlists):
+    ports = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", netlists[leaf], re.M | re.I)
+    assert ports.group(1) == leaf
+    assert ports.group(2).split() == core_instances()[leaf]
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_every_device_is_a_kit_device(leaf, netlists):
+    devices = [line.split() for line in netlists[leaf].splitlines()
+               if line.strip() and line[0] not in "*.+"]
+    assert devices
+    for words in devices:
+        assert words[0][0] in "Xx", words
+        assert KIT_DEVICES & set(words), words
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_size_note_beside_every_device(leaf):
+    text = (ROOT / "xschem" / f"{leaf}.sch").read_text()
+    devices = re.findall(r"^C \{sg13g2_pr/[^}]*\} (\S+) (\S+) \d \d \{name=(\S+)", text, re.M)
+    notes = [(float(x), float(y)) for x, y in re.findall(r"^T \{.*?\} (\S+) (\S+) ", text, re.M | re.S)]
+    assert devices
+    for x, y, name in devices:
+        nearest = min(math.hypot(float(x) - nx, float(y) - ny) for nx, ny in notes)
+        assert nearest <= NOTE_DISTANCE, f"{name}: nearest note {nearest:.0f} away"

@@ -4,29 +4,54 @@ K {}
 V {}
 S {}
 E {}
-T {qcell: cross-coupled NMOS that cancels part of the tank loss, 70 uA a side at code 4} 0 -200 0 0 0.5 0.5 {}
-T {Typed out by xschem/draw.py from xschem/source/qcell.spice. Edit the source, not this file.} 0 -150 0 0 0.3 0.3 {}
-C {iopin.sym} -300 0 0 0 {name=p1 lab=out_p}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=out_n}
-C {iopin.sym} -300 80 0 0 {name=p3 lab=tail}
-C {iopin.sym} -300 120 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MX1 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=out_p}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=out_n}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {0.47 mS at 70 uA, x near 0.2 at code 4, overdrive near 0.25 V for IIP3} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MX2 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=out_n}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=out_p}
-C {lab_pin.sym} 540 30 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vss}
-T {matched to MX1, interleaved ABBA} 580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CT1 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=out_p}
-C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=out_n}
-T {365 fF tank trim, puts the extracted peak at 1.96 GHz, top plate on out_p} 1100 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CT2 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 -30 0 1 {name=l11 lab=out_n}
-C {lab_pin.sym} 1560 30 0 1 {name=l12 lab=out_p}
-T {mirror of CT1, so both outputs see the same plate} 1620 40 0 0 0.2 0.2 {}
+T {qcell: cross-coupled NMOS that cancels part of the tank loss,
+70 uA a side at code 4} -260 -540 0 0 0.4 0.4 {}
+T {0.47 mS at 70 uA, so x is near 0.2
+at code 4. Overdrive near 0.25 V
+for IIP3} -180 40 0 1 0.22 0.22 {}
+T {as MX1, the two
+interleaved ABBA} 180 40 0 0 0.22 0.22 {}
+T {365 fF tank trim, sets the
+extracted peak at 1.96 GHz.
+Top plate on out_p} -180 -280 0 1 0.22 0.22 {}
+T {as CT1 with the plates
+swapped, so both outputs
+see the same plate} 180 -280 0 0 0.22 0.22 {}
+N -160 -30 -160 -100 {lab=out_p}
+N -160 -100 -160 -320 {lab=out_p}
+N -160 -320 -160 -420 {lab=out_p}
+N -160 -420 -260 -420 {lab=out_p}
+N 160 -30 160 -100 {lab=out_n}
+N 160 -100 160 -180 {lab=out_n}
+N 160 -180 160 -420 {lab=out_n}
+N 160 -420 260 -420 {lab=out_n}
+N -160 -320 -80 -320 {lab=out_p}
+N -80 -320 80 -320 {lab=out_p}
+N 80 -320 80 -280 {lab=out_p}
+N -80 -320 -80 -280 {lab=out_p}
+N 160 -180 80 -180 {lab=out_n}
+N 80 -180 -80 -180 {lab=out_n}
+N -80 -180 -80 -220 {lab=out_n}
+N 80 -180 80 -220 {lab=out_n}
+N -120 0 -80 0 {lab=out_n}
+N -80 0 80 -100 {lab=out_n}
+N 80 -100 160 -100 {lab=out_n}
+N 120 0 80 0 {lab=out_p}
+N 80 0 -80 -100 {lab=out_p}
+N -80 -100 -160 -100 {lab=out_p}
+N -160 30 -160 100 {lab=tail}
+N -160 100 0 100 {lab=tail}
+N 0 100 160 100 {lab=tail}
+N 160 100 160 30 {lab=tail}
+N 0 100 0 170 {lab=tail}
+N -160 0 -260 0 {lab=vss}
+N 160 0 240 0 {lab=vss}
+C {iopin.sym} -260 -420 0 1 {name=p1 lab=out_p}
+C {iopin.sym} 260 -420 0 0 {name=p2 lab=out_n}
+C {iopin.sym} 0 170 0 0 {name=p3 lab=tail}
+C {iopin.sym} -260 0 0 1 {name=p4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 1 {name=MX1 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=MX2 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 -250 0 1 {name=CT1 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -250 2 1 {name=CT2 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 240 0 0 1 {name=l1 lab=vss}
