@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematics layout model model-sweeps rules typical crossings curves test pytest signoff clean
+.PHONY: all venv netlists schematic-pictures layout model model-sweeps rules typical crossings curves test pytest signoff clean
 
 all: netlists layout model doc/pirqtank_core.png typical
 
@@ -22,12 +22,6 @@ $(VENV)/.ready: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
-
-# schematics typed out from their sources
-schematics: $(LEAVES:%=xschem/%.sch)
-
-xschem/%.sch: xschem/source/%.spice xschem/draw.py | venv
-	$(PYTHON) xschem/draw.py $<
 
 # leaf netlists, and the core built from them for LVS and extraction
 netlists: $(LEAVES:%=build/%.spice) build/pirqtank_core.spice
@@ -43,6 +37,16 @@ build/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build -N $*.spice $<
 	@test -s $@
 	@if grep -q "IS MISSING" $@; then echo "$@: xschem did not find a symbol"; rm -f $@; exit 1; fi
+
+# leaf schematics as pictures, exported by xschem as SVG without a display
+schematic-pictures: $(LEAVES:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch xschem/pictures.tcl
+	@mkdir -p build/pictures $(HOME)/.xschem
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) SVG=build/pictures/$*.svg xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set dark_colorscheme 0' --script xschem/pictures.tcl $<
+	@test -s build/pictures/$*.svg
+	convert -font DejaVu-Sans build/pictures/$*.svg -background white -flatten -colors 32 PNG8:$@
 
 # the drawn core, from the kit's generators sized by the leaf netlists
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
