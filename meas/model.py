@@ -211,18 +211,23 @@ class Unreadable(MeasurementError):
     """A two-tone run whose products cannot be read, as in a circuit with almost no gain."""
 
 
-def _two_tone(corner, folder, code, amplifier=None):
-    """IIP3 at -40 dBm a tone, the IM3 slope against the run 5 dB lower, and both IM3 phasors."""
+def _products(corner, folder, code, amplifier=None):
+    """Run the two-tone bench and return its IM3 phasors at -40 dBm a tone."""
     deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier, params={"code": code})
     run.simulate(deck, folder, f"iip3_code{code}")
+    data = read(folder / "iip3.txt", ("time", "vout"))
+    return np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
+                     for frequency in IM3_FREQUENCIES])
+
+
+def _two_tone(corner, folder, code, amplifier=None):
+    """IIP3 at -40 dBm a tone, the IM3 slope against the run 5 dB lower, and both IM3 phasors."""
+    products = _products(corner, folder, code, amplifier)
     intercepts = []
     try:
         for name, pin in (("iip3.txt", PIN_DBM), ("iip3_low.txt", PIN_LOW_DBM)):
             data = read(folder / name, ("time", "vout"))
             intercepts.append(spectrum.iip3_dbm(data["time"], data["vout"], *TONES, pin, *WINDOW))
-            if pin == PIN_DBM:
-                products = np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
-                                     for frequency in IM3_FREQUENCIES])
         slope = spectrum.im3_slope(PIN_DBM, intercepts[0], PIN_LOW_DBM, intercepts[1])
     except MeasurementError as error:
         raise Unreadable(f"code {code}: {error}") from None
@@ -234,17 +239,30 @@ def fit_limit(target, quiet, trial, trial_limit=TRIAL_LIMIT):
 
     IM3 products add as phasors at these levels, and a tanh's grow as 1/limit^2, so the
     trial run (the tanh at trial_limit) gives its products for a unit of 1/limit^2. The
-    fixture's mixer load has IM3 of its own, which the quiet run (no tanh) holds.
+    fixture's mixer load has IM3 of its own, which the quiet run (no tanh) holds. Where the
+    best phasor fit wants no compression, the tanh is left linear. Otherwise the products'
+    power is met exactly, on the branch nearest that fit, or the fit stands where no branch
+    meets it.
     """
     target, quiet, trial = (np.asarray(value, complex) for value in (target, quiet, trial))
     unit = (trial - quiet) * trial_limit ** 2
     size = float(np.sum(np.abs(unit) ** 2))
     if size == 0:
         raise MeasurementError("the tanh adds no IM3")
-    inverse_square = float(np.sum(((target - quiet) * np.conj(unit)).real)) / size
+    best = float(np.sum(((target - quiet) * np.conj(unit)).real)) / size
+    if best <= 0:
+        return LINEAR_LIMIT
 
-    # Products that this tanh would only make worse leave it linear.
-    return 1 / math.sqrt(max(inverse_square, LINEAR_LIMIT ** -2))
+    # |quiet + x unit|^2 summed over both products equals the target's
+    linear = 2 * float(np.sum((quiet * np.conj(unit)).real))
+    constant = float(np.sum(np.abs(quiet) ** 2) - np.sum(np.abs(target) ** 2))
+    discriminant = linear ** 2 - 4 * size * constant
+    roots = []
+    if discriminant >= 0:
+        roots = [(-linear + sign * math.sqrt(discriminant)) / (2 * size) for sign in (1, -1)]
+    roots = [root for root in roots if root > 0]
+    inverse_square = min(roots, key=lambda root: abs(root - best)) if roots else best
+    return min(1 / math.sqrt(inverse_square), LINEAR_LIMIT)
 
 
 def _gain_db(data):
@@ -281,8 +299,7 @@ def _fit_noise(corner, folder, parameters, noise):
 def _fit_limits(corner, folder, parameters, iip3):
     """The pair's limit from code 0, then the Q-cell's from code 4."""
     def products(code, vp, vx4):
-        trial = replace(parameters, vp=vp, vx4=vx4).amplifier()
-        return _two_tone(corner, folder, code, trial)[2]
+        return _products(corner, folder, code, replace(parameters, vp=vp, vx4=vx4).amplifier())
 
     off = LINEAR_LIMIT
     vp = fit_limit(iip3[0][2], products(0, off, off), products(0, TRIAL_LIMIT, off))
@@ -307,45 +324,46 @@ def main():
             raise MeasurementError("the mixer load and the amplifier sweeps differ")
     noise = {r: _noise_factor(corner, transistors, 4, r) for r in SOURCE_RESISTANCES}
 
-    # A circuit with almost no gain leaves its IM3 in the simulation's floor. The model is then
-    # fitted without its limits, and model_limits_fitted = 0 says so.
-    try:
-        iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
-    except Unreadable as error:
-        iip3 = None
-        print(f"model: limits not fitted, two-tone run unreadable at {error}", file=sys.stderr)
-
-    # fit
+    # linear fit, and the model's small-signal figures, which its limits do not touch
     fitting = _workdir(folder, "fit", [OSDI])
-    parameters = _fit_noise(corner, fitting, _fit_linear(linear, load), noise)
-    if iip3 is not None:
-        parameters = _fit_limits(corner, fitting, parameters, iip3)
-    (folder / "pirqtank_fit.spice").write_text(
-        f"* pirqtank model fitted at {corner.name}, written by meas.model\n" + parameters.card())
-
-    # the model in the same decks
     model = _workdir(folder, "model", [OSDI])
-    amplifier = parameters.amplifier()
-    model_linear, _ = _linear(corner, model, amplifier)
-    figures = [("model_limits_fitted", 0 if iip3 is None else 1)]
+    parameters = _fit_noise(corner, fitting, _fit_linear(linear, load), noise)
+    model_linear, _ = _linear(corner, model, parameters.amplifier())
+    figures = []
     for code in FIT_CODES:
         suffix = "" if code == 4 else f"_code{code}"
         model_gain, transistor_gain = _gain_db(model_linear[code]), _gain_db(linear[code])
+        model_noise = _noise_factor(corner, model, code, 50, parameters.amplifier())
         figures += [
             (f"gain_error_db{suffix}", abs(model_gain - transistor_gain)),
             (f"model_gain_db{suffix}", model_gain),
             (f"transistor_gain_db{suffix}", transistor_gain),
-            (f"model_nf_db{suffix}", 10 * math.log10(_noise_factor(corner, model, code, 50,
-                                                                   amplifier))),
+            (f"model_nf_db{suffix}", 10 * math.log10(model_noise)),
         ]
-        if iip3 is not None:
-            model_iip3 = _two_tone(corner, model, code, amplifier)[0]
+
+    # Limits from the two-tone runs. A circuit with almost no gain leaves its IM3 in the
+    # simulation's floor, and model_limits_fitted = 0 then says that the model stayed linear.
+    try:
+        iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
+        parameters = _fit_limits(corner, fitting, parameters, iip3)
+        for code in FIT_CODES:
+            suffix = "" if code == 4 else f"_code{code}"
+            model_iip3 = _two_tone(corner, model, code, parameters.amplifier())[0]
             figures += [
                 (f"model_iip3_dbm{suffix}", model_iip3),
                 (f"transistor_iip3_dbm{suffix}", iip3[code][0]),
                 (f"transistor_im3_slope{suffix}", iip3[code][1]),
                 (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0]),
             ]
+        figures.insert(0, ("model_limits_fitted", 1))
+    except Unreadable as error:
+        print(f"model: limits not fitted, two-tone run unreadable at {error}", file=sys.stderr)
+        parameters = replace(parameters, vp=LINEAR_LIMIT, vx4=LINEAR_LIMIT)
+        figures = [(name, value) for name, value in figures if "iip3" not in name]
+        figures.insert(0, ("model_limits_fitted", 0))
+    (folder / "pirqtank_fit.spice").write_text(
+        f"* pirqtank model fitted at {corner.name}, written by meas.model\n" + parameters.card())
+
     figures += [
         ("transistor_nf_db", 10 * math.log10(noise[50])),
         ("model_f0_ghz", parameters.resonance() / 1e9),

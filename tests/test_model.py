@@ -135,6 +135,12 @@ def test_limit_fit_where_the_tanh_cancels_the_fixture():
     assert model.fit_limit(target, quiet, quiet + UNIT / 0.3 ** 2, 0.3) == pytest.approx(0.2)
 
 
+def test_limit_fit_meets_the_power_where_the_phase_differs():
+    # the tanh's products turned by 30 degrees: no limit meets the phasors, 0.45 V meets their power
+    target = UNIT / 0.45 ** 2 * np.exp(0.5236j)
+    assert model.fit_limit(target, 0 * QUIET, UNIT / 0.3 ** 2, 0.3) == pytest.approx(0.45)
+
+
 def test_limit_fit_leaves_a_needless_tanh_linear():
     assert model.fit_limit(QUIET - UNIT, QUIET, products(0.3), 0.3) == model.LINEAR_LIMIT
 

@@ -31,12 +31,15 @@ gm over temperature.
           vss                                   vss
 ```
 
+The datasheet is `doc/datasheet.md`.
+
 ## Results
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24 on the commit that carries this table.
 Every locked row is simulated on the core extracted from its layout by Magic (capacitance only,
-the coils and the bench fixture around it). Code 4 unless stated. No figure comes from a model yet.
+the coils and the bench fixture around it). Code 4 unless stated. The model's rows compare the
+Verilog-A model, fitted at each corner, with the same extracted core.
 
 | row | limit | worst | where | least to greatest |
 |---|---|---|---|---|
@@ -55,14 +58,14 @@ the coils and the bench fixture around it). Code 4 unless stated. No figure come
 | gain_mismatch, 20 samples | at least 14 dB | 22.09 dB | tt | 22.09 to 22.84 dB |
 | s11_mismatch, 20 samples | at most -8 dB | -13.9 dB | tt | -16.0 to -13.9 dB |
 | stability_mismatch, code 7, 20 samples | at most 5 ns | 1.42 ns | tt | 1.41 to 1.42 ns |
-| model_gain | at most 1 dB | not built | | |
-| noise_share | 0.45 to 0.65 | not built | | |
-| noise_calc | at most 10% | not built | | |
+| model_gain, model against transistors | at most 1 dB | 0.42 dB | tt | 0.07 to 0.42 dB |
+| noise_share, pair's share over a plain common-gate stage | 0.45 to 0.65 | 0.583 | ff_cold | 0.563 to 0.583 |
+| noise_calc, calculated noise factor against .noise | at most 10% | 4.0% | ss_hot | 2.1 to 4.0% |
 
 Our own rows, from the same runs. The gain span and the kick amplitude come from the extracted
 core like the locked rows. The bias and DAC rows come from the benches of those two leaves,
 which simulate their schematics (extraction adds only capacitance, which these DC and start-up
-figures barely see).
+figures barely see). The model rows are the fitted model's own figures at each corner.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
@@ -76,6 +79,9 @@ figures barely see).
 | dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 143 mV | ss_hot | schematic |
 | dac_monotonic | 1 | 1 | every corner | schematic |
 | dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.6% | ss_hot | schematic |
+| model_gain_level, the model's own gain | at least 10 dB | 18.21 dB | ss_hot | model |
+| model_nf_level, the model's own noise figure | at most 5 dB | 3.29 dB | ss_hot | model |
+| model_limits_fitted, limits fitted from readable two-tone runs | 1 | 1 | every corner | model |
 | core_area, drawn core without coils | at most 60000 um2 | 23024 um2 | | layout |
 | core_balance, common mode over differential output | at most -40 dB | -84.3 dB | ss_cold | extracted |
 
@@ -99,15 +105,45 @@ sit to the right behind a column of substrate ties, the DAC sinks in one row by 
 `layout/rules.py` measures LU.b and the wide-line spacing rules on the same GDS with no
 violation.
 
+## The model and the noise calculation
+
+`model/pirqtank.va` models the amplifier with its coils for OpenVAF: a parallel G, C and L on
+each input, a tanh transconductance for the pair, a parallel R, L and C on each output with the
+Q-cell's tanh negative conductance for the code on the pins, and an input-referred series voltage
+and shunt current for the noise. The model bench (`meas/model.py`) fits it to the extracted core
+at each corner, from the same decks that it then runs the model in. Codes 0 and 4 fix the two
+limits, and code 7 is left as a prediction. `doc/model.md` gives the equations and the fit, and
+`make model-sweeps` records gain and IIP3 against code at every corner, and P1dB at tt, in
+`doc/model_sweeps.md`.
+
+The calc bench (`meas/calc.py`) finds the input devices and the Q-cell in the extracted netlist
+by their nets, biases a copy of each at the extracted circuit's node voltages, and computes the
+matched noise factor term by term:
+
+| corner | pair | tank | Q-cell | RB | source coils | F calculated | F from .noise | error | share ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.330 | 0.307 | 0.059 | 0.008 | 0.035 | 1.739 | 1.804 | 3.6% | 0.566 |
+| ss_hot | 0.492 | 0.437 | 0.067 | 0.006 | 0.044 | 2.045 | 2.131 | 4.0% | 0.564 |
+| ff_cold | 0.235 | 0.224 | 0.053 | 0.013 | 0.027 | 1.551 | 1.584 | 2.1% | 0.583 |
+| ss_cold | 0.256 | 0.250 | 0.052 | 0.006 | 0.027 | 1.591 | 1.641 | 3.0% | 0.563 |
+
+The share ratio follows the plan's definitions, (1 + chi)/(1 + A + chi) with chi = gmb/gm, in
+which both stages are matched with gds left out. With gds and the load kept, the plain stage needs
+a larger device to match and gains from the load's feedback, so the same ratio reads 0.62 to 0.86
+(`share_ratio_loaded`, printed and not a row).
+
 ## Building and checking
 
 ```
 make            # netlists the leaves, draws the core, writes its picture, prints the typical ac, noise and tran figures
 make test       # what CI runs: the Python tests, the rule script on the core, then signoff run on each configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make model-sweeps        # the model's gain and IIP3 against code, and P1dB, from the last sign-off run
+make curves              # the datasheet's curves from the last sign-off run
+make schematic-pictures  # the leaf schematics as PNG, with ImageMagick
 ```
 
-They need ngspice, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with its venv
+They need ngspice, OpenVAF, xschem, Magic, the IHP SG13G2 kit under `$PDK_ROOT` and Python 3 with its venv
 module. The Makefile makes a Python environment with the packages in `requirements.txt` under
 `$HOME/.cache/pirqtank-venv`. The project needs the `signoff` command, the sign-off tool of these
 machines, which runs the benches at each corner and holds every figure to the specification. Its
@@ -116,20 +152,31 @@ failure is on the pending list. `signoff/pirqtank.toml` holds the amplifier's ro
 extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction and two rows of
 its own.
 
+## Planted faults
+
+Each fault is a slip a designer could make, kept as a patch in `tests/faults/` that the sign-off
+applies to a copy of the project before it rebuilds and runs the row named below.
+
+| patch | slip | caught by |
+|---|---|---|
+| `coupling_same_side.patch` | the coupling caps taken from the same-side input, in the schematic and the layout | `s11` |
+| `trim_cap_ten_times.patch` | the tank trim caps drawn 156 um long where 15.6 um was meant | `model_gain_level`, the model's own gain |
+| `pair_ties_left_out.patch` | the substrate-tie row over the input pair left out of the layout | `make rules` (LU.b) |
+
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| `xschem/source/` | the four leaves as SPICE subcircuits, with the reason for each size |
-| `xschem/*.sch` | the leaf schematics, typed out from the sources by `xschem/draw.py` |
+| `xschem/*.sch` | the four leaf schematics, drawn in their topology with the reason for each size |
 | `netlist/` | the core, the top level with its coils, and the coil model |
+| `model/` | the Verilog-A model of the amplifier |
 | `layout/` | the core's layout script, the rule script and the picture script |
-| `bench/` | ngspice testbenches and their shared fixture |
-| `meas/` | the measurement code that turns bench output into figures |
+| `bench/` | ngspice testbenches and their shared fixture; `bench/model/` holds the model fit's own decks |
+| `meas/` | the measurement code that turns bench output into figures, the model fit and the noise calculation |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
-| `tests/` | tests of the measurement code, the rule script and the schematics, test cases and planted faults |
-| `doc/` | the design review, the design notes, the crossings and the layout picture |
+| `tests/` | tests of the measurement code, the model, the calculation, the rule script and the schematics, test cases and planted faults |
+| `doc/` | the datasheet and its curves, the model's description and sweeps, the design review, the design notes, the crossings, and the layout and schematic pictures |
 
 ## Known misses
 
