@@ -105,7 +105,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists layout model venv
-	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config --release || exit 1; done
 
 test: pytest rules signoff
 	@echo "signoff/pending:"; cat signoff/pending

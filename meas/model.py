@@ -240,9 +240,9 @@ def fit_limit(target, quiet, trial, trial_limit=TRIAL_LIMIT):
     IM3 products add as phasors at these levels, and a tanh's grow as 1/limit^2, so the
     trial run (the tanh at trial_limit) gives its products for a unit of 1/limit^2. The
     fixture's mixer load has IM3 of its own, which the quiet run (no tanh) holds. Where the
-    best phasor fit wants no compression, the tanh is left linear. Otherwise the products'
-    power is met exactly, on the branch nearest that fit, or the fit stands where no branch
-    meets it.
+    best phasor fit over both products wants no compression, the tanh is left linear.
+    Otherwise the larger product, which sets the IIP3, is met in size on the branch nearest
+    that fit, or as nearly as the phases allow.
     """
     target, quiet, trial = (np.asarray(value, complex) for value in (target, quiet, trial))
     unit = (trial - quiet) * trial_limit ** 2
@@ -253,13 +253,16 @@ def fit_limit(target, quiet, trial, trial_limit=TRIAL_LIMIT):
     if best <= 0:
         return LINEAR_LIMIT
 
-    # |quiet + x unit|^2 summed over both products equals the target's
-    linear = 2 * float(np.sum((quiet * np.conj(unit)).real))
-    constant = float(np.sum(np.abs(quiet) ** 2) - np.sum(np.abs(target) ** 2))
-    discriminant = linear ** 2 - 4 * size * constant
-    roots = []
+    # |quiet + x unit| equal to |target| for the larger product, a quadratic in x
+    side = int(np.argmax(np.abs(target)))
+    square = abs(unit[side]) ** 2
+    linear = 2 * (quiet[side] * np.conj(unit[side])).real
+    constant = abs(quiet[side]) ** 2 - abs(target[side]) ** 2
+    discriminant = linear ** 2 - 4 * square * constant
     if discriminant >= 0:
-        roots = [(-linear + sign * math.sqrt(discriminant)) / (2 * size) for sign in (1, -1)]
+        roots = [(-linear + sign * math.sqrt(discriminant)) / (2 * square) for sign in (1, -1)]
+    else:
+        roots = [-linear / (2 * square)]
     roots = [root for root in roots if root > 0]
     inverse_square = min(roots, key=lambda root: abs(root - best)) if roots else best
     return min(1 / math.sqrt(inverse_square), LINEAR_LIMIT)

@@ -141,6 +141,14 @@ def test_limit_fit_meets_the_power_where_the_phase_differs():
     assert model.fit_limit(target, 0 * QUIET, UNIT / 0.3 ** 2, 0.3) == pytest.approx(0.45)
 
 
+def test_limit_fit_meets_the_larger_product():
+    # the upper product grows faster than the tanh would make it, and the larger one is met
+    target = products(0.45) * np.array([1.0, 1.3])
+    fitted = model.fit_limit(target, QUIET, products(0.3), 0.3)
+    side = int(np.argmax(np.abs(target)))
+    assert abs(products(fitted)[side]) == pytest.approx(abs(target[side]))
+
+
 def test_limit_fit_leaves_a_needless_tanh_linear():
     assert model.fit_limit(QUIET - UNIT, QUIET, products(0.3), 0.3) == model.LINEAR_LIMIT
 

@@ -42,10 +42,19 @@ extracted core in the same fixture:
 3. `bench/noise.sp` runs at code 4 from 50 and 100 ohm. sv and si are solved so that the
    model's noise factor meets both, or 50 ohm alone with one source where the pair would need a
    negative density.
-4. `bench/iip3.sp` runs at codes 0, 4 and 7. vp is searched until the model's IIP3 at code 0
-   meets the transistors', then vx4 at code 4.
+4. `bench/iip3.sp` runs at codes 0, 4 and 7 on the transistors. The IM3 products add as
+   phasors at -40 dBm, and a tanh's products grow as 1/limit^2, so two model runs give each
+   limit directly: at code 0 without a tanh and with the pair's at 0.3 V, then at code 4 with
+   the pair's fitted limit, without and with the Q-cell's at 0.3 V. The mixer
+   load has IM3 of its own, which the run without a tanh holds. Each limit is set so that the
+   model's IM3 power meets the transistors', on the branch nearest the best phasor fit, and a
+   tanh whose phase would need an expansion is left linear.
 5. The model runs the same decks at codes 0, 4 and 7 and prints its gain, noise figure and IIP3
    beside the transistors'. The fitted card is left in the run folder as `pirqtank_fit.spice`.
+
+The gain and noise figures come before the limits, which they do not depend on. Where the
+transistors' IM3 cannot be read, as in a circuit that has lost its gain, the model stays linear,
+prints no IIP3 and prints `model_limits_fitted = 0`, which fails a row of its own.
 
 Code 7's gain and IIP3 are predictions of the model, and code 0's gain is one as well, since gm
 and the input come from code 4.
