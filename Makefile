@@ -46,7 +46,7 @@ doc/schematic_%.png: xschem/%.sch xschem/pictures.tcl
 	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) SVG=build/pictures/$*.svg xschem -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set dark_colorscheme 0' --script xschem/pictures.tcl $<
 	@test -s build/pictures/$*.svg
-	convert -font DejaVu-Sans build/pictures/$*.svg -background white -flatten -colors 32 PNG8:$@
+	convert -font DejaVu-Sans build/pictures/$*.svg -background white -flatten -colors 32 -strip -define png:exclude-chunks=date,time PNG8:$@
 
 # the drawn core, from the kit's generators sized by the leaf netlists
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

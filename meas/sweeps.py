@@ -28,12 +28,12 @@ def emf(pin_dbm):
 
 
 def _corner(run_folder, name, work):
-    folder = Path(run_folder) / "spec" / "model" / name
+    folder = Path(run_folder).resolve() / "spec" / "model" / name
     header, card = folder / "header.spice", folder / "pirqtank_fit.spice"
     for path in (header, card):
         if not path.exists():
             raise MeasurementError(f"{path}: not found (run the sign-off first)")
-    work = Path(work) / name
+    work = Path(work).resolve() / name
     work.mkdir(parents=True, exist_ok=True)
     run.spiceinit(work, [model.OSDI])
     return run.Corner(name, work, header, header, math.nan, math.nan), card.read_text() + model.WRAPPER
@@ -114,9 +114,9 @@ def main(argv=None):
         header, rule,
         *[f"| {name} | " + " | ".join(intercepts[name]) + " |" for name in CORNERS],
         "",
-        "## Input 1 dB compression point at tt, code 4",
+        "## Input 1 dB compression point at tt, code 4 (dBm of available power in the tone)",
         "",
-        f"{compression} dBm of available power in the tone.",
+        compression,
         "",
         "## Model against transistors at tt, two tones of -40 dBm",
         "",

@@ -91,22 +91,27 @@ carries this page, and the mismatch lines from its 20 fixed-seed samples at tt.
 | S11, mismatch | 20 samples at tt | -16.0 | | -13.9 | dB | E |
 | IIP3 | two tones of -40 dBm, 1.95 and 1.97 GHz, tt | | -9.27 | | dBm | E |
 | IIP3 | the same, over the corners | -9.85 | | -1.13 | dBm | E |
-| input 1 dB compression | one tone, tt | | P1DB | | dBm | M |
+| input 1 dB compression | one tone, tt | | -12.8 | | dBm | M |
 | supply power | | 3.47 | 4.64 | 5.38 | mW | E |
 | transient gain | a -40 dBm tone through the whole circuit | 17.93 | 22.44 | 22.44 | dB | E |
 | coupling gain A | v(gate_p) over v(in_n) | 0.80 | 0.86 | 0.86 | | E |
 | envelope halving after a kick | every code | 1.03 | | 1.63 | ns | E |
 | envelope halving, mismatch | code 7, 20 samples at tt | 1.41 | | 1.42 | ns | E |
 | start-up | after a 100 ns supply ramp, to 5% of the final current | 0.016 | 0.042 | 0.076 | us | E |
-| pair gm against its typical value | | | 4.0 | 16.1 | % | S |
+| pair gm against its typical value | | 1.4 | 4.0 | 16.1 | % | S |
 | pair gm drift, -40 to 105 C | tt | | | 6.7 | % | S |
 | bias generator current | | 0.092 | 0.103 | 0.112 | mA | S |
 | pair's noise share over a plain common-gate stage | matched, calculated | 0.563 | 0.566 | 0.583 | | E |
 | calculated noise factor against .noise | | 2.1 | 3.6 | 4.0 | % | E |
-| model gain against the transistors | | 0.07 | 0.42 | 0.42 | dB | M |
+| model gain against the transistors | code 4 | 0.07 | 0.42 | 0.42 | dB | M |
+| model gain against the transistors | codes 0 and 7 | 0.02 | | 0.53 | dB | M |
+| model IIP3 against the transistors | code 7, predicted | -0.20 | -0.10 | 0.02 | dB | M |
 
 Where a typical figure equals the min or max, tt is that extreme. The IIP3 is highest at ss_hot,
 where the Q-cell's current and cancellation are lowest.
+The 1 dB compression point comes from the model only: its cubic terms are fitted to the two-tone
+products at -40 dBm, and the tanh form that carries them up to compression is the model's own
+assumption, not fitted there. No transistor run at compression was made.
 
 ## Trim codes
 
@@ -115,7 +120,14 @@ conductance cancels part of the tank's loss. Code 0 turns the cell off. Gain and
 
 | code | tail current (uA, S) | gain (dB, E) | IIP3 (dBm, M) |
 |---|---|---|---|
-TRIM_ROWS
+| 0 | 0.0 | 20.83 | -2.47 |
+| 1 | 35.3 | 21.54 | -10.01 |
+| 2 | 70.3 | 21.95 | -9.47 |
+| 3 | 104.6 | 22.27 | -9.30 |
+| 4 | 138.4 | 22.55 | -9.26 |
+| 5 | 171.5 | 22.80 | -9.31 |
+| 6 | 204.2 | 23.02 | -9.39 |
+| 7 | 236.4 | 23.22 | -9.51 |
 
 The gain span from code 0 to code 7 is 2.38 dB at tt (E), and the envelope after a kick halves
 within 1.63 ns at every code and corner, so no code oscillates.
@@ -146,9 +158,10 @@ mode at the output stays 84 dB below the differential at worst (ss_cold).
 
 `model/pirqtank.va` is a Verilog-A model of the amplifier with its coils, for OpenVAF. The model
 bench fits it to the extracted core at each corner and runs it in the same benches. Its gain
-stays within 0.42 dB of the transistors' and its IIP3 at code 7, which it predicts, within
-IIP3_DIFF dB. The equations and the fit are described in `doc/model.md`, and the sweeps against
-code in `doc/model_sweeps.md`.
+stays within 0.42 dB of the transistors' at code 4, and its IIP3 at code 7, which it predicts
+from the limits fitted at codes 0 and 4, within 0.20 dB. The equations and the fit are described
+in [The behavioural model](model.md), and the sweeps against code in
+[Sweeps on the model](model_sweeps.md).
 
 ## Known limits
 

@@ -153,3 +153,17 @@ The known-answer run of the model's pair (two 10 mV tones, IM3 of -67.96 dBc exp
 -68.10 dBc with the benches' 10 ps step. The test deck uses a 2 ps step and reads within 0.01 dB.
 The benches keep 10 ps, and the model's limits are fitted to the transistors through the same
 deck and step.
+
+## The limit search ran away at tt
+The first fit searched the pair's limit by secant steps on the model's IIP3 at code 0. At tt
+the step overflowed: the model's IIP3 fell from 0.86 to -0.17 dBm as the limit rose from 0.3 to
+10 V, because the mixer load has IM3 of its own that the pair's tanh partly cancels. The IIP3 is
+then no monotonic function of the limit. The fit now works on the IM3 phasors, which add: one run
+without the tanh and one with it give the limit directly.
+
+## The trim-cap fault crashed the model bench
+With the trim caps ten times too large the gain at 1.96 GHz is -15.6 dB, and the model runs
+without a tanh left their IM3 in the simulation's floor, so the bench stopped and the fault went
+uncaught ("a crash is no catch"). The bench now prints the gain and noise figures before it fits
+the limits, reads only phasors in the fitting runs, and where the transistors' products cannot be
+read it keeps the model linear and prints `model_limits_fitted = 0`, which fails a row of its own.

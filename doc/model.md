@@ -65,3 +65,8 @@ The model is unilateral, so the input admittance does not follow the code as the
 (the pair's gds ties it to the load). Its noise is input-referred, so its noise figure is the
 same at every code. The tank's loss is a constant conductance, met at 1.96 GHz, where the coils'
 series loss falls with frequency.
+
+At code 0 the transistors' IM3 is close to the mixer load's own, whose phase is not a tanh's, so
+the pair's fitted limit is loosely set: it spreads from 0.23 V (ss_cold) to 0.94 V (tt) over the
+corners in the sign-off run of 2026-12-24, while the model's IIP3 stays within 0.22 dB of the
+transistors' at codes 0 and 4 and within 0.20 dB at code 7.
