@@ -152,6 +152,10 @@ failure is on the pending list. `signoff/pirqtank.toml` holds the amplifier's ro
 extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction and two rows of
 its own.
 
+`.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
+an empty HOME it took 9 minutes 24 seconds on 8 cores on 2026-12-24, both configurations ending in
+`SIGNOFF PASS`.
+
 ## Planted faults
 
 Each fault is a slip a designer could make, kept as a patch in `tests/faults/` that the sign-off
