@@ -198,3 +198,8 @@ reported nothing for two 0.31 um Metal1 lines 0.21 um apart, two 11 um lines 0.3
 12 um, and an N+ strip running from 8 to 68 um away from its only tie, while `layout/rules.py`
 reported all three. CI runs `layout/rules.py` on the core, so these two rules are held by our own
 script.
+
+The measurement code reads a figure from a run's log only where its name begins with a letter or
+an underscore (`meas/run.py`, `printed`). An ngspice name that begins with `@`, such as a device
+parameter, is not read and fails the bench with "not printed". The calculation's decks therefore
+copy such parameters into plain names with `let` before they print them.
