@@ -13,7 +13,7 @@ from meas.wrdata import read
 
 BOLTZMANN = rf.BOLTZMANN
 T0 = 290.0
-F0 = 1.96e9
+F0 = rf.F0
 OMEGA = 2 * math.pi * F0
 GS = 1 / 50
 CELL = "pirqtank_core"

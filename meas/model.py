@@ -16,7 +16,7 @@ import numpy as np
 from meas import MeasurementError, rf, run, spectrum
 from meas.wrdata import read
 
-F0 = 1.96e9
+F0 = rf.F0
 FIT_BAND = (1.8e9, 2.1e9)
 INPUT_BAND = (1.5e9, 2.4e9)
 FIT_CODES = (0, 4, 7)

@@ -106,7 +106,7 @@ def _parser():
     kick.add_argument("--t-start", type=float, required=True, help="end of the kick in s")
 
     tran = benches.add_parser("tran")
-    tran.add_argument("--f0", type=float, default=1.96e9, help="tone frequency in Hz")
+    tran.add_argument("--f0", type=float, default=rf.F0, help="tone frequency in Hz")
     tran.add_argument("--t-start", type=float, required=True, help="window start in s")
     tran.add_argument("--t-stop", type=float, required=True, help="window stop in s")
 

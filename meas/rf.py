@@ -7,6 +7,8 @@ from meas import MeasurementError
 from meas.arrays import interpolate, sweep
 
 BOLTZMANN = 1.380649e-23
+# the frequency at which the amplifier is judged
+F0 = 1.96e9
 
 
 def _inside(freq, f, what):
@@ -21,7 +23,7 @@ def _ratio(vout, vin):
     return vout / vin
 
 
-def gain_db(freq, vout, vin, f0=1.96e9):
+def gain_db(freq, vout, vin, f0=F0):
     freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin})
     _inside(freq, f0, "f0")
     ratio = interpolate(freq, _ratio(vout, vin), f0)
@@ -59,7 +61,7 @@ def s11_max_db(freq, zin, f_lo=1.8e9, f_hi=2.1e9, z0=50):
     return float(np.max(_db(np.concatenate([s11[inside], edges]))))
 
 
-def nf_db(freq, inoise, f0=1.96e9, r_source=50, t0=290):
+def nf_db(freq, inoise, f0=F0, r_source=50, t0=290):
     """Noise figure from the input-referred density at the port EMF, in V/sqrt(Hz)."""
     freq, (inoise,) = sweep(freq, {"inoise": inoise})
     if np.iscomplexobj(inoise):
