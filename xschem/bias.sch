@@ -17,13 +17,16 @@ T {copy of MBN, feeds
 the PMOS mirror} 410 40 0 0 0.2 0.2 {}
 T {5 um fingers, 0.18 V saturation
 voltage leaves headroom at 1.08 V} 340 -270 0 1 0.2 0.2 {}
-T {13 fingers of MPD, about 73 uA,
-which sets 13.3 mS in the pair} 690 -250 0 0 0.2 0.2 {}
-T {one finger of M1. The pair runs
-23x, not 20x, because its drain
-sits near vdd} 690 40 0 0 0.2 0.2 {}
-T {296 ohm, 20 times the
+T {13 fingers of MPD, about 78 uA,
+which sets 15 mS in the pair} 690 -250 0 0 0.2 0.2 {}
+T {one finger of M1, so the pair
+carries 22 times its current} 690 40 0 0 0.2 0.2 {}
+T {326 ohm, 22 times the
 source coil resistance} 585 115 0 1 0.2 0.2 {}
+T {two fingers of MC1, so the
+replica's drain follows the pair's.
+It sits near triode, 0.12 V across it,
+and the current still copies within 2%} 690 -140 0 0 0.2 0.2 {}
 T {about 3 pF, AC ground for
 the pair gates at 1.96 GHz} 895 0 0 0 0.2 0.2 {}
 N -140 -80 -20 -80 {lab=iref}
@@ -59,15 +62,17 @@ N 360 -200 360 -300 {lab=vdd}
 N 600 -230 600 -300 {lab=vdd}
 N 600 -200 620 -200 {lab=vdd}
 N 620 -200 620 -300 {lab=vdd}
-N 600 -170 600 -120 {lab=vb}
-N 600 -120 600 -80 {lab=vb}
-N 600 -80 600 -30 {lab=vb}
-N 560 0 540 0 {lab=vb}
-N 540 0 540 -80 {lab=vb}
-N 540 -80 600 -80 {lab=vb}
-N 600 -120 880 -120 {lab=vb}
-N 880 -120 960 -120 {lab=vb}
-N 880 -120 880 -90 {lab=vb}
+N 600 -170 600 -150 {lab=vb}
+N 600 -150 600 -130 {lab=vb}
+N 600 -70 600 -30 {lab=rep_drain}
+N 600 -100 560 -100 {lab=vss}
+N 640 -100 720 -100 {lab=vcas}
+N 560 0 520 0 {lab=vb}
+N 520 0 520 -150 {lab=vb}
+N 520 -150 600 -150 {lab=vb}
+N 600 -150 880 -150 {lab=vb}
+N 880 -150 960 -150 {lab=vb}
+N 880 -150 880 -90 {lab=vb}
 N 880 -30 880 200 {lab=vss}
 N 600 30 600 50 {lab=rep_source}
 N 600 50 600 70 {lab=rep_source}
@@ -87,16 +92,20 @@ N 600 200 880 200 {lab=vss}
 C {iopin.sym} -140 -300 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -140 200 0 1 {name=p2 lab=vss}
 C {ipin.sym} -140 -80 0 0 {name=p3 lab=iref}
-C {opin.sym} 960 -120 0 0 {name=p4 lab=vb}
+C {opin.sym} 960 -150 0 0 {name=p4 lab=vb}
 C {opin.sym} 240 -140 0 0 {name=p5 lab=vbn}
+C {ipin.sym} 720 -100 0 1 {name=p6 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 1 {name=MBN l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 120 -80 3 1 {name=RF w=0.5u l=35u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MS l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=MPD l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=1u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MCR l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 -100 0 0 {name=l4 lab=vss}
+C {lab_wire.sym} 600 -50 0 0 {name=l5 lab=rep_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=41.75u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=45.9u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 880 -60 0 0 {name=CB model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_wire.sym} 600 50 0 0 {name=l1 lab=rep_source}
 C {lab_pin.sym} 660 0 0 1 {name=l2 lab=vss}
