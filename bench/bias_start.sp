@@ -1,5 +1,6 @@
 bias generator start-up: forced zero-current state and slow supply ramp
 .include $ROOT/build/bias.spice
+.include $ROOT/build/cg_pair.spice
 
 .options method=gear reltol=1e-4
 
@@ -7,24 +8,24 @@ bias generator start-up: forced zero-current state and slow supply ramp
 vsupply_a vdd_a 0 pwl(0 {vdd} 1 {vdd})
 iref_a vdd_a iref_a 20u
 rref_a vdd_a iref_a 1meg
-XA vdd_a 0 iref_a vb_a vbn_a bias
-rgate_a vb_a gate_a 7.5k
+XA vdd_a 0 iref_a vb_a vbn_a vcas_a bias
 vdrain_a vdd_a drain_a 0
-XM1A drain_a gate_a source_a 0 sg13_lv_nmos w=40u l=0.13u ng=20
-rsource_a source_a 0 14.78
+xpair_a in_p_a in_n_a drain_a drain_a gate_p_a gate_n_a pair_p_a pair_n_a vb_a vcas_a vdd_a 0 cg_pair
+rsource_p_a in_p_a 0 14.78
+rsource_n_a in_n_a 0 14.78
 ehalf_a half_a 0 vdd_a 0 0.5
 XMUA half_a vbn_a 0 0 sg13_lv_nmos w=6u l=2u ng=3
-.ic v(iref_a)=0 v(vbn_a)=0 v(vb_a)=0 v(gate_a)=0 v(xa.pgate)={vdd}
+.ic v(iref_a)=0 v(vbn_a)=0 v(vb_a)=0 v(gate_p_a)=0 v(gate_n_a)=0 v(xa.pgate)={vdd}
 
 * case B: supply ramp over 1 ms
 vsupply_b vdd_b 0 pwl(0 0 1m {vdd})
 iref_b vdd_b iref_b 20u
 rref_b vdd_b iref_b 1meg
-XB vdd_b 0 iref_b vb_b vbn_b bias
-rgate_b vb_b gate_b 7.5k
+XB vdd_b 0 iref_b vb_b vbn_b vcas_b bias
 vdrain_b vdd_b drain_b 0
-XM1B drain_b gate_b source_b 0 sg13_lv_nmos w=40u l=0.13u ng=20
-rsource_b source_b 0 14.78
+xpair_b in_p_b in_n_b drain_b drain_b gate_p_b gate_n_b pair_p_b pair_n_b vb_b vcas_b vdd_b 0 cg_pair
+rsource_p_b in_p_b 0 14.78
+rsource_n_b in_n_b 0 14.78
 ehalf_b half_b 0 vdd_b 0 0.5
 XMUB half_b vbn_b 0 0 sg13_lv_nmos w=6u l=2u ng=3
 

@@ -13,7 +13,7 @@ rcoil_n vdd out_n 4.9
 * bias generator on the 20 uA reference
 iref vdd iref 20u
 rref vdd iref 1meg
-xbias vdd 0 iref vb vbn bias
+xbias vdd 0 iref vb vbn vdd bias
 
 * code pins
 vcode2 code2 0 {vdd*floor(code/4)}

@@ -23,10 +23,8 @@ T {one finger of M1, so the pair
 carries 22 times its current} 690 40 0 0 0.2 0.2 {}
 T {326 ohm, 22 times the
 source coil resistance} 585 115 0 1 0.2 0.2 {}
-T {two fingers of MC1, so the
-replica's drain follows the pair's.
-It sits near triode, 0.12 V across it,
-and the current still copies within 2%} 690 -140 0 0 0.2 0.2 {}
+T {two fingers of MC1, so the replica's drain follows the
+pair's. Only 0.12 V across it, still within 2% in current} 700 -195 0 0 0.2 0.2 {}
 T {about 3 pF, AC ground for
 the pair gates at 1.96 GHz} 895 0 0 0 0.2 0.2 {}
 N -140 -80 -20 -80 {lab=iref}
@@ -66,7 +64,7 @@ N 600 -170 600 -150 {lab=vb}
 N 600 -150 600 -130 {lab=vb}
 N 600 -70 600 -30 {lab=rep_drain}
 N 600 -100 560 -100 {lab=vss}
-N 640 -100 720 -100 {lab=vcas}
+N 640 -100 700 -100 {lab=vcas}
 N 560 0 520 0 {lab=vb}
 N 520 0 520 -150 {lab=vb}
 N 520 -150 600 -150 {lab=vb}
@@ -94,7 +92,7 @@ C {iopin.sym} -140 200 0 1 {name=p2 lab=vss}
 C {ipin.sym} -140 -80 0 0 {name=p3 lab=iref}
 C {opin.sym} 960 -150 0 0 {name=p4 lab=vb}
 C {opin.sym} 240 -140 0 0 {name=p5 lab=vbn}
-C {ipin.sym} 720 -100 0 1 {name=p6 lab=vcas}
+C {ipin.sym} 700 -100 0 1 {name=p6 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 1 {name=MBN l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 120 -80 3 1 {name=RF w=0.5u l=35u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}

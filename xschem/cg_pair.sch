@@ -14,8 +14,8 @@ interdigitated with it
 between dummies} 460 40 0 0 0.22 0.22 {}
 T {four times M1: 0.41 V across
 the pair at ss_cold, and the
-drain node's pole near 15 GHz} -460 -200 0 1 0.22 0.22 {}
-T {as MC1} 460 -200 0 0 0.22 0.22 {}
+drain node's pole above 20 GHz} -460 -275 0 1 0.22 0.22 {}
+T {as MC1} 460 -230 0 0 0.22 0.22 {}
 T {1.1 pF, about 17 Cgs,
 so A is near 0.87} -300 120 0 1 0.22 0.22 {}
 T {as CC1} 300 120 0 0 0.22 0.22 {}
@@ -29,7 +29,7 @@ T {as CS1} 330 345 0 1 0.22 0.22 {}
 T {200 ohm, no DC current} 20 -240 0 0 0.22 0.22 {}
 T {2.2 pF with CCAS2 keeps the
 cascode gates at AC ground
-under bond-wire inductance} -140 -100 0 0 0.22 0.22 {}
+under bond-wire inductance} -330 -245 0 0 0.22 0.22 {}
 N -440 -30 -440 -75 {lab=drain_p}
 N -440 -75 -440 -120 {lab=drain_p}
 N -440 -75 -520 -75 {lab=drain_p}
