@@ -39,18 +39,27 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via stack from metal lo up to metal hi, centred on x y
-proc stack {x y lo hi} {
+# via stack from metal lo up to metal hi, centred on x y, with cuts by cuts on Via1 to Via4 and
+# 2 by 2 on TopVia1 when cuts is above 1. Magic snaps the cuts of an array to a grid and spaces
+# large arrays 0.29 um apart, so every side is one pitch longer than the cuts alone would need.
+proc stack {x y lo hi {cuts 1}} {
+    if {$cuts == 1} {
+        set via 0.15
+        set topvia 0.45
+    } else {
+        set via [expr {($cuts * 0.48 + 0.2) / 2.0}]
+        set topvia 1.15
+    }
     for {set level $lo} {$level < $hi} {incr level} {
         set upper [expr {$level + 1}]
         if {$upper == 6} {
-            rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-            rect metal6 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
-            rect via5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+            pad metal5 $x $y [expr {$topvia + 0.05}]
+            pad metal6 $x $y [expr {$topvia + 0.45}]
+            pad via5 $x $y $topvia
         } else {
-            rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect metal$upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            pad metal$level $x $y [expr {$via + 0.05}]
+            pad metal$upper $x $y [expr {$via + 0.05}]
+            pad via$level $x $y $via
         }
     }
 }
@@ -147,7 +156,8 @@ proc padfill {inst} {
     rect metal1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.25}]
 }
 
-# M2 from a source or drain column out to y, ending on a via to the layer above or below
+# M2 from a source or drain column out to y, ending on a via to Metal3 (level 2), to Metal1
+# (level 1) or to both (level 3)
 proc column {inst index y {level 2}} {
     set x [colx $inst $index]
     if {$y > [difftop $inst]} {
@@ -158,12 +168,13 @@ proc column {inst index y {level 2}} {
         set end [expr {$y - 0.15}]
     }
     rect metal2 [expr {$x - 0.1}] $start [expr {$x + 0.1}] $end
-    if {$level == 2} {
-        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    } else {
-        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$level != 1} {
+        pad metal3 $x $y 0.15
+        pad via2 $x $y 0.1
+    }
+    if {$level != 2} {
+        pad metal1 $x $y 0.15
+        pad via1 $x $y 0.1
     }
 }
 
@@ -269,168 +280,309 @@ proc top {inst} {global box; lindex $box($inst) 3}
 
 # bottom plate (Metal5) tap: a strip out of the cap edge to a via stack down to metal lo.
 # Via4 must stay 0.81 um off the MIM, which sits 0.6 um inside the cell edge.
-proc bottomtap {inst x y lo} {
+proc bottomtap {inst x y lo {cuts 1}} {
     if {$y < [bottom $inst]} {
         vline metal5 $x $y [expr {[bottom $inst] + 0.5}] 0.5
     } else {
         vline metal5 $x [expr {[top $inst] - 0.5}] $y 0.5
     }
-    if {$lo < 5} {stack $x $y $lo 5}
+    if {$lo < 5} {stack $x $y $lo 5 $cuts}
 }
 
 # top plate (TopMetal1) tap: a strip out of the plate to a via stack down to metal lo
-proc toptap {inst x y lo} {
+proc toptap {inst x y lo {cuts 1}} {
     if {$y < [bottom $inst]} {
         vline metal6 $x $y [expr {[bottom $inst] + 2.0}] 1.0
     } else {
         vline metal6 $x [expr {[top $inst] - 2.0}] $y 1.0
     }
-    if {$lo < 6} {stack $x $y $lo 6}
+    if {$lo < 6} {stack $x $y $lo 6 $cuts}
 }
 
-# ---------------------------------------------------------------- input side
+proc mwidth {device fingers} {global size; expr {0.3 + $fingers * ($size($device,l) + 0.38)}}
+
+# gate stub beside a unit: left of it, or right of it when the unit is mirrored
+proc stubx {inst} {
+    if {[g $inst flip]} {return [expr {[g $inst urx] + 0.6}]}
+    return [expr {[g $inst llx] - 0.6}]
+}
+
+proc gatestub {inst} {
+    set x [stubx $inst]
+    gatebar $inst bottom [expr {$x + ([g $inst flip] ? 0.15 : -0.15)}]
+    return $x
+}
+
+set gap 1.2
+
+# ---------------------------------------------------------------- input caps and RB
+# The vss strap takes the bottom 5.2 um, so everything else starts above it.
+set ystrap 5.2
 lassign [capsize CC1] ccw cch
 lassign [capsize CS1] csw csh
-lassign [capsize CN1] cnw cnh
-set capbottom 2.6
+set capbottom 6.6
 set captop [expr {$capbottom + max($cch, $csh)}]
-
-set yvb [expr {$captop + 2.0}]
-set ygn [expr {$captop + 3.5}]
-set ygp [expr {$captop + 4.9}]
-set yin [expr {$captop + 6.7}]
-set yip [expr {$captop + 8.7}]
-set ypair [expr {$captop + 10.6}]
-
-set plength $size(M1,l)
-foreach units {5 4 2 1} {if {$size(M1,ng) % $units == 0} break}
-set unitfingers [expr {$size(M1,ng) / $units}]
-set unitwidth [expr {0.3 + $unitfingers * ($plength + 0.38)}]
-set dummywidth [expr {0.3 + ($plength + 0.38)}]
-set gap 1.2
-set pairhalf [expr {($dummywidth * 2 + $unitwidth * 2 * $units + $gap * (2 * $units + 1)) / 2.0}]
-
-set xoutp [expr {-($pairhalf + 2.6)}]
-set xgate [expr {$xoutp - 3.5 - $cnw / 2.0}]
-set xcc1 [expr {$xgate - 1.8}]
+set xcc1 [expr {-2.0 - $ccw}]
 set xcs1 [expr {$xcc1 - 3.0 - $csw}]
-set rbwidth [expr {$size(RB1,w) + $size(RB1,b) * ($size(RB1,w) + 0.18)}]
-set xrb1 [expr {$xgate - $cnw / 2.0 - 2.0 - $rbwidth}]
-
 cap CC1 CC1 $xcc1 [expr {$captop - $cch}]
-cap CC2 CC2 [expr {-$xcc1 - $ccw}] [expr {$captop - $cch}]
+cap CC2 CC2 2.0 [expr {$captop - $cch}]
 cap CS1 CS1 $xcs1 [expr {$captop - $csh}]
 cap CS2 CS2 [expr {-$xcs1 - $csw}] [expr {$captop - $csh}]
-cap CN1 CN1 [expr {$xgate - $cnw / 2.0}] $ypair
-cap CN2 CN2 [expr {-$xgate - $cnw / 2.0}] $ypair
-rsil RB1 RB1 $xrb1 $ypair
-rsil RB2 RB2 [expr {-$xrb1 - $rbwidth}] $ypair
+set xgate [cx CC1]
 
-# pair: units of M1 (a) and M2 (b) alternate, a dummy at each end
-set x [expr {-$pairhalf}]
-mos PD1 M1 sg13_lv_nmos $x $ypair 1
-set x [expr {$x + $dummywidth + $gap}]
-set aunits {}
-set bunits {}
-for {set index 0} {$index < $units} {incr index} {
-    foreach side {a b} device {M1 M2} {
-        set inst ${device}_$index
-        mos $inst $device sg13_lv_nmos $x $ypair $unitfingers
-        lappend ${side}units $inst
-        set x [expr {$x + $unitwidth + $gap}]
+set rbwidth [expr {$size(RB1,w) + $size(RB1,b) * ($size(RB1,w) + 0.18)}]
+set xrb1 [expr {$xgate - 1.0 - $rbwidth}]
+rsil RB1 RB1 $xrb1 [expr {$captop + 0.8}]
+rsil RB2 RB2 [expr {-$xrb1 - $rbwidth}] [expr {$captop + 0.8}]
+
+set ybus [expr {[top RB1] + 1.0}]
+set yvb $ybus
+set ygn [expr {$ybus + 1.5}]
+set ygp [expr {$ybus + 2.9}]
+set yin [expr {$ybus + 4.9}]
+set yip [expr {$ybus + 7.1}]
+set ytie [expr {$yip + 1.5}]
+set ypair [expr {$ytie + 0.9}]
+
+# ---------------------------------------------------------------- pair and cascodes
+# Units of M1 (a) and M2 (b) go A B | B A from the centre out, the right half mirrored, and
+# each cascode unit sits over its own pair unit.
+set units 0
+foreach count {4 2} {
+    if {$size(M1,ng) % $count == 0 && $size(MC1,ng) % $count == 0} {set units $count; break}
+}
+if {$units == 0} {error "M1 and MC1 finger counts split into no even number of units"}
+set pairfingers [expr {$size(M1,ng) / $units}]
+set casfingers [expr {$size(MC1,ng) / $units}]
+set pairwidth [mwidth M1 $pairfingers]
+set caswidth [mwidth MC1 $casfingers]
+set slot [expr {max($pairwidth, $caswidth)}]
+
+set pairunits {}
+set casunits {}
+for {set k 0} {$k < $units} {incr k} {
+    set side [expr {$k % 2 ? "a" : "b"}]
+    foreach half {L R} flip {0 1} {
+        if {$flip} {
+            set x [expr {$gap / 2.0 + $k * ($slot + $gap)}]
+        } else {
+            set x [expr {-$gap / 2.0 - ($k + 1) * $slot - $k * $gap}]
+        }
+        set device [expr {$side eq "a" ? "M1" : "M2"}]
+        mos ${device}_$half$k $device sg13_lv_nmos [expr {$x + ($slot - $pairwidth) / 2.0}] $ypair $pairfingers $flip
+        set unitside(${device}_$half$k) $side
+        set slotx(${device}_$half$k) $x
+        lappend pairunits ${device}_$half$k
     }
 }
-mos PD2 M1 sg13_lv_nmos $x $ypair 1
-set ypairtop [g PD1 ury]
+set pairleft [tcl::mathfunc::min {*}[lmap inst $pairunits {g $inst llx}]]
+set pairright [tcl::mathfunc::max {*}[lmap inst $pairunits {g $inst urx}]]
+set ypairtop [g [lindex $pairunits 0] ury]
 
-# tie row over the pair; dummies tie into it
-set ytie [expr {$ypairtop + 0.45}]
-ptap [expr {-$pairhalf - 0.5}] $ytie [expr {$pairhalf + 0.5}] [expr {$ytie + 0.3}]
-foreach dummy {PD1 PD2} {
+# replica beside the end dummy on the left, a dummy in its place on the right
+set dummywidth [mwidth M1 1]
+set mrwidth [mwidth MR $size(MR,ng)]
+set x [expr {$pairleft - $gap - $dummywidth}]
+mos PD1 M1 sg13_lv_nmos $x $ypair 1
+set x [expr {$x - $gap - $mrwidth}]
+mos MR MR sg13_lv_nmos $x $ypair $size(MR,ng)
+set x [expr {$x - $gap - $dummywidth}]
+mos PD3 M1 sg13_lv_nmos $x $ypair 1
+set x [expr {$pairright + $gap}]
+mos PD2 M1 sg13_lv_nmos $x $ypair 1 1
+set x [expr {$x + $dummywidth + $gap}]
+mos PD4 MR sg13_lv_nmos $x $ypair $size(MR,ng) 1
+set x [expr {$x + $mrwidth + $gap}]
+mos PD5 M1 sg13_lv_nmos $x $ypair 1 1
+
+# drain node: pair drains end at yd, cascode sources at ydc, on one short strap a unit
+set yd [expr {$ypairtop + 0.5}]
+set ydc [expr {$yd + 0.9}]
+set ycas [expr {$ydc + 0.5}]
+foreach inst $pairunits {
+    set device [expr {$unitside($inst) eq "a" ? "MC1" : "MC2"}]
+    set cas [string map [list [string range $inst 0 1] $device] $inst]
+    mos $cas $device sg13_lv_nmos [expr {$slotx($inst) + ($slot - $caswidth) / 2.0}] $ycas $casfingers [g $inst flip]
+    set unitside($cas) $unitside($inst)
+    set below($cas) $inst
+    lappend casunits $cas
+}
+set casleft [tcl::mathfunc::min {*}[lmap inst $casunits {g $inst llx}]]
+set casright [tcl::mathfunc::max {*}[lmap inst $casunits {g $inst urx}]]
+set ycastop [g [lindex $casunits 0] ury]
+
+set casdummy [mwidth MC1 1]
+set mcrwidth [mwidth MCR $size(MCR,ng)]
+set x [expr {$casleft - $gap - $casdummy}]
+mos CD1 MC1 sg13_lv_nmos $x $ycas 1
+set x [expr {$x - $gap - $mcrwidth}]
+mos MCR MCR sg13_lv_nmos $x $ycas $size(MCR,ng)
+set x [expr {$x - $gap - $casdummy}]
+mos CD3 MC1 sg13_lv_nmos $x $ycas 1
+set x [expr {$casright + $gap}]
+mos CD2 MC1 sg13_lv_nmos $x $ycas 1 1
+set x [expr {$x + $casdummy + $gap}]
+mos CD4 MCR sg13_lv_nmos $x $ycas $size(MCR,ng) 1
+set x [expr {$x + $mcrwidth + $gap}]
+mos CD5 MC1 sg13_lv_nmos $x $ycas 1 1
+
+set xring [expr {max([g PD5 urx], [g CD5 urx]) + 1.2}]
+set ytie2 [expr {$ycastop + 0.5}]
+set yvbtop [expr {$ytie2 + 1.0}]
+set youtp [expr {$yvbtop + 1.5}]
+set youtn [expr {$youtp + 2.4}]
+set xoutp [expr {-($xring + 2.6)}]
+set xvb [expr {-($xring + 1.1)}]
+
+# pair: drains up to the strap, sources down to the input straps, gates down to the buses
+foreach inst $pairunits {
+    columns $inst 0 $yd
+    set stub [gatestub $inst]
+    pad metal1 $stub [padrow $inst bottom]
+    pad metal2 $stub [padrow $inst bottom]
+    pad via1 $stub [padrow $inst bottom] 0.15
+    if {$unitside($inst) eq "a"} {
+        columns $inst 1 $yip
+        vline metal2 $stub $ygp [padrow $inst bottom] 0.2
+        pad metal1 $stub $ygp
+        pad metal2 $stub $ygp
+        pad via1 $stub $ygp 0.15
+    } else {
+        columns $inst 1 $yin
+        vline metal2 $stub [expr {$ygn - 0.3}] [padrow $inst bottom] 0.2
+    }
+}
+
+# cascodes: sources down to the strap, drains up to the output straps, gates on vcas
+set ycasgate [padrow [lindex $casunits 0] bottom]
+foreach inst $casunits {
+    columns $inst 0 $ydc
+    columns $inst 1 [expr {$unitside($inst) eq "a" ? $youtp : $youtn}]
+    stack [gatestub $inst] $ycasgate 1 4
+    set pair $below($inst)
+    hline metal3 [expr {min([g $inst llx], [g $pair llx])}] [expr {max([g $inst urx], [g $pair urx])}] \
+        [expr {($yd + $ydc) / 2.0}] 0.6
+}
+
+# Both drain nodes get a Metal4 line of the same length across the row.
+set ydrainp [expr {$yd + 0.1}]
+set ydrainn [expr {$yd + 0.8}]
+set xdrain [expr {max(abs($casleft), $casright) - 1.0}]
+hline metal4 [expr {-$xdrain}] $xdrain $ydrainp 0.2
+hline metal4 [expr {-$xdrain}] $xdrain $ydrainn 0.2
+foreach inst $casunits {
+    set x [expr {([g $inst llx] + [g $inst urx]) / 2.0}]
+    set y [expr {$unitside($inst) eq "a" ? $ydrainp : $ydrainn}]
+    foreach dx {-2.0 0.0 2.0} {
+        pad metal3 [expr {$x + $dx}] $y
+        pad metal4 [expr {$x + $dx}] $y
+        pad via3 [expr {$x + $dx}] $y 0.15
+    }
+}
+
+# replica and its cascode: MR's drain and MCR's source on their own strap
+column MR 0 $yd
+columns MCR 0 $ydc
+hline metal3 [g MCR llx] [g MR urx] [expr {($yd + $ydc) / 2.0}] 0.6
+set mrstub [gatestub MR]
+pad metal1 $mrstub [padrow MR bottom]
+pad metal2 $mrstub [padrow MR bottom]
+pad via1 $mrstub [padrow MR bottom] 0.15
+vline metal2 $mrstub $yvb [padrow MR bottom] 0.2
+stack $mrstub $yvb 2 4
+set mcrstub [gatestub MCR]
+stack $mcrstub $ycasgate 1 6
+# MCR's drain goes up, out past the ring and down to vb on Metal4
+columns MCR 1 $yvbtop
+hline metal3 $xvb [colx MCR 1] $yvbtop 0.2
+stack $xvb $yvbtop 3 4
+vline metal4 $xvb $yvb $yvbtop 0.2
+# MR's source to RR, left of the input caps
+set yrs [expr {$ytie + 0.15}]
+columns MR 1 $yrs
+
+# vcas along the cascode gates, out on TopMetal1 to CCAS1 and CCAS2
+hline metal4 $mcrstub [expr {-$mcrstub}] $ycasgate 0.2
+stack [expr {-$mcrstub}] $ycasgate 4 6
+
+# dummies tie into the ring below the pair and the tie row above the cascodes
+foreach dummy {PD1 PD2 PD3 PD4 PD5} {
     cover $dummy
-    rect metal1 [g $dummy llx] [g $dummy ury] [g $dummy urx] [expr {$ytie + 0.1}]
+    rect metal1 [g $dummy llx] [expr {$ytie + 0.1}] [g $dummy urx] [g $dummy lly]
+}
+foreach dummy {CD1 CD2 CD3 CD4 CD5} {
+    cover $dummy
+    rect metal1 [g $dummy llx] [g $dummy ury] [g $dummy urx] [expr {$ytie2 + 0.1}]
 }
 
-set youtp [expr {$ypairtop + 2.2}]
-set youtn [expr {$ypairtop + 4.2}]
-
-foreach inst $aunits {
-    columns $inst 0 $youtp
-    columns $inst 1 $yip
-    set stub [expr {[g $inst llx] - 0.6}]
-    gatebar $inst bottom [expr {$stub - 0.15}]
-    vline metal1 $stub [expr {$ygp - 0.3}] [padrow $inst bottom] 0.15
-}
-foreach inst $bunits {
-    columns $inst 0 $youtn
-    columns $inst 1 $yin
-    set stub [expr {[g $inst llx] - 0.6}]
-    gatebar $inst bottom [expr {$stub - 0.15}]
-    vline metal1 $stub [expr {$ygp + 0.8}] [padrow $inst bottom] 0.15
-    jumper $stub [expr {$ygp + 0.8}] $ygn
-}
-set firsta [lindex $aunits 0]
-set lasta [lindex $aunits end]
-set firstb [lindex $bunits 0]
-set lastb [lindex $bunits end]
-
-# gate buses and RB
+# gate buses, RB and vb
+set astubs [lmap inst $pairunits {expr {$unitside($inst) eq "a" ? [stubx $inst] : [continue]}}]
+set bstubs [lmap inst $pairunits {expr {$unitside($inst) eq "b" ? [stubx $inst] : [continue]}}]
 lassign [resend RB1 RB1 last] xrb1gate yrb1gate
 lassign [resend RB1 RB1 first] xrb1vb yrb1vb
 lassign [resend RB2 RB2 first] xrb2gate yrb2gate
 lassign [resend RB2 RB2 last] xrb2vb yrb2vb
-hline metal1 $xrb1gate [expr {[g $lasta llx] - 0.45}] $ygp
+hline metal1 [expr {min($xrb1gate, [tcl::mathfunc::min {*}$astubs]) - 0.2}] \
+    [expr {[tcl::mathfunc::max {*}$astubs] + 0.2}] $ygp
 vline metal1 $xrb1gate $ygp $yrb1gate 0.2
-hline metal2 [expr {[g $firstb llx] - 0.75}] $xrb2gate $ygn
+hline metal2 [expr {[tcl::mathfunc::min {*}$bstubs] - 0.2}] \
+    [expr {max($xrb2gate, [tcl::mathfunc::max {*}$bstubs]) + 0.2}] $ygn
 jumper $xrb2gate $ygn $yrb2gate
 vline metal1 $xrb1vb $yvb $yrb1vb 0.2
 vline metal1 $xrb2vb $yvb $yrb2vb 0.2
 stack $xrb1vb $yvb 1 4
 stack $xrb2vb $yvb 1 4
 
-# source straps and input caps
-hline metal3 [expr {[cx CS1] - 1.0}] [expr {max([left CC2] + 2.5, $pairhalf)}] $yip 0.75
-hline metal3 [expr {min([right CC1] - 2.5, -$pairhalf)}] [expr {[cx CS2] + 1.0}] $yin 0.75
-toptap CS1 [cx CS1] $yip 3
-toptap CS2 [cx CS2] $yin 3
+# input straps carry the pair's current to TopMetal1 stacks on CS1 and CS2
+set instrap 0.8
+hline metal3 [expr {[cx CS1] - 1.0}] [expr {max([left CC2] + 2.5, $pairright)}] $yip $instrap
+hline metal3 [expr {min([right CC1] - 2.5, $pairleft)}] [expr {[cx CS2] + 1.0}] $yin $instrap
+toptap CS1 [cx CS1] $yip 3 3
+toptap CS2 [cx CS2] $yin 3 3
 bottomtap CC1 [expr {[right CC1] - 2.0}] $yin 3
+bottomtap CS1 [expr {[left CS1] + 2.0}] 2.6 4 3
+bottomtap CS2 [expr {[right CS2] - 2.0}] 2.6 4 3
 bottomtap CC2 [expr {[left CC2] + 2.0}] $yip 3
 
-# CC and CN top plates share one TopMetal1 strip with the gate stack
-vline metal6 $xgate [expr {[top CC1] - 2.0}] [expr {[bottom CN1] + 2.0}] 1.0
-vline metal6 [expr {-$xgate}] [expr {[top CC2] - 2.0}] [expr {[bottom CN2] + 2.0}] 1.0
+# CC top plates to the gate buses
+vline metal6 $xgate [expr {[top CC1] - 2.0}] [expr {$ygp + 0.9}] 1.0
+vline metal6 [expr {-$xgate}] [expr {[top CC2] - 2.0}] [expr {$ygn + 0.9}] 1.0
 stack $xgate $ygp 1 6
 stack [expr {-$xgate}] $ygn 2 6
 
-# output straps; CN bottom plates reach the opposite output
-hline metal3 $xoutp [expr {-$xgate}] $youtp 0.75
-hline metal3 $xgate [expr {-$xoutp}] $youtn 0.75
-bottomtap CN1 $xgate $youtn 3
-bottomtap CN2 [expr {-$xgate}] $youtp 3
+# output straps, each as long as the other
+set outstrap 0.9
+hline metal3 $xoutp [expr {-$xoutp}] $youtp $outstrap
+hline metal3 $xoutp [expr {-$xoutp}] $youtn $outstrap
+stack $xoutp $youtp 3 6 3
+stack [expr {-$xoutp}] $youtn 3 6 3
 
 # ---------------------------------------------------------------- Q-cell
-set yq [expr {$ypairtop + 6.0}]
-set qwidth [expr {0.3 + $size(MX1,l) + 0.38}]
-set qunits [expr {2 * $size(MX1,ng)}]
-set x [expr {-($qunits * $qwidth + ($qunits - 1) * $gap) / 2.0}]
-set qa {}
-set qb {}
+set yq [expr {$youtn + 2.0}]
+set qwidth [mwidth MX1 1]
+set qorder {}
 for {set index 0} {$index < $size(MX1,ng)} {incr index} {
-    foreach side {a b} device {MX1 MX2} {
-        set inst ${device}_$index
-        mos $inst $device sg13_lv_nmos $x $yq 1
-        lappend q$side $inst
-        set x [expr {$x + $qwidth + $gap}]
-    }
+    if {$index % 2} {lappend qorder MX2 MX1} else {lappend qorder MX1 MX2}
 }
-set yqtop [g MX1_0 ury]
+set qcount [llength $qorder]
+set x [expr {-($qcount * $qwidth + ($qcount - 1) * $gap) / 2.0}]
+mos QD1 MX1 sg13_lv_nmos [expr {$x - $gap - $qwidth}] $yq 1
+set qunits {}
+foreach device $qorder index [lsearch -all $qorder *] {
+    set flip [expr {$index >= $qcount / 2}]
+    mos ${device}_$index $device sg13_lv_nmos $x $yq 1 $flip
+    set qdevice(${device}_$index) $device
+    lappend qunits ${device}_$index
+    set x [expr {$x + $qwidth + $gap}]
+}
+mos QD2 MX1 sg13_lv_nmos $x $yq 1 1
+set yqtop [g QD1 ury]
 set ytail [expr {$yqtop + 1.2}]
 # The pair's drains pass between the two output straps at the same x, so the cell comes down on Metal4
 set ylanding [expr {$yq - 0.45}]
-foreach inst [concat $qa $qb] {
-    if {[lsearch $qa $inst] >= 0} {set drain $youtp; set gate $youtn} else {set drain $youtn; set gate $youtp}
-    set stub [expr {[g $inst llx] - 0.6}]
-    gatebar $inst bottom $stub
+foreach inst $qunits {
+    if {$qdevice($inst) eq "MX1"} {set drain $youtp; set gate $youtn} else {set drain $youtn; set gate $youtp}
+    set stub [gatestub $inst]
     riser $stub [padrow $inst bottom] $ylanding
     column $inst 0 $ylanding
     column $inst 1 $ytail
@@ -440,20 +592,29 @@ foreach inst [concat $qa $qb] {
         stack $x $y 3 4
     }
 }
-set xqleft [expr {[g [lindex $qa 0] llx] - 1.0}]
-set xtailriser 49.0
-hline metal3 $xqleft $xtailriser $ytail 0.5
+set xqleft [expr {[g QD1 llx] - 1.0}]
+
+# ---------------------------------------------------------------- tie ring and the pair's tie rows
+set yringtop [expr {$ytail + 1.0}]
+ptap [expr {-$xring + 0.3}] $ytie [expr {$xring - 0.3}] [expr {$ytie + 0.3}]
+ptap [expr {-$xring + 0.6}] $ytie2 [expr {$xring - 0.6}] [expr {$ytie2 + 0.3}]
+rect metal1 [expr {-$xring}] [expr {$ytie2 - 0.05}] $xring [expr {$ytie2 + 0.35}]
+ptap [expr {-$xring + 0.3}] $yringtop [expr {$xring - 0.3}] [expr {$yringtop + 0.3}]
+foreach side {-1 1} {
+    set x [expr {$side * $xring}]
+    ptap [expr {min($x, $x + $side * 0.3)}] [expr {$ytie + 0.6}] [expr {max($x, $x + $side * 0.3)}] [expr {$yringtop - 0.3}]
+    rect metal1 [expr {$x - $side * 0.5}] [expr {$ytie - 0.05}] [expr {$x + $side * 0.35}] [expr {$yringtop + 0.35}]
+}
+foreach dummy {QD1 QD2} {
+    cover $dummy
+    rect metal1 [g $dummy llx] [g $dummy ury] [g $dummy urx] [expr {$yringtop + 0.1}]
+}
 
 # tank trim caps above the cell, outputs up to the top on TopMetal1
 lassign [capsize CT1] ctw cth
 set yct [expr {$ytail + 4.0}]
 cap CT1 CT1 [expr {-2.0 - $ctw}] $yct
 cap CT2 CT2 2.0 $yct
-set ycoretop [expr {$yct + $cth + 1.5}]
-vline metal6 $xoutp [expr {$youtp - 0.9}] $ycoretop 1.0
-vline metal6 [expr {-$xoutp}] [expr {$youtn - 0.9}] $ycoretop 1.0
-stack $xoutp $youtp 3 6
-stack [expr {-$xoutp}] $youtn 3 6
 hline metal6 $xoutp [expr {[left CT1] + 3.0}] [cy CT1] 1.5
 hline metal6 [expr {[right CT2] - 3.0}] [expr {-$xoutp}] [cy CT2] 1.5
 # CT1's bottom plate crosses on Metal5, CT2's on Metal4 below it
@@ -468,36 +629,79 @@ vline metal4 $xct2 [expr {$yct - 3.7}] [expr {$yct - 0.8}] 0.3
 hline metal4 $xoutp $xct2 [expr {$yct - 3.4}] 0.3
 stack $xoutp [expr {$yct - 3.4}] 4 6
 
+# ---------------------------------------------------------------- CCAS, RR and RCAS beside the cascodes
+lassign [capsize CCAS1] ccasw ccash
+# CCAS clears the TopMetal1 of the input stacks
+set yccas [expr {max($ycasgate - $ccash / 2.0, $yip + 2.8)}]
+cap CCAS1 CCAS1 [expr {$xoutp - 2.6 - $ccasw}] $yccas
+cap CCAS2 CCAS2 [expr {-$xoutp + 2.6}] $yccas
+hline metal6 $mcrstub [expr {[right CCAS1] - 2.0}] $ycasgate 1.0
+hline metal6 [expr {-$mcrstub}] [expr {[left CCAS2] + 2.0}] $ycasgate 1.0
+bottomtap CCAS1 [expr {[left CCAS1] + 2.0}] 2.6 4 3
+bottomtap CCAS2 [expr {[right CCAS2] - 2.0}] 2.6 4 3
+
+# The ring reaches vss on both sides through the CCAS bottom plates.
+set yringtap [expr {$ycas + 2.5}]
+foreach side {-1 1} inst {CCAS1 CCAS2} {
+    set x [expr {$side * ($xring + 0.15)}]
+    stack $x $yringtap 1 5
+    set edge [expr {$side < 0 ? [right $inst] - 0.5 : [left $inst] + 0.5}]
+    hline metal5 $x $edge $yringtap 0.5
+}
+
+# RR hangs from MR's source line down to the vss strap
+rsil RR RR [expr {[left CCAS1] - 3.0 - $size(RR,w)}] 0
+set shift [expr {$yrs - ([top RR] - 0.15)}]
+select cell RR
+move to [ongrid [left RR]] [ongrid [expr {[bottom RR] + $shift}]]
+set box(RR) [box values]
+select clear
+lassign [resend RR RR last] xrrtop yrrtop
+lassign [resend RR RR first] xrrbottom yrrbottom
+hline metal3 $xrrtop [colx MR 1] $yrs 0.2
+stack $xrrtop $yrs 1 3
+stack $xrrbottom $yrrbottom 1 4
+vline metal4 $xrrbottom 2.6 $yrrbottom 0.3
+
+# RCAS from vcas up towards the vdd strap
+rsil RCAS RCAS [expr {[right CCAS2] + 3.0}] [expr {$ycasgate - 0.15}]
+lassign [resend RCAS RCAS first] xrcasvcas yrcasvcas
+lassign [resend RCAS RCAS last] xrcasvdd yrcasvdd
+hline metal4 [expr {-$mcrstub}] $xrcasvcas $ycasgate 0.2
+stack $xrcasvcas $yrcasvcas 1 4
+stack $xrcasvdd $yrcasvdd 1 4
+
 # ---------------------------------------------------------------- bias
-set xtie 50.0
-set xright 52.6
-set ybias 52.0
+# The block keeps well clear of CS2, so both inputs see the same surroundings.
+set xtie [expr {[right RCAS] + 4.0}]
+set xright [expr {$xtie + 2.6}]
+set xtailriser [expr {$xtie - 1.0}]
+hline metal3 $xqleft $xtailriser $ytail 0.5
 lassign [capsize CB] cbw cbh
 lassign [capsize CF] cfw cfh
-set ybottomrow 3.4
-rsil RR RR 52.0 $ybottomrow
-cap CB CB 55.0 $ybottomrow
+set ybottomrow 7.4
+set ybias [expr {$ybottomrow + $cbh + 2.0}]
+cap CB CB [expr {$xtie + 5.0}] $ybottomrow
 cap CF CF [expr {[right CB] + 3.0}] $ybottomrow
 rsil RF RF [expr {[right CF] + 3.0}] $ybottomrow
 
 set ynmos [expr {$ybias + 1.5}]
-mos MR MR sg13_lv_nmos $xright $ynmos 1
-row sg13_lv_nmos [expr {[g MR urx] + 2.0}] $ynmos \
+row sg13_lv_nmos $xright $ynmos \
     [list {BD1 MBN 1} [list MBN MBN $size(MBN,ng)] [list MS MS $size(MS,ng)] {BD2 MBN 1}]
-set ynmostop [expr {max([g MBN ury], [g MR ury])}]
+set ynmostop [g MBN ury]
 set yiref [expr {$ynmostop + 1.0}]
 set ypgate [expr {$ynmostop + 2.0}]
 set yvbstrap [expr {$ynmostop + 3.0}]
 
 set ypmos [expr {$ynmostop + 4.1}]
 row sg13_lv_pmos [g BD1 llx] $ypmos \
-    [list {PD3 MPD 1} [list MPD MPD $size(MPD,ng)] [list MPR MPR $size(MPR,ng)] {PD4 MPD 1}]
+    [list {BP1 MPD 1} [list MPD MPD $size(MPD,ng)] [list MPR MPR $size(MPR,ng)] {BP2 MPD 1}]
 set ypmostop [expr {max([g MPD ury], [g MPR ury])}]
 set yntap [expr {$ypmostop + 0.6}]
 
 ptap $xtie $ybias [expr {[g BD2 urx] + 0.5}] [expr {$ybias + 0.3}]
-ntap [g PD3 llx] $yntap [g PD4 urx] [expr {$yntap + 0.3}]
-rect nwell [g PD3 llx] $ypmos [g PD4 urx] [expr {$yntap + 0.8}]
+ntap [g BP1 llx] $yntap [g BP2 urx] [expr {$yntap + 0.3}]
+rect nwell [g BP1 llx] $ypmos [g BP2 urx] [expr {$yntap + 0.8}]
 set ybiasgnd [expr {$ybias + 0.15}]
 set ybiasvdd [expr {$yntap + 0.15}]
 
@@ -505,20 +709,10 @@ foreach dummy {BD1 BD2} {
     cover $dummy
     rect metal1 [g $dummy llx] $ybias [g $dummy urx] [g $dummy lly]
 }
-foreach dummy {PD3 PD4} {
+foreach dummy {BP1 BP2} {
     cover $dummy
     rect metal1 [expr {[g $dummy llx] + 0.31}] [g $dummy ury] [expr {[g $dummy urx] - 0.31}] $ybiasvdd
 }
-
-# MR: diode on vb, source to RR
-set stub [expr {[g MR llx] - 0.6}]
-gatebar MR bottom $stub
-riser $stub [padrow MR bottom] $yvbstrap
-column MR 0 $yvbstrap
-lassign [resend RR RR last] xrrtop yrrtop
-lassign [resend RR RR first] xrrbottom yrrbottom
-column MR 1 $yrrtop 1
-hline metal1 [expr {$xrrtop - 0.2}] [colx MR 1] $yrrtop 0.15
 
 # MBN: diode on iref
 set stub [expr {[g MBN llx] - 0.6}]
@@ -549,16 +743,16 @@ columns MPR 0 $yvbstrap
 columns MPD 1 $ybiasvdd 1
 columns MPR 1 $ybiasvdd 1
 
-set xbiasright [expr {[g PD4 urx] + 0.5}]
-set xvbriser 51.0
+set xbiasright [expr {[g BP2 urx] + 0.5}]
+set xvbriser [expr {$xtie + 1.0}]
 hline metal3 [expr {[g MBN llx] - 1.0}] [expr {[g MS urx] - 0.3}] $yiref
 hline metal3 [expr {min([g MS llx], [g MPD llx]) - 0.8}] [expr {max([g MS urx], [g MPD urx]) - 0.3}] $ypgate
 hline metal3 [expr {$xvbriser - 0.3}] [g MPR urx] $yvbstrap
 
 # bias caps and resistors
 toptap CB [expr {[left CB] + 2.0}] $yvbstrap 3
-bottomtap CB [expr {[left CB] + 2.0}] 0.8 1
-bottomtap CF [expr {[left CF] + 2.0}] 0.8 1
+bottomtap CB [expr {[left CB] + 2.0}] 2.6 4
+bottomtap CF [expr {[left CF] + 2.0}] 2.6 4
 set ycftap [expr {[top CF] + 2.5}]
 toptap CF [expr {[right CF] - 2.0}] $ycftap 4
 lassign [resend RF RF first] xrfvbn yrfvbn
@@ -568,7 +762,6 @@ foreach xterm [list $xrfvbn $xrfiref] {
     vline metal1 $xterm $yrfstack [expr {$ybottomrow + 0.2}] 0.2
     stack $xterm $yrfstack 1 4
 }
-vline metal1 $xrrbottom 1.0 [expr {$yrrbottom + 0.1}] 0.3
 hline metal4 [expr {[right CF] - 2.0}] $xrfvbn $ycftap
 hline metal4 $xvbnstack $xrfvbn [padrow MS bottom]
 vline metal4 $xrfvbn $yrfstack [padrow MS bottom]
@@ -579,7 +772,7 @@ vline metal4 $xrfiref $yrfstack $yiref
 # vb to both RB
 stack $xvbriser $yvbstrap 3 4
 vline metal4 $xvbriser $yvb $yvbstrap
-hline metal4 $xrb1vb $xvbriser $yvb
+hline metal4 $xvb $xvbriser $yvb
 
 # ---------------------------------------------------------------- DAC
 set ydac [expr {$yntap + 2.5}]
@@ -691,43 +884,70 @@ foreach bit {2 1 0} {
     pad metal2 $landing [padrow MS$bit top]
     pad via1 $landing [padrow MS$bit top] 0.15
     # code pin
-    set xpin [expr {[g NA$bit llx] - 0.9}]
-    hline metal1 $xpin [fingerx NA$bit 0] $ymid 0.15
-    set dpin($bit) [list [expr {$xpin - 0.05}] [expr {$ymid - 0.15}] [expr {$xpin + 0.35}] [expr {$ymid + 0.15}]]
+    set xpin($bit) [expr {[g NA$bit llx] - 0.9}]
+    hline metal1 $xpin($bit) [fingerx NA$bit 0] $ymid 0.15
+    stack $xpin($bit) $ymid 1 3
 }
 
-# supplies: one vdd riser joins the two n-well ties
-set xvdd [expr {max($xdacright, $xbiasright, $xrfiref + 1.0) + 1.5}]
-hline metal1 [g PD4 urx] $xvdd $ybiasvdd 0.2
-hline metal1 [g PB0 urx] $xvdd $ybufvddc 0.2
-jumper $xvdd $ybiasvdd $ybufvddc
+# ---------------------------------------------------------------- supplies and edges
+set xvdd [expr {max($xdacright, $xbiasright, $xrfiref + 1.0) + 2.5}]
+set xedge [expr {$xvdd + 2.0}]
+set xleft [expr {[left RR] - 1.0}]
+set ytop [expr {max([top CT1] + 1.5, [top CCAS1] + 1.0, $ybufvdd + 1.5, $yrcasvdd + 1.0)}]
+set ycoretop [expr {$ytop + 5.5}]
 
-# ---------------------------------------------------------------- substrate ties
-set xleft [expr {min($xcs1, $xrb1) - 1.0}]
-ptap $xleft 0.5 $xvdd 0.8
-rect metal1 $xleft 0.0 $xvdd 1.6
-ptap $xtie 0.5 [expr {$xtie + 0.3}] $ybuffer
-rect metal1 $xtie 0.0 [expr {$xtie + 0.6}] [expr {$ybuffer + 0.35}]
-bottomtap CS1 [cx CS1] 0.8 1
-bottomtap CS2 [cx CS2] 0.8 1
+# vdd: a strap along the top, down to both n-well ties and RCAS
+hline metal4 [expr {$xrcasvdd - 1.0}] $xedge [expr {$ytop + 3.0}] 2.5
+foreach y [list $ybiasvdd $ybufvddc] {
+    hline metal1 [expr {$xvdd - 2.0}] [expr {$xvdd + 1.0}] $y 0.9
+    stack $xvdd $y 1 4 3
+}
+hline metal1 [g BP2 urx] $xvdd $ybiasvdd 0.2
+hline metal1 [g PB0 urx] $xvdd $ybufvddc 0.2
+vline metal4 $xvdd $ybiasvdd [expr {$ytop + 1.0}] 1.0
+vline metal4 $xrcasvdd $yrcasvdd [expr {$ytop + 1.0}] 0.3
+
+# vss: a strap along the bottom, joined to a tie row above it and to the tie column of the block
+hline metal4 $xleft $xedge 2.6 2.6
+ptap [expr {[right RR] + 1.0}] 3.0 $xedge 3.3
+rect metal1 [expr {[right RR] + 1.0}] 2.0 $xedge 5.0
+for {set x [expr {[right RR] + 3.0}]} {$x < $xedge - 2.0} {set x [expr {$x + 25.0}]} {
+    stack $x 3.5 1 4 3
+}
+stack [expr {$xedge - 2.0}] 3.5 1 4 3
+ptap $xtie 3.0 [expr {$xtie + 0.3}] $ybuffer
+rect metal1 [expr {$xtie - 1.4}] 2.0 [expr {$xtie + 0.6}] [expr {$ybuffer + 0.35}]
+
+# code pins to the top edge on Metal3, iref to the right edge
+foreach bit {2 1 0} {
+    vline metal3 $xpin($bit) $ymid $ycoretop 0.2
+}
+hline metal3 $xrfiref $xedge $yiref
+
+# outputs up to the top edge, inputs down to the bottom edge
+vline metal6 $xoutp [expr {$youtp - 0.9}] $ycoretop 1.0
+vline metal6 [expr {-$xoutp}] [expr {$youtn - 0.9}] $ycoretop 1.0
+vline metal6 [cx CS1] 0 [expr {[bottom CS1] + 2.0}] 1.0
+vline metal6 [cx CS2] 0 [expr {[bottom CS2] + 2.0}] 1.0
 
 # ---------------------------------------------------------------- labels
-pin vdd metal1 [expr {$xvdd - 1.0}] [expr {$ybufvddc - 0.15}] [expr {$xvdd - 0.6}] [expr {$ybufvddc + 0.15}] 1 power
-pin vss metal1 0.0 0.2 0.4 1.4 2 ground
-rect metal6 [expr {[cx CS1] - 1.0}] [expr {[cy CS1] - 1.0}] [expr {[cx CS1] + 1.0}] [expr {[cy CS1] + 1.0}]
-pin in_p metal6 [expr {[cx CS1] - 1.0}] [expr {[cy CS1] - 1.0}] [expr {[cx CS1] + 1.0}] [expr {[cy CS1] + 1.0}] 3
-rect metal6 [expr {[cx CS2] - 1.0}] [expr {[cy CS2] - 1.0}] [expr {[cx CS2] + 1.0}] [expr {[cy CS2] + 1.0}]
-pin in_n metal6 [expr {[cx CS2] - 1.0}] [expr {[cy CS2] - 1.0}] [expr {[cx CS2] + 1.0}] [expr {[cy CS2] + 1.0}] 4
+pin vdd metal4 [expr {$xedge - 2.0}] [expr {$ytop + 0.5}] $xedge [expr {$ytop + 5.5}] 1 power
+pin vss metal4 $xleft 0 [expr {$xleft + 2.0}] 5.2 2 ground
+pin in_p metal6 [expr {[cx CS1] - 1.0}] 0 [expr {[cx CS1] + 1.0}] 2.0 3
+pin in_n metal6 [expr {[cx CS2] - 1.0}] 0 [expr {[cx CS2] + 1.0}] 2.0 4
 pin out_p metal6 [expr {$xoutp - 1.0}] [expr {$ycoretop - 2.0}] [expr {$xoutp + 1.0}] $ycoretop 5
 pin out_n metal6 [expr {-$xoutp - 1.0}] [expr {$ycoretop - 2.0}] [expr {-$xoutp + 1.0}] $ycoretop 6
-pin iref metal3 [expr {[g MBN llx] - 0.5}] [expr {$yiref - 0.3}] [expr {[g MBN llx]}] [expr {$yiref + 0.3}] 7
+pin iref metal3 [expr {$xedge - 0.6}] [expr {$yiref - 0.3}] $xedge [expr {$yiref + 0.3}] 7
 foreach bit {2 1 0} index {8 9 10} {
-    pin d$bit metal1 {*}$dpin($bit) $index
+    pin d$bit metal3 [expr {$xpin($bit) - 0.2}] [expr {$ycoretop - 0.6}] [expr {$xpin($bit) + 0.2}] $ycoretop $index
 }
 pin gate_p metal1 [expr {$xrb1gate + 1.0}] [expr {$ygp - 0.3}] [expr {$xrb1gate + 1.6}] [expr {$ygp + 0.3}]
 pin gate_n metal2 [expr {$xrb2gate - 1.6}] [expr {$ygn - 0.3}] [expr {$xrb2gate - 1.0}] [expr {$ygn + 0.3}]
+pin drain_p metal4 -0.3 [expr {$ydrainp - 0.2}] 0.3 [expr {$ydrainp + 0.2}]
+pin drain_n metal4 -0.3 [expr {$ydrainn - 0.2}] 0.3 [expr {$ydrainn + 0.2}]
+pin vcas metal4 -0.3 [expr {$ycasgate - 0.2}] 0.3 [expr {$ycasgate + 0.2}]
 pin tail metal3 [expr {$xtailriser - 3.0}] [expr {$ytail - 0.5}] [expr {$xtailriser - 2.0}] [expr {$ytail + 0.5}]
-pin vb metal3 [expr {[g MPR urx] - 1.0}] [expr {$yvbstrap - 0.3}] [expr {[g MPR urx] - 0.4}] [expr {$yvbstrap + 0.3}]
+pin vb metal4 [expr {$xvbriser - 1.6}] [expr {$yvb - 0.3}] [expr {$xvbriser - 1.0}] [expr {$yvb + 0.3}]
 pin vbn metal4 [expr {$xrfvbn - 0.3}] [expr {$ydac + 5.0}] [expr {$xrfvbn + 0.3}] [expr {$ydac + 5.6}]
 
 # ---------------------------------------------------------------- write
