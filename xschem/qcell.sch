@@ -52,6 +52,6 @@ C {iopin.sym} 0 170 0 0 {name=p3 lab=tail}
 C {iopin.sym} -260 0 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 1 {name=MX1 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=MX2 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -80 -250 0 1 {name=CT1 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 -250 2 1 {name=CT2 model=cap_cmim w=15.6u l=15.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 -250 0 1 {name=CT1 model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -250 2 1 {name=CT2 model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 1 {name=l1 lab=vss}
