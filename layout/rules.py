@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""LU.b and the wide-line spacing rules of SG13G2, measured on a GDS with KLayout."""
+"""LU.b, the wide-line spacing rules, pin stack cuts and tie straps of SG13G2 layouts, measured
+on a GDS with KLayout."""
 
 import argparse
 import math
@@ -23,8 +24,48 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal4": (50, 0),
     "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
     "TopMetal2": (134, 0),
+    "Cont": (6, 0),
+    "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Via3": (49, 0),
+    "Via4": (66, 0),
+    "TopVia1": (125, 0),
+    "Metal1.text": (8, 25),
+    "Metal2.text": (10, 25),
+    "Metal3.text": (30, 25),
+    "Metal4.text": (50, 25),
+    "Metal5.text": (67, 25),
+    "TopMetal1.text": (126, 25),
 }
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+# cut, metal above, metal below and the current a cut may carry (mA), from the top down.
+# SG13G2 Process Specification, section "Maximum Current Densities", 11 years at 105 C.
+CUT_LEVELS = [
+    ("TopVia1", "TopMetal1", "Metal5", 1.4),
+    ("Via4", "Metal5", "Metal4", 0.4),
+    ("Via3", "Metal4", "Metal3", 0.4),
+    ("Via2", "Metal3", "Metal2", 0.4),
+    ("Via1", "Metal2", "Metal1", 0.4),
+    ("Cont", "Metal1", None, 0.3),
+]
+
+# Largest DC current of each pin at any corner (mA): the pair's side at ff_cold, plus the
+# Q-cell's half at code 7 on the outputs, and the whole core on the supplies. Every stack
+# must carry it with half again as margin.
+PIN_CURRENTS = {
+    "in_p": 2.0,
+    "in_n": 2.0,
+    "out_p": 2.1,
+    "out_n": 2.1,
+    "vdd": 4.5,
+    "vss": 4.5,
+    "iref": 0.02,
+}
+CURRENT_MARGIN = 1.5
 
 TIE_REACH = 20.0
 
@@ -56,6 +97,10 @@ class Violation:
 
     def __str__(self):
         where = f"{self.rule} {self.layer} at ({self.x:.3f}, {self.y:.3f}) um"
+        if self.rule == "pin_cuts":
+            return f"{where}: {self.value:.0f} cuts, min {self.limit:.0f}"
+        if self.rule == "tie_strap":
+            return f"{where}: tie metal not joined to vss"
         if self.rule != "LU.b":
             return f"{where}: space {self.value:.3f} um, min {self.limit:.3f} um"
         if math.isinf(self.value):
@@ -204,12 +249,103 @@ def wide_space(layout, cell):
     return sorted(found, key=lambda violation: (violation.rule, violation.x, violation.y))
 
 
+# cuts under the pin stacks
+
+def required_cuts(current, per_cut):
+    # the small offset keeps an exact multiple from rounding up
+    return math.ceil(current * CURRENT_MARGIN / per_cut - 1e-9)
+
+
+def label_points(layout, cell, name):
+    """Each place the top cell labels name, with the metal it is written on."""
+    found = []
+    for metal in METALS:
+        index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == name:
+                found.append((metal, shape.text_pos))
+    return found
+
+
+def labelled_metal(layout, cell, name):
+    """The metal polygons under the label name, and their layer."""
+    points = label_points(layout, cell, name)
+    if not points:
+        raise LayoutError(f"cell {cell.name} has no label {name}")
+    metal = points[0][0]
+    if any(layer != metal for layer, _ in points):
+        raise LayoutError(f"label {name} is written on more than one metal")
+    probes = db.Region([db.Box(point - db.Vector(1, 1), point + db.Vector(1, 1)) for _, point in points])
+    shapes = region(layout, cell, metal).merged().interacting(probes)
+    if shapes.is_empty():
+        raise LayoutError(f"label {name} lies on no {metal}")
+    return metal, shapes
+
+
+def pin_cuts(layout, cell, currents=None):
+    """Cuts on every via level below each DC pin, followed down from the pin's own metal."""
+    found = []
+    for name, current in (currents or PIN_CURRENTS).items():
+        metal, upper = labelled_metal(layout, cell, name)
+        levels = [level for level in CUT_LEVELS if METALS.index(level[1]) <= METALS.index(metal)]
+        for cut, _, lower_metal, per_cut in levels:
+            cuts = region(layout, cell, cut).merged().interacting(upper)
+            need = required_cuts(current, per_cut)
+            if cuts.count() < need:
+                centre = upper.bbox().center()
+                found.append(Violation("pin_cuts", f"{name} {cut}", centre.x * layout.dbu,
+                                       centre.y * layout.dbu, cuts.count(), need))
+            if lower_metal is None or cuts.is_empty():
+                break
+            upper = region(layout, cell, lower_metal).merged().interacting(cuts)
+    return found
+
+
+# tie straps
+
+def metal_net(layout, cell, layer, start):
+    """Every metal polygon joined to start through metal and cuts, by layer."""
+    metals = {metal: region(layout, cell, metal).merged() for metal in METALS}
+    cuts = {cut: region(layout, cell, cut).merged() for cut, *_ in CUT_LEVELS if cut != "Cont"}
+    net = {metal: db.Region() for metal in METALS}
+    net[layer] = start.dup()
+    size = -1
+    while size != sum(part.count() for part in net.values()):
+        size = sum(part.count() for part in net.values())
+        for cut, upper, lower, _ in CUT_LEVELS[:-1]:
+            joined = cuts[cut].interacting(net[upper]) + cuts[cut].interacting(net[lower])
+            net[upper] = metals[upper].interacting(net[upper] + joined)
+            net[lower] = metals[lower].interacting(net[lower] + joined)
+    return net
+
+
+def tie_strap(layout, cell):
+    """Substrate ties whose Metal1 does not reach the vss label through metal."""
+    _, ties = substrate(layout, cell)
+    if ties.is_empty():
+        raise LayoutError(f"cell {cell.name} has no substrate tie")
+    metal, start = labelled_metal(layout, cell, "vss")
+    ground = metal_net(layout, cell, metal, start)["Metal1"]
+    contacts = region(layout, cell, "Cont").merged()
+    metal1 = region(layout, cell, "Metal1").merged()
+
+    found = []
+    for tie in ties.merged().each():
+        pieces = metal1.interacting(contacts.interacting(db.Region(tie)))
+        if pieces.is_empty() or not pieces.not_interacting(ground).is_empty():
+            centre = tie.bbox().center()
+            found.append(Violation("tie_strap", "ptap", centre.x * layout.dbu, centre.y * layout.dbu, 0, 0))
+    return sorted(found, key=lambda violation: (violation.x, violation.y))
+
+
 # command line
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="layout/rules.py",
-        description="Measure LU.b and the wide-line spacing rules on a GDS.")
+        description="Measure LU.b, the wide-line spacing rules, pin stack cuts and tie straps on a GDS.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
     options = parser.parse_args(argv)
@@ -218,15 +354,19 @@ def main(argv=None):
         layout, cell = load(options.gds, options.cell)
         latchup = lu_b(layout, cell)
         spacing = wide_space(layout, cell)
+        stacks = pin_cuts(layout, cell)
+        straps = tie_strap(layout, cell)
     except LayoutError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
 
-    for violation in latchup + spacing:
+    for violation in latchup + spacing + stacks + straps:
         print(violation)
     print(f"lu_b violations = {len(latchup)}")
     print(f"wide_space violations = {len(spacing)}")
-    return 0 if not latchup and not spacing else 1
+    print(f"pin_cuts violations = {len(stacks)}")
+    print(f"tie_strap violations = {len(straps)}")
+    return 0 if not (latchup or spacing or stacks or straps) else 1
 
 
 if __name__ == "__main__":
