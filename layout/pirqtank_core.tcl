@@ -904,7 +904,7 @@ foreach y [list $ybiasvdd $ybufvddc] {
 }
 hline metal1 [g BP2 urx] $xvdd $ybiasvdd 0.2
 hline metal1 [g PB0 urx] $xvdd $ybufvddc 0.2
-vline metal4 $xvdd $ybiasvdd [expr {$ytop + 1.0}] 1.0
+vline metal4 $xvdd $ybiasvdd [expr {$ytop + 1.0}] 1.8
 vline metal4 $xrcasvdd $yrcasvdd [expr {$ytop + 1.0}] 0.3
 
 # vss: a strap along the bottom, joined to a tie row above it and to the tie column of the block

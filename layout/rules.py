@@ -289,12 +289,12 @@ def pin_cuts(layout, cell, currents=None):
     found = []
     for name, current in (currents or PIN_CURRENTS).items():
         metal, upper = labelled_metal(layout, cell, name)
+        centre = upper.bbox().center()
         levels = [level for level in CUT_LEVELS if METALS.index(level[1]) <= METALS.index(metal)]
         for cut, _, lower_metal, per_cut in levels:
             cuts = region(layout, cell, cut).merged().interacting(upper)
             need = required_cuts(current, per_cut)
             if cuts.count() < need:
-                centre = upper.bbox().center()
                 found.append(Violation("pin_cuts", f"{name} {cut}", centre.x * layout.dbu,
                                        centre.y * layout.dbu, cuts.count(), need))
             if lower_metal is None or cuts.is_empty():

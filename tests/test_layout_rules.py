@@ -27,7 +27,11 @@ def write_gds(path, shapes, cell="pirqtank_core"):
     layout.dbu = 0.001
     top = layout.create_cell(cell)
     for name, box in shapes:
-        top.shapes(layout.layer(*rules.LAYERS[name])).insert(db.DBox(*box))
+        if name.endswith(".text"):
+            text, x, y = box
+            top.shapes(layout.layer(*rules.LAYERS[name])).insert(db.DText(text, x, y))
+        else:
+            top.shapes(layout.layer(*rules.LAYERS[name])).insert(db.DBox(*box))
     layout.write(str(path))
     return path
 
@@ -55,6 +59,38 @@ def pair(layer, width, length, gap, shift=0.0, x=0.0):
 
 def mirrored(shapes):
     return [(name, (-x2, y1, -x1, y2)) for name, (x1, y1, x2, y2) in shapes]
+
+
+def cuts(layer, count, box):
+    """count cuts of 0.2 um at a 0.5 um pitch, row by row from the box's lower left."""
+    x1, y1, x2, _ = box
+    columns = int((x2 - x1) / 0.5)
+    return [(layer, (x1 + 0.15 + (k % columns) * 0.5, y1 + 0.15 + (k // columns) * 0.5,
+                     x1 + 0.35 + (k % columns) * 0.5, y1 + 0.35 + (k // columns) * 0.5))
+            for k in range(count)]
+
+
+def pin_stack(name, metal, box, short=None, current=None):
+    """A labelled stack from metal down to contacts, with exactly the cuts that the pin's current
+    needs on each level, or one fewer on the level named short."""
+    current = rules.PIN_CURRENTS[name] if current is None else current
+    shapes = [(f"{metal}.text", (name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2))]
+    top = rules.METALS.index(metal)
+    shapes += [(layer, box) for layer in rules.METALS[:top + 1]]
+    for cut, upper, _, per_cut in rules.CUT_LEVELS:
+        if rules.METALS.index(upper) <= top:
+            shapes += cuts(cut, rules.required_cuts(current, per_cut) - (cut == short), box)
+    return shapes
+
+
+def full_core():
+    """Every DC pin's stack, vss on the tie at the origin and the others in a column above."""
+    shapes = pin_stack("vss", "Metal4", (-8, 0, 1, 1))
+    metals = {"in_p": "TopMetal1", "in_n": "TopMetal1", "out_p": "TopMetal1", "out_n": "TopMetal1",
+              "vdd": "Metal4", "iref": "Metal3"}
+    for row, (name, metal) in enumerate(metals.items()):
+        shapes += pin_stack(name, metal, (10, 10 + 4 * row, 20, 13 + 4 * row))
+    return shapes
 
 
 # layer numbers and limits against the kit
@@ -247,6 +283,120 @@ def test_no_metal1_is_an_error(tmp_path):
         spacing(tmp_path, pair("Metal2", 0.4, 2, 0.23))
 
 
+# pin stack cuts
+
+def stack_cuts(tmp_path, shapes, currents=None):
+    layout, cell = rules.load(write_gds(tmp_path / "case.gds", shapes))
+    return rules.pin_cuts(layout, cell, currents)
+
+
+def test_required_cuts():
+    # 2.0 mA with half again is 3.0 mA: 7.5 Via cuts, 2.1 TopVia1 cuts and 10 contacts
+    assert rules.required_cuts(2.0, 0.4) == 8
+    assert rules.required_cuts(2.0, 1.4) == 3
+    assert rules.required_cuts(2.0, 0.3) == 10
+    assert rules.required_cuts(4.5, 0.4) == 17
+    # exactly 0.4 mA a cut needs no second one
+    assert rules.required_cuts(0.8 / 3, 0.4) == 1
+
+
+@pytest.mark.parametrize("short", [None, "TopVia1", "Via4", "Via3", "Via2", "Via1", "Cont"])
+def test_topmetal1_stack(tmp_path, short):
+    found = stack_cuts(tmp_path, pin_stack("in_p", "TopMetal1", (0, 0, 10, 3), short), {"in_p": 2.0})
+    if short is None:
+        assert found == []
+        return
+    need = {"TopVia1": 3, "Cont": 10}.get(short, 8)
+    assert len(found) == 1
+    assert (found[0].rule, found[0].layer, found[0].value, found[0].limit) == \
+        ("pin_cuts", f"in_p {short}", need - 1, need)
+
+
+@pytest.mark.parametrize("short, fails", [(None, False), ("Via3", True), ("Via2", True), ("TopVia1", False)])
+def test_metal4_stack_counts_from_its_own_layer(tmp_path, short, fails):
+    found = stack_cuts(tmp_path, pin_stack("vdd", "Metal4", (0, 0, 12, 3), short), {"vdd": 4.5})
+    assert [violation.limit for violation in found] == ([17] if fails else [])
+
+
+def test_cuts_beside_the_stack_do_not_count(tmp_path):
+    # Via3 cuts on a Metal4 island of their own add nothing to the pin's stack.
+    shapes = pin_stack("iref", "Metal4", (0, 0, 4, 1), current=0.5, short="Via3")
+    shapes += [("Metal4", (6, 0, 8, 1)), ("Metal3", (6, 0, 8, 1))] + cuts("Via3", 4, (6, 0, 8, 1))
+    found = stack_cuts(tmp_path, shapes, {"iref": 0.5})
+    assert [(violation.value, violation.limit) for violation in found] == [(1, 2)]
+
+
+def test_stack_followed_down_through_the_metal_it_reaches(tmp_path):
+    # The pin's Metal3 reaches a second Metal2 only through its own cuts.
+    shapes = pin_stack("iref", "Metal3", (0, 0, 4, 1), current=0.5)
+    shapes += [("Metal2", (6, 0, 8, 1)), ("Metal1", (6, 0, 8, 1))] + cuts("Via1", 9, (6, 0, 8, 1))
+    assert stack_cuts(tmp_path, shapes, {"iref": 0.5}) == []
+
+
+def test_missing_cut_layer_fails(tmp_path):
+    shapes = [shape for shape in pin_stack("in_p", "TopMetal1", (0, 0, 10, 3)) if shape[0] != "TopVia1"]
+    found = stack_cuts(tmp_path, shapes, {"in_p": 2.0})
+    assert [(violation.layer, violation.value) for violation in found] == [("in_p TopVia1", 0)]
+
+
+def test_missing_pin_label_is_an_error(tmp_path):
+    with pytest.raises(rules.LayoutError, match="no label in_n"):
+        stack_cuts(tmp_path, pin_stack("in_p", "TopMetal1", (0, 0, 10, 3)), {"in_n": 2.0})
+
+
+def test_label_off_the_metal_is_an_error(tmp_path):
+    shapes = [("TopMetal1.text", ("in_p", 30, 30))] + pin_stack("in_p", "TopMetal1", (0, 0, 10, 3))[1:]
+    with pytest.raises(rules.LayoutError, match="lies on no TopMetal1"):
+        stack_cuts(tmp_path, shapes, {"in_p": 2.0})
+
+
+# tie straps
+
+def straps(tmp_path, shapes):
+    layout, cell = rules.load(write_gds(tmp_path / "case.gds", shapes))
+    return rules.tie_strap(layout, cell)
+
+
+TIED = TIE + [("Cont", (0.4, 0.4, 0.6, 0.6)), ("Metal1", (0, 0, 1, 1))]
+
+
+def test_tie_on_the_vss_metal(tmp_path):
+    assert straps(tmp_path, TIED + [("Metal1", (1, 0, 5, 1)), ("Metal1.text", ("vss", 4, 0.5))]) == []
+
+
+@pytest.mark.parametrize("joined", [True, False])
+def test_tie_joined_through_metal2(tmp_path, joined):
+    # The tie's Metal1 climbs to a Metal2 line that the vss label sits on, or stops 0.5 um short.
+    shapes = TIED + [("Via1", (0.4, 0.4, 0.6, 0.6)), ("Metal2", (0, 0, 1, 1)),
+                     ("Metal2", (1.5 - 0.5 * joined, 0, 5, 1)), ("Metal2.text", ("vss", 4, 0.5))]
+    found = straps(tmp_path, shapes)
+    assert len(found) == (0 if joined else 1)
+    if found:
+        assert (found[0].rule, found[0].x, found[0].y) == ("tie_strap", 0.5, 0.5)
+
+
+def test_floating_tie_beside_a_tied_one(tmp_path):
+    far = [("Activ", (10, 0, 11, 1)), ("pSD", (9.9, -0.1, 11.1, 1.1)), ("Cont", (10.4, 0.4, 10.6, 0.6)),
+           ("Metal1", (10, 0, 11, 1))]
+    shapes = TIED + far + [("Metal1", (1, 0, 5, 1)), ("Metal1.text", ("vss", 4, 0.5))]
+    assert [violation.x for violation in straps(tmp_path, shapes)] == [10.5]
+
+
+def test_tie_without_metal_fails(tmp_path):
+    shapes = TIE + [("Metal1", (2, 0, 5, 1)), ("Metal1.text", ("vss", 4, 0.5))]
+    assert len(straps(tmp_path, shapes)) == 1
+
+
+def test_ties_need_a_vss_label(tmp_path):
+    with pytest.raises(rules.LayoutError, match="no label vss"):
+        straps(tmp_path, TIED + [("Metal1.text", ("gnd", 0.5, 0.5))])
+
+
+def test_no_tie_is_an_error(tmp_path):
+    with pytest.raises(rules.LayoutError, match="no substrate tie"):
+        straps(tmp_path, [("Activ", (0, 0, 1, 1)), ("Metal1", (0, 0, 1, 1)), ("Metal1.text", ("vss", 0.5, 0.5))])
+
+
 # command line
 
 def run(*arguments):
@@ -255,20 +405,27 @@ def run(*arguments):
 
 
 def test_command_line_clean(tmp_path):
-    gds = write_gds(tmp_path / "core.gds", TIE + [n_area(19)] + pair("Metal1", 0.31, 2, 0.23, x=5))
+    gds = write_gds(tmp_path / "core.gds",
+                    TIE + [n_area(19)] + pair("Metal1", 0.31, 2, 0.23, x=5) + full_core())
     result = run(gds, "--cell", "pirqtank_core")
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "lu_b violations = 0\nwide_space violations = 0\n"
+    assert result.stdout == ("lu_b violations = 0\nwide_space violations = 0\n"
+                             "pin_cuts violations = 0\ntie_strap violations = 0\n")
 
 
 def test_command_line_violations(tmp_path):
-    gds = write_gds(tmp_path / "core.gds", TIE + [n_area(21)] + pair("Metal1", 0.31, 2, 0.21, x=5))
-    result = run(gds)
+    shapes = TIE + [n_area(21)] + pair("Metal1", 0.31, 2, 0.21, x=5) + full_core()
+    shapes = [shape for shape in shapes if shape != ("Metal1", (10, 10, 20, 13))]
+    shapes += [("Activ", (-30, 0, -29, 1)), ("pSD", (-30.1, -0.1, -28.9, 1.1))]
+    result = run(write_gds(tmp_path / "core.gds", shapes))
     assert result.returncode == 1
     lines = result.stdout.splitlines()
     assert lines[0].startswith("LU.b N+Activ at (21.750, 0.500) um: tie distance 21.00")
     assert lines[1] == "M1.e Metal1 at (5.415, 1.000) um: space 0.210 um, min 0.220 um"
-    assert lines[2:] == ["lu_b violations = 1", "wide_space violations = 1"]
+    assert lines[2] == "pin_cuts in_p Cont at (15.000, 11.500) um: 0 cuts, min 10"
+    assert lines[3] == "tie_strap ptap at (-29.500, 0.500) um: tie metal not joined to vss"
+    assert lines[4:] == ["lu_b violations = 1", "wide_space violations = 1", "pin_cuts violations = 1",
+                         "tie_strap violations = 1"]
 
 
 def test_command_line_missing_gds(tmp_path):
