@@ -16,8 +16,8 @@ T {four times M1: 0.41 V across
 the pair at ss_cold, and the
 drain node's pole above 20 GHz} -460 -275 0 1 0.22 0.22 {}
 T {as MC1} 460 -230 0 0 0.22 0.22 {}
-T {1.1 pF, about 17 Cgs,
-so A is near 0.87} -300 120 0 1 0.22 0.22 {}
+T {1.35 pF, about 20 Cgs,
+so A is near 0.86} -300 120 0 1 0.22 0.22 {}
 T {as CC1} 300 120 0 0 0.22 0.22 {}
 T {7.5 kohm, over 50 times
 the gate node reactance} -250 -50 0 0 0.22 0.22 {}
@@ -100,8 +100,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 1 {name=M1 l=0.13u w=44u ng=22 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -420 -150 0 1 {name=MC1 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 0 {name=MC2 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -280 90 0 0 {name=CC1 model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 90 0 1 {name=CC2 model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -280 90 0 0 {name=CC1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 90 0 1 {name=CC2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} -180 0 3 1 {name=RB1 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/rsil.sym} 180 0 1 0 {name=RB2 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/cap_cmim.sym} -440 370 0 0 {name=CS1 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
