@@ -578,7 +578,7 @@ foreach device $qorder index [lsearch -all $qorder *] {
 mos QD2 MX1 sg13_lv_nmos $x $yq 1 1
 set yqtop [g QD1 ury]
 set ytail [expr {$yqtop + 1.2}]
-# The pair's drains pass between the two output straps at the same x, so the cell comes down on Metal4
+# The cascode drains pass up to both output straps at the same x, so the cell comes down on Metal4
 set ylanding [expr {$yq - 0.45}]
 foreach inst $qunits {
     if {$qdevice($inst) eq "MX1"} {set drain $youtp; set gate $youtn} else {set drain $youtn; set gate $youtp}
@@ -649,7 +649,7 @@ foreach side {-1 1} inst {CCAS1 CCAS2} {
     hline metal5 $x $edge $yringtap 0.5
 }
 
-# RR hangs from MR's source line down to the vss strap
+# RR hangs from MR's source line, its far end on Metal4 down to the vss strap
 rsil RR RR [expr {[left CCAS1] - 3.0 - $size(RR,w)}] 0
 set shift [expr {$yrs - ([top RR] - 0.15)}]
 select cell RR
@@ -769,7 +769,7 @@ hline metal3 [expr {[g MS urx] - 0.3}] $xrfiref $yiref
 stack $xrfiref $yiref 3 4
 vline metal4 $xrfiref $yrfstack $yiref
 
-# vb to both RB
+# vb to both RB and the replica
 stack $xvbriser $yvbstrap 3 4
 vline metal4 $xvbriser $yvb $yvbstrap
 hline metal4 $xvb $xvbriser $yvb
