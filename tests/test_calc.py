@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import MeasurementError, calc  # noqa: E402
 
-CASES = Path(__file__).parent / "cases" / "calc"
 K = calc.BOLTZMANN
 T0 = calc.T0
 GS = calc.GS
@@ -19,7 +18,7 @@ def plain_stage(gamma_over_alpha):
     """A plain common-gate half at match with every other noise source left out."""
     return calc.Half(coupling=0, gm=GS, gmb=0, gds=0, cgg=100e-15,
                      sid=4 * K * T0 * gamma_over_alpha * GS, gm_x=0, gds_x=0, sid_x=0,
-                     rb=math.inf, cc=700e-15, cn=20e-15, gp=0, gps=0)
+                     rb=math.inf, cc=700e-15, cn=20e-15, gp=1e-6, gps=0)
 
 
 def typical_half(**changes):
@@ -30,33 +29,37 @@ def typical_half(**changes):
     return replace(half, **changes)
 
 
+def loaded_half(**changes):
+    """gds Z_L of 0.25 at match: gm 12 mS, gmb and gds 0.5 mS, A = 1, a 500 ohm tank."""
+    return typical_half(coupling=1.0, gm=12e-3, gmb=0.5e-3, gds=0.5e-3, sid=4 * K * T0 * 12e-3,
+                        gp=2.5e-3, gm_x=0.5e-3, gds_x=0, **changes)
+
+
 # terms
 
 def test_plain_stage_at_match_gives_one_plus_gamma_alpha():
     half = plain_stage(1.3)
-    terms = calc.half_terms(half, T0)
+    terms = calc.stage_terms(half, T0)
     assert terms["f_pair"] == pytest.approx(1.3, rel=1e-9)
-    assert terms["f_tank"] == terms["f_qcell"] == terms["f_rb"] == terms["f_coil"] == 0
-    factor, _ = calc.noise_factor([half, half], T0)
-    assert factor == pytest.approx(2.3, rel=1e-9)
+    assert terms["f_rb"] == terms["f_qcell"] == terms["f_coil"] == 0
+    assert terms["f_tank"] == pytest.approx(4 * 1e-6 / GS, rel=1e-9)
+    results = calc.figures([half, half], T0, 3.0)
+    assert results["f_calc"] == pytest.approx(2.3 + 4 * 1e-6 / GS, rel=1e-9)
+    assert results["nf_plain_db"] == pytest.approx(results["nf_calc_db"], rel=1e-9)
+    assert results["plain_scale"] == pytest.approx(1, rel=1e-9)
 
 
-def test_tank_term_at_match_is_four_gp_over_gs():
+def test_output_term_at_match_is_four_times_the_noise_over_gs():
     gp = 2e-3
-    assert calc.tank_term(gp, T0, GS) == pytest.approx(4 * gp / GS, rel=1e-9)
-    assert calc.tank_term(gp, 2 * T0, GS) == pytest.approx(8 * gp / GS, rel=1e-9)
+    assert calc.output_term(4 * K * T0 * gp, GS) == pytest.approx(4 * gp / GS, rel=1e-9)
+    assert calc.output_term(4 * K * T0 * gp, GS / 2) == pytest.approx(9 * gp / GS, rel=1e-9)
 
 
 def test_pair_term_counts_coupling_body_and_output_conductance():
-    g0 = calc.input_conductance(10e-3, 1e-3, 0.5e-3, 0.8)
-    assert g0 == pytest.approx(19.5e-3, rel=1e-9)
+    g = calc.conductance(10e-3, 1e-3, 0.5e-3, 0.8)
+    assert g == pytest.approx(19.5e-3, rel=1e-9)
     sid = 4 * K * T0 * 10e-3
-    assert calc.pair_term(sid, g0) == pytest.approx(10e-3 * GS / 19.5e-3**2, rel=1e-9)
-
-
-def test_qcell_term_at_match():
-    gm_x = 0.5e-3
-    assert calc.qcell_term(4 * K * T0 * gm_x, GS) == pytest.approx(4 * gm_x / GS, rel=1e-9)
+    assert calc.pair_term(sid, g) == pytest.approx(10e-3 * GS / 19.5e-3**2, rel=1e-9)
 
 
 def test_source_coil_term_scales_with_temperature():
@@ -75,46 +78,74 @@ def test_parallel_loss_of_coil():
     assert calc.parallel_loss(4e-9, 10) == pytest.approx(1 / (reactance * (10 + 1 / 10)), rel=1e-9)
 
 
+def test_cascode_load_with_the_tank_behind_it():
+    # (1 + 5 mS x 500 ohm) / (50 + 5 + 5 mS) = 3.5 / 60 mS
+    assert calc.drain_load(500, 50e-3, 5e-3, 5e-3) == pytest.approx(58.3333, rel=1e-5)
+    assert calc.drain_load(0, 50e-3, 5e-3, 5e-3) == pytest.approx(1 / 60e-3, rel=1e-9)
+    assert calc.drain_load(500) == 500
+
+
 # share ratio
 
-def test_full_coupling_halves_the_pair_share():
-    assert calc.share_ratio(1.1, 1, 0) == pytest.approx(0.5, rel=1e-9)
+@pytest.mark.parametrize("cascode", [{}, {"gm_c": 50e-3, "gmb_c": 5e-3, "gds_c": 5e-3}],
+                         ids=["tank", "cascode"])
+def test_share_without_gds_at_match_is_one_plus_chi_over_one_plus_a_plus_chi(cascode):
+    # A = 0.85, chi = 0.15 and gm (1 + A + chi) = 20 mS
+    half = typical_half(coupling=0.85, gm=10e-3, gmb=1.5e-3, gds=0, **cascode)
+    results = calc.figures([half, half], 300, 2.5)
+    assert results["share_ratio"] == pytest.approx(1.15 / 2.0, rel=1e-12)
+    assert results["share_ratio_no_gds"] == pytest.approx(1.15 / 2.0, rel=1e-12)
+    assert results["plain_scale"] == pytest.approx(20 / 11.5, rel=1e-12)
+    assert results["gin_ms"] == pytest.approx(20, rel=1e-12)
 
 
-def test_share_ratio_with_body_effect():
-    assert calc.share_ratio(0.9, 0.85, 0.2) == pytest.approx(1.2 / 2.05, rel=1e-9)
-    assert calc.share_ratio(0.9, 0.85, 0.2) == pytest.approx(0.585, abs=5e-4)
+def test_share_with_gds_into_a_quarter_of_its_load():
+    # G' = 12 x 2 + 0.5 + 0.5 = 25 mS and gds Z_L = 0.5 mS x 500 ohm = 0.25,
+    # so Gin = 25 / 1.25 = 20 mS, a match.
+    # plain: gm + gmb + gds = 13 mS, gs gds Z_L = 20 mS x 0.25 = 5 mS, scale = 20 / (13 - 5) = 2.5,
+    # and its Gin = 2.5 x 13 / (1 + 2.5 x 0.25) = 32.5 / 1.625 = 20 mS.
+    # pair terms go as scale / (scale G')^2: ratio = 2.5 x 13^2 / 25^2 = 422.5 / 625 = 0.676,
+    # where (1 + chi)/(1 + A + chi) = 12.5 / 24.5 = 0.510.
+    half = loaded_half()
+    assert calc.plain_scale(12e-3, 0.5e-3, 0.5e-3, 500) == pytest.approx(2.5, rel=1e-12)
+    results = calc.figures([half, half], 300, 2.5)
+    assert results["zl_ohm"] == pytest.approx(500, rel=1e-12)
+    assert results["gds_zl"] == pytest.approx(0.25, rel=1e-12)
+    assert results["gin_ms"] == pytest.approx(20, rel=1e-12)
+    assert results["plain_scale"] == pytest.approx(2.5, rel=1e-12)
+    assert results["share_ratio"] == pytest.approx(0.676, rel=1e-12)
+    assert results["share_ratio_no_gds"] == pytest.approx(12.5 / 24.5, rel=1e-12)
+    assert results["f_pair"] == pytest.approx(12e-3 * GS / 25e-3**2, rel=1e-12)
+    assert results["f_pair_plain"] == pytest.approx(12e-3 * GS / (2.5 * 13e-3**2), rel=1e-12)
 
 
-def test_loaded_ratio_without_gds_at_match_is_the_share_ratio():
-    gm, chi, coupling = 0.01, 0.2, 0.8
-    gm = GS / (1 + coupling + chi)
-    sid = 4 * K * T0 * 0.9 * gm
-    loaded = calc.loaded_share_ratio(sid, gm, chi * gm, 0, coupling, 500)
-    assert loaded == pytest.approx(calc.share_ratio(0.9, coupling, chi), rel=1e-9)
+def test_plain_stage_leaves_out_the_bias_resistors():
+    built, plain, _ = calc.half_figures(loaded_half(), 300)
+    assert built["f_rb"] > 0 and plain["f_rb"] == 0
+    assert plain["f_coil"] == built["f_coil"]
+    # the wider plain stage is the larger input conductance with the output shorted
+    assert plain["f_tank"] < built["f_tank"]
 
 
-def test_loaded_ratio_without_a_plain_match_fails():
+def test_plain_stage_beyond_its_load_fails():
     with pytest.raises(MeasurementError, match="no plain common-gate stage"):
-        calc.loaded_share_ratio(1e-21, 10e-3, 1e-3, 2e-3, 0.8, 1e3)
+        calc.plain_scale(10e-3, 1e-3, 2e-3, 1e3)
 
 
 @pytest.mark.parametrize("worse_first", [True, False], ids=["p_worse", "n_worse"])
 def test_worst_half_is_printed(worse_first):
-    worse, better = typical_half(coupling=0.7), typical_half(coupling=0.9)
+    worse, better = typical_half(coupling=0.7, gds=0), typical_half(coupling=0.9, gds=0)
     halves = [worse, better] if worse_first else [better, worse]
     results = calc.figures(halves, 300, 2.5)
-    chi = worse.gmb / worse.gm
-    assert results["share_ratio"] == pytest.approx((1 + chi) / (1.7 + chi), rel=1e-9)
-    assert results["share_ratio_loaded"] == pytest.approx(
-        calc.loaded_share_ratio(worse.sid, worse.gm, worse.gmb, worse.gds, 0.7,
-                                calc.load_impedance(worse)), rel=1e-9)
+    # without gds the ratio is gs (gm + gmb) / G'^2
+    gm, gmb = worse.gm, worse.gmb
+    assert results["share_ratio"] == pytest.approx(GS * (gm + gmb) / (1.7 * gm + gmb)**2, rel=1e-9)
     assert results["a_coupling"] == pytest.approx(0.8, rel=1e-9)
 
 
 def test_error_against_the_bench():
     half = typical_half()
-    factor, _ = calc.noise_factor([half, half], 300)
+    factor = 1 + sum(calc.stage_terms(half, 300).values())
     results = calc.figures([half, half], 300, 10 * math.log10(factor * 1.05))
     assert results["f_calc"] == pytest.approx(factor, rel=1e-9)
     assert results["error_pct"] == pytest.approx(100 * 0.05 / 1.05, rel=1e-6)
@@ -126,55 +157,33 @@ def test_q_cell_cancelling_the_tank_fails():
         calc.figures([half, half], 300, 2.5)
 
 
-# netlist search
-
-def test_fingers_are_found_by_their_nets_and_summed():
-    devices = calc.find_devices((CASES / "fingers.spice").read_text())
-    m1 = devices["m1"]
-    assert (m1.drain, m1.gate, m1.source) == ("out_p", "gate_p", "in_p")
-    assert m1.width == pytest.approx(10e-6, rel=1e-9)
-    assert m1.length == pytest.approx(0.13e-6, rel=1e-9)
-    assert m1.fingers == 5
-    assert devices["m2"].fingers == 2
-    assert devices["mx1"].width == pytest.approx(3e-6, rel=1e-9)
-    assert devices["mx1"].fingers == devices["mx2"].fingers == 2
-    assert [instance.name for instance in devices["rb2"].instances] == ["x15"]
-    assert [instance.name for instance in devices["cc2"].instances] == ["x16"]
-    assert [instance.name for instance in devices["cn1"].instances] == ["x17"]
-
-
-def test_leaves_of_a_hierarchical_netlist_are_found():
-    devices = calc.find_devices((CASES / "hierarchy.spice").read_text())
-    assert devices["m2"].width == pytest.approx(40e-6, rel=1e-9)
-    assert devices["m2"].fingers == 20
-    assert [instance.name for instance in devices["rb1"].instances] == ["xp.xrb"]
-    assert [instance.nets for instance in devices["cc2"].instances] == [("gate_n", "in_p")]
-
-
-@pytest.mark.parametrize("case, reason", [
-    ("no_m1.spice", "no M1"),
-    ("mixed_l.spice", "fingers of M1 differ in l"),
-    ("garbled.spice", "cannot parse"),
-])
-def test_bad_netlist_fails(case, reason):
-    with pytest.raises(MeasurementError, match=reason):
-        calc.find_devices((CASES / case).read_text(), case)
-
-
-def test_spice_numbers():
-    assert calc.spice_number("21.6u") == pytest.approx(21.6e-6)
-    assert calc.spice_number("1meg") == pytest.approx(1e6)
-    assert calc.spice_number("2.5e-3") == pytest.approx(2.5e-3)
-    assert calc.spice_number("12nH") == pytest.approx(12e-9)
+@pytest.mark.parametrize("changes", [{"gm": math.nan}, {"gds": -1e-3}, {"sid": 0.0}, {"rb": "7k"}],
+                         ids=["nan", "negative", "silent", "text"])
+def test_garbled_device_values_fail(changes):
+    half = typical_half(**changes)
     with pytest.raises(MeasurementError):
-        calc.spice_number("0.1.3u")
+        calc.figures([half, half], 300, 2.5)
 
 
-def test_coils_of_the_top_level():
-    root = Path(__file__).resolve().parents[1] / "netlist"
-    found = calc.coils((root / "pirqtank.spice").read_text(), (root / "coil.spice").read_text())
-    assert found["out_p"] == pytest.approx((4e-9, 10))
-    assert found["in_n"] == pytest.approx((12e-9, 10))
+# simulated share
+
+def test_simulated_share_against_the_calculated():
+    results = calc.simulated_share(0.66, 0.3, 0.5, -42.0)
+    assert results["share_sim"] == pytest.approx(0.6, rel=1e-12)
+    assert results["share_agreement_pct"] == pytest.approx(10, rel=1e-9)
+    assert calc.simulated_share(0.54, 0.3, 0.5, -42.0)["share_agreement_pct"] == pytest.approx(10, rel=1e-9)
+    assert results["plain_s11_db"] == -42.0
+
+
+def test_plain_stage_short_of_its_match_gives_no_share():
+    results = calc.simulated_share(0.6, 0.3, 0.5, -29.0)
+    assert "share_sim" not in results and "share_agreement_pct" not in results
+    assert results["plain_s11_db"] == -29.0
+
+
+def test_silent_pair_gives_no_share():
+    with pytest.raises(MeasurementError, match="pair's part"):
+        calc.simulated_share(0.6, 0.3, 0.0, -42.0)
 
 
 # command
