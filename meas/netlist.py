@@ -34,6 +34,7 @@ WIDTH_STEPS = 5
 SHUNT_STEPS = 5
 SHUNT_FIRST_STEP = 1.25
 SHUNT_RANGE = (0.02, 50.0)
+SHUNT_SETTLED = 1e-3
 MATCH_TARGET_DB = -30.0
 MATCH_ENOUGH_DB = -45.0
 
@@ -621,6 +622,9 @@ def retune(impedance, fingers, z0=50.0, width_steps=WIDTH_STEPS, shunt_steps=SHU
         guess = _secant(low, admittance(copies, low).imag, high, admittance(copies, high).imag, 0)
         if guess is None:
             break
-        scales.append(min(max(guess, SHUNT_RANGE[0]), SHUNT_RANGE[1]))
+        guess = min(max(guess, SHUNT_RANGE[0]), SHUNT_RANGE[1])
+        if abs(guess - high) <= SHUNT_SETTLED * high:
+            break
+        scales.append(guess)
     scale = min(scales, key=lambda value: abs(admittance(copies, value) - target))
     return copies, scale, reflection_db(1 / admittance(copies, scale), z0)
