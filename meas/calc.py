@@ -233,7 +233,7 @@ def calculate(corner):
     nets = {net for device in devices.values()
             for net in ((device.drain, device.gate, device.source)
                         if isinstance(device, netlist.Transistor) else device.ends)}
-    voltages, coupling = netlist.operating_point(corner, nets | {"gate_p", "gate_n"})
+    voltages, coupling = netlist.operating_point(corner, nets)
     nf_bench = netlist.bench_noise_figure(corner)
     measured = {}
     for role, device in devices.items():
