@@ -687,7 +687,8 @@ rsil RF RF [expr {[right CF] + 3.0}] $ybottomrow
 
 set ynmos [expr {$ybias + 1.5}]
 row sg13_lv_nmos $xright $ynmos \
-    [list {BD1 MBN 1} [list MBN MBN $size(MBN,ng)] [list MS MS $size(MS,ng)] {BD2 MBN 1}]
+    [list {BD1 MBN 1} [list MBN MBN $size(MBN,ng)] [list MS MS $size(MS,ng)] \
+        [list MSC MSC $size(MSC,ng)] {BD2 MBN 1}]
 set ynmostop [g MBN ury]
 set yiref [expr {$ynmostop + 1.0}]
 set ypgate [expr {$ynmostop + 2.0}]
@@ -721,12 +722,21 @@ riser $stub [padrow MBN bottom] $yiref
 columns MBN 0 $yiref
 columns MBN 1 $ybiasgnd 1
 
-# MS: gate on vbn, drain on pgate
+# MS: gate on vbn, drain to MSC under the row
 set xvbnstack [expr {[g MS urx] + 0.6}]
 gatebar MS bottom [expr {$xvbnstack + 0.2}]
 stack $xvbnstack [padrow MS bottom] 1 4
-columns MS 0 $ypgate
+set ymirror [expr {$ybias + 0.85}]
+columns MS 0 $ymirror
 columns MS 1 $ybiasgnd 1
+
+# MSC: gate on vb, holds MS's drain still against vdd
+column MSC 1 $ymirror
+hline metal3 [expr {[colx MS 0] - 0.15}] [expr {[colx MSC 1] + 0.15}] $ymirror 0.15
+columns MSC 0 $ypgate
+set stub [expr {[g MSC urx] + 0.6}]
+gatebar MSC top $stub
+riser $stub [padrow MSC top] $yvbstrap
 
 # PMOS mirror
 set stub [expr {[g MPD llx] - 0.6}]
@@ -746,7 +756,7 @@ columns MPR 1 $ybiasvdd 1
 set xbiasright [expr {[g BP2 urx] + 0.5}]
 set xvbriser [expr {$xtie + 1.0}]
 hline metal3 [expr {[g MBN llx] - 1.0}] [expr {[g MS urx] - 0.3}] $yiref
-hline metal3 [expr {min([g MS llx], [g MPD llx]) - 0.8}] [expr {max([g MS urx], [g MPD urx]) - 0.3}] $ypgate
+hline metal3 [expr {min([g MS llx], [g MPD llx]) - 0.8}] [expr {max([g MSC urx], [g MPD urx]) - 0.3}] $ypgate
 hline metal3 [expr {$xvbriser - 0.3}] [g MPR urx] $yvbstrap
 
 # bias caps and resistors
@@ -772,7 +782,7 @@ vline metal4 $xrfiref $yrfstack $yiref
 # vb to both RB and the replica
 stack $xvbriser $yvbstrap 3 4
 vline metal4 $xvbriser $yvb $yvbstrap
-hline metal4 $xvb $xvbriser $yvb
+hline metal4 [expr {min($xvb, $xrb1vb)}] [expr {$xvbriser + 0.3}] $yvb
 
 # ---------------------------------------------------------------- DAC
 set ydac [expr {$yntap + 2.5}]

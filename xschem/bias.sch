@@ -13,15 +13,19 @@ no DC current} 60 -160 0 0 0.2 0.2 {}
 T {about 0.9 pF. With RF it keeps
 the DAC tail kickback off
 the reference diode} 210 100 0 0 0.2 0.2 {}
+T {MSC cascodes MS, gate on vb.
+MS drain stays near 0.25 V, so
+the replica current moves 3%
+from 1.08 to 1.32 V, not 10%} -120 -275 0 0 0.2 0.2 {}
 T {copy of MBN, feeds
 the PMOS mirror} 410 40 0 0 0.2 0.2 {}
-T {5 um fingers, 0.18 V saturation
-voltage leaves headroom at 1.08 V} 340 -270 0 1 0.2 0.2 {}
-T {13 fingers of MPD, about 78 uA,
-which sets 15 mS in the pair} 690 -250 0 0 0.2 0.2 {}
+T {L of 2 um holds the ratio against vdd,
+0.2 V saturation voltage at 1.08 V} 340 -270 0 1 0.2 0.2 {}
+T {31 fingers, 3.9 times MPD, about 83 uA,
+which sets 10.7 mS in the pair} 690 -250 0 0 0.2 0.2 {}
 T {one finger of M1, so the pair
-carries 22 times its current} 690 40 0 0 0.2 0.2 {}
-T {326 ohm, 22 times the
+carries 16 times its current} 690 40 0 0 0.2 0.2 {}
+T {236 ohm, 16 times the
 source coil resistance} 585 115 0 1 0.2 0.2 {}
 T {two fingers of MC1, so the replica's drain follows the
 pair's. Only 0.12 V across it, still within 2% in current} 700 -195 0 0 0.2 0.2 {}
@@ -44,7 +48,11 @@ N 300 0 340 0 {lab=vbn}
 N 200 -80 200 30 {lab=vbn}
 N 240 -80 240 -140 {lab=vbn}
 N 200 90 200 200 {lab=vss}
-N 380 -30 380 -120 {lab=pgate}
+N 380 -50 380 -30 {lab=mirror_drain}
+N 380 -110 380 -120 {lab=pgate}
+N 380 -80 400 -80 {lab=vss}
+N 400 -80 400 0 {lab=vss}
+N 340 -80 320 -80 {lab=vb}
 N 380 -120 380 -170 {lab=pgate}
 N 420 -200 440 -200 {lab=pgate}
 N 440 -200 440 -120 {lab=pgate}
@@ -97,13 +105,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 1 {name=MBN l=2u w=20u ng=4 m=1 model=sg13_
 C {sg13g2_pr/rsil.sym} 120 -80 3 1 {name=RF w=0.5u l=35u model=rsil body=vss spiceprefix=X b=3 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MS l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=MPD l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=1u w=65u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MCR l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -80 0 0 {name=MSC l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -80 0 0 {name=l6 lab=vb}
+C {lab_wire.sym} 380 -40 0 0 {name=l7 lab=mirror_drain}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=MPD l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=2u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MCR l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -100 0 0 {name=l4 lab=vss}
 C {lab_wire.sym} 600 -50 0 0 {name=l5 lab=rep_drain}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=45.9u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MR l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=33.4u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 880 -60 0 0 {name=CB model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_wire.sym} 600 50 0 0 {name=l1 lab=rep_source}
 C {lab_pin.sym} 660 0 0 1 {name=l2 lab=vss}

@@ -4,20 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {cg_pair: cascoded common-gate input pair with capacitive cross-coupling, 1.75 mA a side at typical} -520 -480 0 0 0.4 0.4 {}
-T {22 fingers, 15 mS at 1.75 mA.
-Gin near 1.5 times the source
-conductance, which cuts the
-tank's share of the noise} -460 40 0 1 0.22 0.22 {}
+T {cg_pair: cascoded common-gate input pair with capacitive cross-coupling, 1.33 mA a side at typical} -520 -480 0 0 0.4 0.4 {}
+T {16 fingers of 2.1 um, 10.7 mS
+at 1.33 mA, so Gin is 21 mS and
+the input is matched at typical} -460 40 0 1 0.22 0.22 {}
 T {matched to M1,
 interdigitated with it
 between dummies} 460 40 0 0 0.22 0.22 {}
-T {four times M1: 0.41 V across
+T {four times M1: 0.42 V across
 the pair at ss_cold, and the
-drain node's pole above 20 GHz} -460 -275 0 1 0.22 0.22 {}
+drain node's pole above 12 GHz} -460 -275 0 1 0.22 0.22 {}
 T {as MC1} 460 -230 0 0 0.22 0.22 {}
-T {1.35 pF, about 20 Cgs,
-so A is near 0.86} -300 120 0 1 0.22 0.22 {}
+T {1.2 pF, about 20 Cgs,
+so A is near 0.88} -300 120 0 1 0.22 0.22 {}
 T {as CC1} 300 120 0 0 0.22 0.22 {}
 T {7.5 kohm, over 50 times
 the gate node reactance} -250 -50 0 0 0.22 0.22 {}
@@ -96,12 +95,12 @@ C {ipin.sym} -40 80 0 0 {name=p7 lab=vb}
 C {iopin.sym} 0 -110 1 0 {name=p11 lab=vcas}
 C {iopin.sym} -520 -380 0 1 {name=p12 lab=vdd}
 C {iopin.sym} -520 440 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 1 {name=M1 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=0.13u w=44u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 -150 0 1 {name=MC1 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 0 {name=MC2 l=0.13u w=176u ng=44 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -280 90 0 0 {name=CC1 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 90 0 1 {name=CC2 model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 1 {name=M1 l=0.13u w=33.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=0.13u w=33.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 -150 0 1 {name=MC1 l=0.13u w=134.4u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -150 0 0 {name=MC2 l=0.13u w=134.4u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -280 90 0 0 {name=CC1 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 90 0 1 {name=CC2 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} -180 0 3 1 {name=RB1 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/rsil.sym} 180 0 1 0 {name=RB2 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/cap_cmim.sym} -440 370 0 0 {name=CS1 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}

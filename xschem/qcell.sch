@@ -11,7 +11,7 @@ at code 4. Overdrive near 0.25 V
 for IIP3} -180 40 0 1 0.22 0.22 {}
 T {as MX1, the two
 interleaved ABBA} 180 40 0 0 0.22 0.22 {}
-T {365 fF tank trim, sets the
+T {353 fF tank trim, sets the
 extracted peak at 1.96 GHz.
 Top plate on out_p} -180 -280 0 1 0.22 0.22 {}
 T {as CT1 with the plates
@@ -52,6 +52,6 @@ C {iopin.sym} 0 170 0 0 {name=p3 lab=tail}
 C {iopin.sym} -260 0 0 1 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 1 {name=MX1 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=MX2 l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -80 -250 0 1 {name=CT1 model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 80 -250 2 1 {name=CT2 model=cap_cmim w=15.2u l=15.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -80 -250 0 1 {name=CT1 model=cap_cmim w=15.35u l=15.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 80 -250 2 1 {name=CT2 model=cap_cmim w=15.35u l=15.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 1 {name=l1 lab=vss}
