@@ -1,6 +1,7 @@
 pirqtank iip3: two tones of -40 dBm each, 20 MHz apart around 1.96 GHz, then of -45 dBm
 .param code=4
 .param amplitude=6.3246m
+.param maxstep=5p
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/coil.spice
 .include $ROOT/netlist/pirqtank_core.spice
@@ -14,11 +15,12 @@ rport emf port 50
 xfix vdd port out_p out_n amplifier_fixture code={code}
 
 .options method=gear
+.tran 5p 130n 0 {maxstep}
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n)
-tran 5p 130n 0 10p
+run
 linearize
 let vout = v(out_p) - v(out_n)
 wrdata iip3.txt vout
@@ -28,7 +30,7 @@ alterparam amplitude=3.5566m
 reset
 * reset drops the save list, and every node would be kept without it
 save v(out_p) v(out_n)
-tran 5p 130n 0 10p
+run
 linearize
 let vout = v(out_p) - v(out_n)
 wrdata iip3_low.txt vout
