@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematic-pictures layout model model-sweeps rules typical crossings curves test pytest signoff clean
+.PHONY: all venv netlists schematic-pictures layout model model-sweeps rules typical crossings compression curves test pytest signoff clean
 
 all: netlists layout model doc/pirqtank_core.png typical
 
@@ -96,6 +96,11 @@ crossings: netlists venv
 	  signoff sim crossings/pirqtank.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 \
 	    || { echo "crossings: $$bench at $$corner missed a row or failed" | tee -a build/crossings.log; failed=1; }; \
 	done; done; grep -E "^[a-z_]+ [a-z_]+( code=[0-9])?: " build/crossings.log; exit $$failed
+
+# input 1 dB compression point on the extracted core at the four corners, outside CI
+compression: netlists layout venv
+	signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 \
+	  --out build/signoff/compression
 
 # datasheet curves from the last sign-off run, or from the signoff sim runs beside it
 curves: venv

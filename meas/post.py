@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -53,6 +54,31 @@ def _iip3(data, options):
             ("im3_slope", slope.db_per_db, "")]
 
 
+P1DB_RECORD = re.compile(r"^p1db_(.*)\.txt$")
+
+
+def _p1db(data, options):
+    # one record a level, named by its available power in dBm
+    levels = {}
+    for path in sorted(options.folder.glob("p1db_*.txt")):
+        name = P1DB_RECORD.match(path.name).group(1)
+        try:
+            pin = float(name)
+        except ValueError:
+            raise MeasurementError(f"{path.name}: {name!r} is no level in dBm") from None
+        levels[pin] = read(path, ("time", "vin", "vout"))
+    if len(levels) != options.levels:
+        raise MeasurementError(f"{len(levels)} level records (p1db_*.txt), the sweep has "
+                               f"{options.levels}")
+
+    gains = [spectrum.tran_gain_db(run["time"], run["vin"], run["vout"], options.f0,
+                                   options.t_start, options.t_stop) for run in levels.values()]
+    result = spectrum.compression_dbm(list(levels), gains)
+    return [("p1db_dbm", result.pin_dbm, f"p1db_dbm, {result.reason}"),
+            ("gain_small_signal_db", result.small_signal_db, ""),
+            ("largest_drop_db", result.largest_drop_db, "")]
+
+
 def _kick(data, options):
     result = envelope.decay(data["time"], data["vout"], options.t_start)
     peak = None if result.largest is None else result.largest * 1e3
@@ -73,11 +99,12 @@ def _startup(data, options):
     return [("settle_us", result.settle_us, f"settle_us, {result.reason}")]
 
 
-# bench: (figures, real vectors, complex vectors)
+# bench: (figures, real vectors, complex vectors); None where the bench reads its own records
 BENCHES = {
     "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling")),
     "noise": (_noise, ("frequency", "inoise"), ()),
     "iip3": (_iip3, ("time", "vout"), ()),
+    "p1db": (_p1db, None, None),
     "kick": (_kick, ("time", "vout"), ()),
     "tran": (_tran, ("time", "vin", "vout", "vdd", "idd"), ()),
     "startup": (_startup, ("time", "vdd", "idd"), ()),
@@ -101,6 +128,13 @@ def _parser():
                       help="the same in iip3_low.txt, the lower level for the IM3 slope")
     iip3.add_argument("--t-start", type=float, required=True, help="window start in s")
     iip3.add_argument("--t-stop", type=float, required=True, help="window stop in s")
+
+    p1db = benches.add_parser("p1db")
+    p1db.add_argument("--levels", type=int, required=True,
+                      help="number of tone levels, each in p1db_LEVEL.txt with LEVEL in dBm")
+    p1db.add_argument("--f0", type=float, default=rf.F0, help="tone frequency in Hz")
+    p1db.add_argument("--t-start", type=float, required=True, help="window start in s")
+    p1db.add_argument("--t-stop", type=float, required=True, help="window stop in s")
 
     kick = benches.add_parser("kick")
     kick.add_argument("--t-start", type=float, required=True, help="end of the kick in s")
@@ -127,7 +161,8 @@ def main(argv=None):
     figures, real_names, complex_names = BENCHES[bench]
     options.folder = Path(folder)
     try:
-        data = read(Path(folder) / f"{bench}.txt", real_names, complex_names)
+        data = None if real_names is None else read(Path(folder) / f"{bench}.txt", real_names,
+                                                     complex_names)
         results = figures(data, options)
     except MeasurementError as error:
         print(f"{bench}: error: {error}", file=sys.stderr)

@@ -152,3 +152,45 @@ def im3_slope(pin_dbm, iip3, other_pin_dbm, other_iip3):
     low, high = sorted((pin_dbm, other_pin_dbm))
     return Slope(slope, f"IM3 grows {slope:.2f} dB per dB between {low:g} and {high:g} dBm, "
                  f"not {IM3_SLOPE} within {SLOPE_TOLERANCE}")
+
+
+@dataclass
+class Compression:
+    pin_dbm: float | None
+    small_signal_db: float
+    largest_drop_db: float
+    reason: str
+
+
+def compression_dbm(pin_dbm, gain_db, drop_db=1.0):
+    """Input level at which the gain has fallen drop_db below its value at the lowest level.
+
+    The levels may come in any order. The first level, going up, whose gain lies drop_db or
+    more below the lowest level's is paired with the level before it, and the crossing is
+    interpolated linearly in dB. Where no level falls that far, pin_dbm is None.
+    """
+    if not drop_db > 0:
+        raise MeasurementError(f"the drop {drop_db!r} dB must be positive")
+    pins = np.asarray(pin_dbm, dtype=float)
+    gains = np.asarray(gain_db, dtype=float)
+    if pins.ndim != 1 or pins.shape != gains.shape:
+        raise MeasurementError(f"{pins.size} levels and {gains.size} gains do not pair up")
+    if pins.size < 3:
+        raise MeasurementError(f"a compression sweep needs at least 3 levels, has {pins.size}")
+    if not (np.all(np.isfinite(pins)) and np.all(np.isfinite(gains))):
+        raise MeasurementError("levels and gains must be finite")
+    order = np.argsort(pins)
+    pins, gains = pins[order], gains[order]
+    if np.any(np.diff(pins) == 0):
+        raise MeasurementError(f"a level appears twice in {pins.tolist()}")
+
+    drops = gains[0] - gains
+    crossed = np.flatnonzero(drops >= drop_db)
+    largest = float(np.max(drops))
+    if crossed.size == 0:
+        return Compression(None, float(gains[0]), largest,
+                           f"the gain fell only {largest:.2f} dB up to {pins[-1]:g} dBm")
+    index = int(crossed[0])
+    share = (drop_db - drops[index - 1]) / (drops[index] - drops[index - 1])
+    crossing = pins[index - 1] + share * (pins[index] - pins[index - 1])
+    return Compression(float(crossing), float(gains[0]), largest, "")

@@ -48,17 +48,17 @@ def tone_gain_db(corner, amplifier, code, pin_dbm):
 
 
 def compression_dbm(corner, amplifier, code=4):
-    """Input power of each tone at which the gain has fallen 1 dB."""
-    small = tone_gain_db(corner, amplifier, code, COMPRESSION_START_DBM)
-    previous = (COMPRESSION_START_DBM, 0.0)
+    """Input power of the tone at which the gain has fallen 1 dB, stepping up until it has."""
+    pins = [COMPRESSION_START_DBM]
+    gains = [tone_gain_db(corner, amplifier, code, COMPRESSION_START_DBM)]
     for step in range(1, COMPRESSION_STEPS + 1):
-        pin = COMPRESSION_START_DBM + step * COMPRESSION_STEP_DB
-        drop = small - tone_gain_db(corner, amplifier, code, pin)
-        if drop >= 1:
-            (pin0, drop0) = previous
-            return pin0 + (1 - drop0) * (pin - pin0) / (drop - drop0)
-        previous = (pin, drop)
-    raise MeasurementError(f"the gain fell only {previous[1]:.2f} dB up to {previous[0]} dBm")
+        pins.append(COMPRESSION_START_DBM + step * COMPRESSION_STEP_DB)
+        gains.append(tone_gain_db(corner, amplifier, code, pins[-1]))
+        if len(pins) >= 3:
+            result = spectrum.compression_dbm(pins, gains)
+            if result.pin_dbm is not None:
+                return result.pin_dbm
+    raise MeasurementError(spectrum.compression_dbm(pins, gains).reason)
 
 
 def _cell(function, *arguments):

@@ -202,6 +202,68 @@ def test_iip3_needs_low_level(run_dir):
     assert leave.value.code != 0
 
 
+# input 1 dB compression
+
+P1DB_LEVELS = [-40] + list(range(-30, 1))
+
+
+def write_compression(folder, cubic, levels=P1DB_LEVELS):
+    """One record a level of a tone through 10 x + cubic x^3, x = EMF / 2 at the pins."""
+    time = adaptive_grid(45e-9, 10e-12, seed=7)
+    for pin in levels:
+        vin = np.sqrt(0.4 * 10 ** (pin / 10)) / 2 * np.cos(2 * np.pi * 1.96e9 * time)
+        write_wrdata(folder / f"p1db_{pin}.txt",
+                     {"time": time, "vin": vin, "vout": 10 * vin + cubic * vin**3})
+
+
+def p1db_arguments(levels=len(P1DB_LEVELS)):
+    return ["p1db", "--levels", str(levels), "--t-start", "20e-9", "--t-stop", "45e-9"]
+
+
+def test_p1db(run_dir, capsys):
+    # closed form of 10 x - 400 x^3: the fundamental falls 1 dB at x^2 = 40 (1 - 10^-0.05) / 1200
+    write_compression(run_dir, -400.0)
+    assert post.main(p1db_arguments()) == 0
+    values = figures(capsys.readouterr().out)
+    vin = math.sqrt(40 * (1 - 10 ** (-1 / 20)) / 1200)
+    assert values["p1db_dbm"] == pytest.approx(10 * math.log10((2 * vin) ** 2 / 0.4), abs=0.05)
+    assert values["gain_small_signal_db"] == pytest.approx(20, abs=0.01)
+    assert values["largest_drop_db"] > 10
+
+
+def test_p1db_without_compression(run_dir, capsys):
+    write_compression(run_dir, -1.0)
+    assert post.main(p1db_arguments()) == 0
+    output = capsys.readouterr().out
+    assert "p1db_dbm" not in figures(output)
+    assert output.startswith("p1db: no figure: p1db_dbm, the gain fell only 0.")
+    assert figures(output)["largest_drop_db"] < 0.1
+
+
+def test_p1db_missing_level_fails(run_dir, capsys):
+    write_compression(run_dir, -400.0, levels=P1DB_LEVELS[:-1])
+    assert post.main(p1db_arguments()) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "31 level records (p1db_*.txt), the sweep has 32" in captured.err
+
+
+def test_p1db_garbled_name_fails(run_dir, capsys):
+    write_compression(run_dir, -400.0, levels=P1DB_LEVELS[:-1])
+    shutil.copy(run_dir / "p1db_-1.txt", run_dir / "p1db_high.txt")
+    assert post.main(p1db_arguments()) == 1
+    assert "'high' is no level in dBm" in capsys.readouterr().err
+
+
+def test_p1db_garbled_record_fails(run_dir, capsys):
+    write_compression(run_dir, -400.0)
+    shutil.copy(CASES / "short_row.txt", run_dir / "p1db_-20.txt")
+    assert post.main(p1db_arguments()) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "p1db_-20.txt" in captured.err
+
+
 @pytest.mark.parametrize("sign", [-1, 1])
 def test_kick(run_dir, capsys, sign):
     time = adaptive_grid(30e-9, 25e-12, seed=7)

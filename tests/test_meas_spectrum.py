@@ -188,3 +188,65 @@ def test_im3_slope_of_one_level_raises():
 def test_im3_slope_of_nan_raises():
     with pytest.raises(MeasurementError, match="must be finite"):
         spectrum.im3_slope(-40, float("nan"), -45, -5.0)
+
+
+# 1 dB compression
+
+def cubic_gain_db(pin_dbm, linear, cubic):
+    """Gain of linear x + cubic x^3 for a tone of vin = EMF / 2, EMF that of pin_dbm from 50 ohm."""
+    vin = np.sqrt(0.4 * 10 ** (np.asarray(pin_dbm) / 10)) / 2
+    return 20 * np.log10(np.abs(linear + 3 / 4 * cubic * vin**2))
+
+
+def cubic_compression_dbm(linear, cubic):
+    vin = np.sqrt(4 * linear * (1 - 10 ** (-1 / 20)) / (3 * -cubic))
+    return 10 * np.log10((2 * vin) ** 2 / 0.4)
+
+
+LEVELS = np.concatenate([[-40], np.arange(-30, 1)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compression_of_cubic(order):
+    # 1 dB steps on a convex curve leave the interpolation about 0.02 dB early
+    expected = cubic_compression_dbm(10.0, -400.0)
+    assert expected == pytest.approx(-14.41, abs=0.01)
+    pins = LEVELS[::order]
+    result = spectrum.compression_dbm(pins, cubic_gain_db(pins, 10.0, -400.0))
+    assert result.pin_dbm == pytest.approx(expected, abs=0.05)
+    assert result.small_signal_db == pytest.approx(cubic_gain_db(-40, 10.0, -400.0), abs=1e-9)
+    assert result.reason == ""
+
+
+def test_compression_scales_with_cubic():
+    # a cubic twice as strong compresses 3 dB lower
+    first = spectrum.compression_dbm(LEVELS, cubic_gain_db(LEVELS, 10.0, -400.0)).pin_dbm
+    second = spectrum.compression_dbm(LEVELS, cubic_gain_db(LEVELS, 10.0, -800.0)).pin_dbm
+    assert first - second == pytest.approx(10 * np.log10(2), abs=0.05)
+
+
+def test_compression_after_expansion():
+    # gain rising 0.5 dB before it falls; the drop counts from the lowest level
+    pins = np.array([-40.0, -20, -15, -10, -5])
+    gains = np.array([20.0, 20.3, 20.5, 19.5, 18.0])
+    result = spectrum.compression_dbm(pins, gains)
+    assert result.pin_dbm == pytest.approx(-10 + 5 / 3, abs=1e-9)
+    assert result.largest_drop_db == pytest.approx(2.0)
+
+
+def test_expansion_has_no_compression_point():
+    result = spectrum.compression_dbm(LEVELS, cubic_gain_db(LEVELS, 10.0, 400.0))
+    assert result.pin_dbm is None
+    assert result.reason.startswith("the gain fell only ")
+    assert result.reason.endswith(" dB up to 0 dBm")
+
+
+@pytest.mark.parametrize("pins, gains, message", [
+    ([-40, -30], [20.0, 19.0], "at least 3 levels"),
+    ([-40, -30, -30], [20.0, 19.5, 18.0], "appears twice"),
+    ([-40, -30, -20], [20.0, 19.5], "do not pair up"),
+    ([-40, -30, -20], [20.0, float("nan"), 18.0], "must be finite"),
+])
+def test_compression_of_garbled_sweep_raises(pins, gains, message):
+    with pytest.raises(MeasurementError, match=message):
+        spectrum.compression_dbm(pins, gains)
