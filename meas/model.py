@@ -2,8 +2,9 @@
 
 The transistors run in the benches' own fixture at codes 0, 4 and 7. The input and output
 admittances and the gain give the linear parameters, the noise at two source resistances
-gives the two noise sources, and the two-tone runs at codes 0 and 4 give the pair's and the
-Q-cell's limits. The model then runs in the same decks, and code 7 shows how well it predicts.
+gives the noise sources, and the two-tone runs at codes 0 and 4 give the pair's and the
+Q-cell's limits. The model then runs in the same decks, and at code 1, which no part of the
+fit reads, its gain is compared with the transistors'.
 """
 
 import math
@@ -19,11 +20,19 @@ from meas.wrdata import read
 F0 = rf.F0
 FIT_BAND = (1.8e9, 2.1e9)
 INPUT_BAND = (1.5e9, 2.4e9)
-FIT_CODES = (0, 4, 7)
+
+# Codes that each part of the fit reads. The model's Q-cell law is written about code 4, and
+# bench/model/linear.sp runs exactly the three fit codes.
+TANK_CODE = 0          # tank loss with the Q-cell off; the pair's limit
+REFERENCE_CODE = 4     # input, gm, tank reactance, the Q-cell's conductance and limit, noise
+GROWTH_CODE = 7        # the Q-cell's growth against code
+FIT_CODES = (TANK_CODE, REFERENCE_CODE, GROWTH_CODE)
+HELD_OUT_CODE = 1      # read by no part of the fit
 SOURCE_RESISTANCES = (50, 100)
 OSDI = run.ROOT / "build/pirqtank.osdi"
 
-# the iip3 bench's tones and window
+# the tran bench's window, and the iip3 bench's tones and window
+TONE_WINDOW = (20e-9, 45e-9)
 TONES = (1.95e9, 1.97e9)
 PIN_DBM, PIN_LOW_DBM = -40, -45
 WINDOW = (30e-9, 130e-9)
@@ -121,11 +130,11 @@ def fit_transconductance(freq, gain, side_admittance):
 
 
 def q_cell_growth(gx4, gx7):
-    """Exponent of the Q-cell's conductance against code, from codes 4 and 7."""
+    """Exponent of the Q-cell's conductance against code, from the reference and growth codes."""
     if not gx4 > 0 or not gx7 > 0:
-        raise MeasurementError(f"the Q-cell adds no conductance (code 4: {gx4:.3g} S, "
-                               f"code 7: {gx7:.3g} S)")
-    return min(max(math.log(gx7 / gx4) / math.log(7 / 4), 0.0), 2.0)
+        raise MeasurementError(f"the Q-cell adds no conductance (code {REFERENCE_CODE}: "
+                               f"{gx4:.3g} S, code {GROWTH_CODE}: {gx7:.3g} S)")
+    return min(max(math.log(gx7 / gx4) / math.log(GROWTH_CODE / REFERENCE_CODE), 0.0), 2.0)
 
 
 def fit_noise(excess, series_excess, shunt_excess, reference=50):
@@ -207,6 +216,14 @@ def _noise_factor(corner, folder, code, resistance, amplifier=None):
     return 10 ** (rf.nf_db(data["frequency"], data["inoise"], F0, resistance) / 10)
 
 
+def _tone_gain_db(corner, folder, code, amplifier=None):
+    """Gain of the tran bench's -40 dBm tone."""
+    deck = run.bench_deck("bench/tran.sp", corner, amplifier=amplifier, params={"code": code})
+    run.simulate(deck, folder, f"tran_code{code}")
+    data = read(folder / "tran.txt", ("time", "vin", "vout"))
+    return spectrum.tran_gain_db(data["time"], data["vin"], data["vout"], F0, *TONE_WINDOW)
+
+
 class Unreadable(MeasurementError):
     """A two-tone run whose products cannot be read, as in a circuit with almost no gain."""
 
@@ -273,21 +290,23 @@ def _gain_db(data):
 
 
 def _fit_linear(linear, load):
-    frequency = linear[4]["frequency"]
-    gin, cin, lin = fit_shunt(frequency, linear[4]["input"], INPUT_BAND)
+    reference = linear[REFERENCE_CODE]
+    frequency = reference["frequency"]
+    gin, cin, lin = fit_shunt(frequency, reference["input"], INPUT_BAND)
     outputs = {code: fit_shunt(frequency, linear[code]["output"] - load) for code in FIT_CODES}
-    tank = outputs[0][0]
-    _, cp, lp = outputs[4]
-    gx4, gx7 = tank - outputs[4][0], tank - outputs[7][0]
-    side = shunt_admittance(frequency, *outputs[4]) + load
-    gm = fit_transconductance(frequency, linear[4]["gain"], side)
+    tank = outputs[TANK_CODE][0]
+    _, cp, lp = outputs[REFERENCE_CODE]
+    gx4 = tank - outputs[REFERENCE_CODE][0]
+    gx7 = tank - outputs[GROWTH_CODE][0]
+    side = shunt_admittance(frequency, *outputs[REFERENCE_CODE]) + load
+    gm = fit_transconductance(frequency, reference["gain"], side)
     return Parameters(gin=gin, cin=cin, lin=lin, gm=gm, vp=LINEAR_LIMIT, rp=1 / tank, cp=cp,
                       lp=lp, gx4=gx4, nx=q_cell_growth(gx4, gx7), vx4=LINEAR_LIMIT)
 
 
 def _fit_noise(corner, folder, parameters, noise):
     def model_noise(trial, resistance):
-        return _noise_factor(corner, folder, 4, resistance, trial.amplifier())
+        return _noise_factor(corner, folder, REFERENCE_CODE, resistance, trial.amplifier())
 
     quiet = {r: model_noise(parameters, r) for r in SOURCE_RESISTANCES}
     unit_series, unit_shunt = 1e-18, 1e-23
@@ -300,14 +319,15 @@ def _fit_noise(corner, folder, parameters, noise):
 
 
 def _fit_limits(corner, folder, parameters, iip3):
-    """The pair's limit from code 0, then the Q-cell's from code 4."""
+    """The pair's limit from the tank code, then the Q-cell's from the reference code."""
     def products(code, vp, vx4):
         return _products(corner, folder, code, replace(parameters, vp=vp, vx4=vx4).amplifier())
 
     off = LINEAR_LIMIT
-    vp = fit_limit(iip3[0][2], products(0, off, off), products(0, TRIAL_LIMIT, off))
-    quiet = products(4, vp, off)
-    vx4 = fit_limit(iip3[4][2], quiet, products(4, vp, TRIAL_LIMIT))
+    vp = fit_limit(iip3[TANK_CODE][2], products(TANK_CODE, off, off),
+                   products(TANK_CODE, TRIAL_LIMIT, off))
+    quiet = products(REFERENCE_CODE, vp, off)
+    vx4 = fit_limit(iip3[REFERENCE_CODE][2], quiet, products(REFERENCE_CODE, vp, TRIAL_LIMIT))
     return replace(parameters, vp=vp, vx4=vx4)
 
 
@@ -325,7 +345,7 @@ def main():
     for code in FIT_CODES:
         if not np.array_equal(load_freq, linear[code]["frequency"]):
             raise MeasurementError("the mixer load and the amplifier sweeps differ")
-    noise = {r: _noise_factor(corner, transistors, 4, r) for r in SOURCE_RESISTANCES}
+    noise = {r: _noise_factor(corner, transistors, REFERENCE_CODE, r) for r in SOURCE_RESISTANCES}
 
     # linear fit, and the model's small-signal figures, which its limits do not touch
     fitting = _workdir(folder, "fit", [OSDI])
@@ -334,7 +354,7 @@ def main():
     model_linear, _ = _linear(corner, model, parameters.amplifier())
     figures = []
     for code in FIT_CODES:
-        suffix = "" if code == 4 else f"_code{code}"
+        suffix = "" if code == REFERENCE_CODE else f"_code{code}"
         model_gain, transistor_gain = _gain_db(model_linear[code]), _gain_db(linear[code])
         model_noise = _noise_factor(corner, model, code, 50, parameters.amplifier())
         figures += [
@@ -344,13 +364,23 @@ def main():
             (f"model_nf_db{suffix}", 10 * math.log10(model_noise)),
         ]
 
+    # the held-out code, through the tran bench's tone since the linear bench runs the fit codes
+    model_gain = _tone_gain_db(corner, model, HELD_OUT_CODE, parameters.amplifier())
+    transistor_gain = _tone_gain_db(corner, transistors, HELD_OUT_CODE)
+    figures += [
+        ("heldout_code", HELD_OUT_CODE),
+        ("gain_error_heldout_db", abs(model_gain - transistor_gain)),
+        ("model_gain_heldout_db", model_gain),
+        ("transistor_gain_heldout_db", transistor_gain),
+    ]
+
     # Limits from the two-tone runs. A circuit with almost no gain leaves its IM3 in the
     # simulation's floor, and model_limits_fitted = 0 then says that the model stayed linear.
     try:
         iip3 = {code: _two_tone(corner, transistors, code) for code in FIT_CODES}
         parameters = _fit_limits(corner, fitting, parameters, iip3)
         for code in FIT_CODES:
-            suffix = "" if code == 4 else f"_code{code}"
+            suffix = "" if code == REFERENCE_CODE else f"_code{code}"
             model_iip3 = _two_tone(corner, model, code, parameters.amplifier())[0]
             figures += [
                 (f"model_iip3_dbm{suffix}", model_iip3),
@@ -369,6 +399,7 @@ def main():
 
     figures += [
         ("transistor_nf_db", 10 * math.log10(noise[50])),
+        ("model_noise_sources", (parameters.sv > 0) + (parameters.si > 0)),
         ("model_f0_ghz", parameters.resonance() / 1e9),
         ("model_q", parameters.loaded_q()),
         ("model_gm_ms", parameters.gm * 1e3),

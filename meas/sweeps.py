@@ -72,9 +72,10 @@ def _bench_figures(run_folder, name):
     log = Path(run_folder) / "spec" / "model" / name / "command.log"
     if not log.exists():
         raise MeasurementError(f"{log}: not found")
-    return run.printed(log.read_text(), [f"{kind}_iip3_dbm{suffix}"
-                                         for kind in ("model", "transistor")
-                                         for suffix in ("_code0", "", "_code7")])
+    names = [f"{kind}_iip3_dbm{suffix}" for kind in ("model", "transistor")
+             for suffix in ("_code0", "", "_code7")]
+    names += ["heldout_code", "model_gain_heldout_db", "transistor_gain_heldout_db"]
+    return run.printed(log.read_text(), names)
 
 
 def main(argv=None):
@@ -118,6 +119,10 @@ def main(argv=None):
         "",
         compression,
         "",
+        "This is the model's own figure. Its tanh forms are fitted to the two-tone products at "
+        "-40 dBm, and how they carry on up to compression is not fitted. The transistors' "
+        "compression point is recorded in `doc/figures.md`.",
+        "",
         "## Model against transistors at tt, two tones of -40 dBm",
         "",
         "| code | model IIP3 (dBm) | transistors' IIP3 (dBm) | difference (dB) |",
@@ -126,8 +131,15 @@ def main(argv=None):
     for code, suffix in ((0, "_code0"), (4, ""), (7, "_code7")):
         fitted, measured = figures[f"model_iip3_dbm{suffix}"], figures[f"transistor_iip3_dbm{suffix}"]
         lines.append(f"| {code} | {fitted:.2f} | {measured:.2f} | {fitted - measured:+.2f} |")
-    lines += ["", "Codes 0 and 4 are the codes that the cubic terms are fitted at, so their "
-              "difference shows only the fit's tolerance. Code 7 is a prediction.", ""]
+    held_out = int(figures["heldout_code"])
+    model_gain, transistor_gain = (figures["model_gain_heldout_db"],
+                                   figures["transistor_gain_heldout_db"])
+    lines += ["", "Codes 0 and 4 are the codes that the limits are fitted at, so their difference "
+              "shows only the fit's tolerance. At code 7 the Q-cell's conductance is fitted and "
+              "its limit follows from the model's law, which the difference there checks.", "",
+              f"At code {held_out}, which no part of the fit reads, the same run gave a gain of "
+              f"{model_gain:.2f} dB on the model and {transistor_gain:.2f} dB on the transistors "
+              f"(a -40 dBm tone).", ""]
     options.page.write_text("\n".join(lines))
 
 

@@ -30,7 +30,17 @@ Each coil is written with its current on an internal node, and carries a DC resi
 ## The fit
 
 The model bench (`python3 -m meas.model`) fits one parameter set at each corner, from the
-extracted core in the same fixture:
+extracted core in the same fixture. Each part of the fit reads named codes, and code 1 is read
+by none of them:
+
+| code | what the fit takes from it |
+|---|---|
+| 0 (Q-cell off) | the tank's loss rp, and the pair's limit vp |
+| 4 | the input gin, cin and lin, the tank's cp and lp, gm, the Q-cell's conductance gx4 and limit vx4, and both noise sources |
+| 7 | the Q-cell's growth nx against code, from the conductance it takes away |
+| 1 | nothing; the model's gain is compared with the transistors' there |
+
+The steps are:
 
 1. `bench/model/linear.sp` takes the gain, the input current and the output impedance at codes
    0, 4 and 7. `bench/model/load.sp` takes the mixer load's own admittance, which is removed
@@ -50,14 +60,35 @@ extracted core in the same fixture:
    model's IM3 power meets the transistors', on the branch nearest the best phasor fit, and a
    tanh whose phase would need an expansion is left linear.
 5. The model runs the same decks at codes 0, 4 and 7 and prints its gain, noise figure and IIP3
-   beside the transistors'. The fitted card is left in the run folder as `pirqtank_fit.spice`.
+   beside the transistors'. At code 1 both run `bench/tran.sp` (a -40 dBm tone), and the bench
+   prints `gain_error_heldout_db`, the only figure that compares the model with the transistors
+   at a code the fit has not seen. It has no row. The fitted card is left in the run folder as
+   `pirqtank_fit.spice`.
 
 The gain and noise figures come before the limits, which they do not depend on. Where the
 transistors' IM3 cannot be read, as in a circuit that has lost its gain, the model stays linear,
 prints no IIP3 and prints `model_limits_fitted = 0`, which fails a row of its own.
 
-Code 7's gain and IIP3 are predictions of the model, and code 0's gain is one as well, since gm
-and the input come from code 4.
+## What the comparisons mean
+
+The row on the model (`model_gain`) is the gain error at code 4, where gm and the tank are
+fitted, so it shows how well the parallel G, C and L forms and the unilateral pair carry the
+circuit's gain rather than a prediction. At codes 0 and 7 the tank's loss and the Q-cell's
+conductance are fitted as well, so their gain errors show the same thing. The IIP3 differences
+at codes 0 and 4 show the limit fit's tolerance. At code 7 the Q-cell's conductance is fitted
+and its limit follows from the law vx4 (code/4)^(1-nx), so the IIP3 difference there checks
+that law at the one code it was not fitted at. Code 1 is held out of every part of the fit,
+so `gain_error_heldout_db` is the model's real gain prediction. The IIP3 against code in
+`doc/model_sweeps.md` is the model's own, and the transistors' is not simulated at codes 1 to
+6 in CI.
+
+The noise is fitted, not predicted. The solution from 50 and 100 ohm needs a negative density
+wherever the transistors' sources are correlated, and the fit then keeps one source that meets
+50 ohm exactly (the bench prints `model_noise_sources`, 1 in that case). `model_nf_db` then
+repeats the noise bench's figure at code 4 by construction, and because the noise is
+input-referred it prints the same figure at codes 0 and 7. The row `model_nf_level` holds the
+model's own noise figure to the specification's limit, which says only that the fitted model
+carries the circuit's noise.
 
 ## What the model leaves out
 
