@@ -158,6 +158,19 @@ def test_limit_fit_refuses_a_tanh_without_effect():
         model.fit_limit(products(0.45), QUIET, QUIET, 0.3)
 
 
+# codes
+
+def test_fit_codes_are_the_linear_bench_codes():
+    deck = (ROOT / "bench/model/linear.sp").read_text()
+    loop = next(line.split() for line in deck.splitlines() if line.startswith("foreach fit_code"))
+    assert tuple(int(code) for code in loop[2:]) == model.FIT_CODES
+
+
+def test_held_out_code_is_in_no_part_of_the_fit():
+    assert model.HELD_OUT_CODE not in model.FIT_CODES
+    assert 0 < model.HELD_OUT_CODE < 8
+
+
 # parameters
 
 PARAMETERS = model.Parameters(gin=0.02, cin=0.5e-12, lin=13.2e-9, gm=0.02, vp=0.25, rp=500,
