@@ -12,10 +12,10 @@ vsense vdd bias_vdd 0
 iref vdd iref 20u
 rref vdd iref 1meg
 
-X1 bias_vdd 0 iref vb vbn bias
+X1 bias_vdd 0 iref vb vbn vcas bias
 
-* the input pair on its coils, M1's drain current sensed in vdrain
-xpair in_p in_n out_p out_n gate_p gate_n vb 0 cg_pair
+* the cascoded input pair on its coils, M1's drain current sensed in vdrain; vcas comes from its line
+xpair in_p in_n out_p out_n gate_p gate_n drain_p drain_n vb vcas vdd 0 cg_pair
 vdrain vdd load_p 0
 xld_p load_p out_p coil l=4n q=10
 xld_n vdd out_n coil l=4n q=10
