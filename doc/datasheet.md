@@ -91,7 +91,7 @@ carries this page, and the mismatch lines from its 20 fixed-seed samples at tt.
 | S11, mismatch | 20 samples at tt | -16.0 | | -13.9 | dB | E |
 | IIP3 | two tones of -40 dBm, 1.95 and 1.97 GHz, tt | | -9.27 | | dBm | E |
 | IIP3 | the same, over the corners | -9.85 | | -1.13 | dBm | E |
-| input 1 dB compression | one tone, tt | | -12.8 | | dBm | M |
+| input 1 dB compression | one tone, available power | -17.8 | -17.1 | -8.3 | dBm | E |
 | supply power | | 3.47 | 4.64 | 5.38 | mW | E |
 | transient gain | a -40 dBm tone through the whole circuit | 17.93 | 22.44 | 22.44 | dB | E |
 | coupling gain A | v(gate_p) over v(in_n) | 0.80 | 0.86 | 0.86 | | E |
@@ -109,16 +109,21 @@ carries this page, and the mismatch lines from its 20 fixed-seed samples at tt.
 
 Where a typical figure equals the min or max, tt is that extreme. The IIP3 is highest at ss_hot,
 where the Q-cell's current and cancellation are lowest.
-The 1 dB compression point comes from the model only: its cubic terms are fitted to the two-tone
-products at -40 dBm, and the tanh form that carries them up to compression is the model's own
-assumption, not fitted there. No transistor run at compression was made.
+The 1 dB compression point is not part of the sign-off run. It comes from `make compression`
+on the cascoded extracted core at the four corners (2026-12-24, recorded with its run in
+[Recorded figures](figures.md)), with the gain defined as above and the level as the tone's
+available power. The fitted model's own figure (`make model-sweeps`) is the model's and not the
+circuit's, because its tanh forms are fitted at -40 dBm and saturate more gently than the
+transistors.
 
 ## Trim codes
 
 The code sets the Q-cell's tail current in units of about 35 uA, and the cell's negative
-conductance cancels part of the tank's loss. Code 0 turns the cell off. Gain and IIP3 at tt:
+conductance cancels part of the tank's loss. Code 0 turns the cell off. Gain and IIP3 at tt,
+the gain from the sign-off run and the IIP3 from the fitted model by `make model-sweeps`
+([Sweeps on the model](model_sweeps.md)):
 
-| code | tail current (uA, S) | gain (dB, E) | IIP3 (dBm, M) |
+| code | tail current (uA, S) | gain (dB, E) | IIP3 (dBm, M, `make model-sweeps`) |
 |---|---|---|---|
 | 0 | 0.0 | 20.83 | -2.47 |
 | 1 | 35.3 | 21.54 | -10.01 |
@@ -157,11 +162,15 @@ mode at the output stays 84 dB below the differential at worst (ss_cold).
 ## Model
 
 `model/pirqtank.va` is a Verilog-A model of the amplifier with its coils, for OpenVAF. The model
-bench fits it to the extracted core at each corner and runs it in the same benches. Its gain
-stays within 0.42 dB of the transistors' at code 4, and its IIP3 at code 7, which it predicts
-from the limits fitted at codes 0 and 4, within 0.20 dB. The equations and the fit are described
-in [The behavioural model](model.md), and the sweeps against code in
-[Sweeps on the model](model_sweeps.md).
+bench fits it to the extracted core at each corner and runs it in the same benches. Codes 0, 4
+and 7 are fitted, and code 1 is held out of every part of the fit. On the cascoded core at tt
+(`signoff sim signoff/pirqtank.toml model --corner tt --samples 0`, 2026-12-24) its gain was
+0.016 dB from the transistors' at code 4 and 0.029 dB at the held-out code 1. Its IIP3 was
+0.17 dB below the transistors' at code 4, 0.25 dB below at code 7 and 1.83 dB below at code 0,
+where the pair's limit cannot meet the transistors' IM3 phasors. Its noise is one fitted source,
+so its noise figure repeats the noise bench's and is not a prediction. The equations, the fit and
+what each comparison means are described in [The behavioural model](model.md), and the sweeps
+against code in [Sweeps on the model](model_sweeps.md).
 
 ## Known limits
 

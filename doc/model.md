@@ -98,6 +98,14 @@ same at every code. The tank's loss is a constant conductance, met at 1.96 GHz, 
 series loss falls with frequency.
 
 At code 0 the transistors' IM3 is close to the mixer load's own, whose phase is not a tanh's, so
-the pair's fitted limit is loosely set: it spreads from 0.23 V (ss_cold) to 0.94 V (tt) over the
-corners in the sign-off run of 2026-12-24, while the model's IIP3 stays within 0.22 dB of the
-transistors' at codes 0 and 4 and within 0.20 dB at code 7.
+the pair's fitted limit is loosely set. On the cascoded core at tt
+(`signoff sim signoff/pirqtank.toml model --corner tt --samples 0`, 2026-12-24, the two-tone
+bench at its 5 ps step) no pair limit met the transistors' IM3 at code 0, and the closest one
+(0.117 V) left the model's IIP3 there 1.83 dB below the transistors' (-5.62 against -3.79 dBm).
+The Q-cell's limit fitted at code 4 then brought the model within 0.17 dB at code 4 and 0.25 dB
+at code 7. The gain errors in the same run were 0.074, 0.016 and 0.046 dB at codes 0, 4 and 7,
+and 0.029 dB at the held-out code 1. One noise source was fitted.
+
+Its tanh forms are fitted to the products at -40 dBm and saturate more gently than the
+transistors, so the model's 1 dB compression point is its own. The transistors' is recorded in
+[Recorded figures](figures.md).

@@ -1,0 +1,62 @@
+# Recorded figures
+
+These figures take too long for CI or are needed only once, so they are made with `signoff sim`
+outside CI and recorded here with the command that made them. Each comes from the cascoded
+core extracted from its layout by Magic (capacitance only), with the coils and the bench
+fixture around it, at code 4. The runs were made on 2026-12-24 with signoff 1.6c on commit
+cdf9f28.
+
+## Time step of the two-tone bench
+
+A two-tone intercept read from a transient moves with the simulator's maximum time step. The
+iip3 bench therefore takes its step from the parameter `maxstep`, and we run it at a step and at
+half of it. The bench keeps the larger step once halving it moves the IIP3 by 0.05 dB or less.
+
+```
+signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=10p --out build/steps/10p
+signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=5p --out build/steps/5p
+signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=2.5p --out build/steps/2.5p
+```
+
+| maximum step | IIP3, -40 dBm tones | IIP3, -45 dBm tones | IM3 slope | change from the step before | run time |
+|---|---|---|---|---|---|
+| 10 ps | -10.770 dBm | -10.827 dBm | 2.977 | | 2 min 15 s |
+| 5 ps | -10.890 dBm | -10.952 dBm | 2.975 | -0.120 dB | 3 min 55 s |
+| 2.5 ps | -10.888 dBm | -10.951 dBm | 2.975 | +0.002 dB | 7 min 15 s |
+
+The figure has settled at 5 ps, which `bench/iip3.sp` uses. The bench runs once for the tt row,
+and the model bench runs the same deck six times at each corner (codes 0, 4 and 7 on the
+transistors, each at both levels), which took the model bench from about 7 to about 12 minutes
+a corner at tt.
+
+## Input 1 dB compression point
+
+`bench/p1db.sp` drives one 1.96 GHz tone through the balun at -40 dBm and then from -30 dBm to
+0 dBm in 1 dB steps, 32 levels in all, with `alterparam` and `reset` between them. The gain is
+the differential output over the differential input-pin voltage, read over 20 to 45 ns, and the
+level is the tone's available power. `python3 -m meas.post p1db` takes the gain at -40 dBm as the
+small-signal gain and interpolates linearly between the two levels around the first one whose
+gain lies 1 dB or more below it. A sweep that never falls 1 dB prints no figure.
+
+```
+make compression
+```
+
+which runs `signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`.
+
+| corner | small-signal gain, -40 dBm tone | input 1 dB compression point | largest drop, at 0 dBm |
+|---|---|---|---|
+| tt | 24.70 dB | -17.1 dBm | 10.1 dB |
+| ss_hot | 19.35 dB | -8.3 dBm | 4.7 dB |
+| ff_cold | 24.16 dB | -17.8 dBm | 10.0 dB |
+| ss_cold | 20.74 dB | -10.6 dBm | 5.3 dB |
+
+The four corners took 30 minutes on two cores. The gain over 10 to 22 ns of each record lies
+within 0.06 dB of the gain over 20 to 45 ns at every level and corner, so the fast part of the
+response has settled. The bias network's own settling under a large tone takes microseconds and
+is not in these figures. The compression point is lowest at tt and ff_cold, where the gain is
+highest.
+
+The fitted model gives its own compression point (`make model-sweeps`), which is the model's and
+not the circuit's. Its tanh forms are fitted to the two-tone products at -40 dBm and saturate
+more gently than the transistors.
