@@ -24,10 +24,10 @@ signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=2.5p
 | 5 ps | -10.890 dBm | -10.952 dBm | 2.975 | -0.120 dB | 3 min 55 s |
 | 2.5 ps | -10.888 dBm | -10.951 dBm | 2.975 | +0.002 dB | 7 min 15 s |
 
-The figure has settled at 5 ps, which `bench/iip3.sp` uses. The bench runs once for the tt row,
-and the model bench runs the same deck six times at each corner (codes 0, 4 and 7 on the
-transistors, each at both levels), which took the model bench from about 7 to about 12 minutes
-a corner at tt.
+The figure has settled at 5 ps, which `bench/iip3.sp` uses. The iip3 bench runs once, for the tt
+rows. The model bench runs the same deck at codes 0, 4 and 7 on the transistors and several
+more times on the model at each corner, and took 10 to 12 minutes a corner on the cascoded core
+(about 4 minutes a corner at the 10 ps step before the cascode).
 
 ## Input 1 dB compression point
 
