@@ -29,6 +29,19 @@ rows. The model bench runs the same deck at codes 0, 4 and 7 on the transistors 
 more times on the model at each corner, and took 10 to 12 minutes a corner on the cascoded core
 (about 4 minutes a corner at the 10 ps step before the cascode).
 
+The smaller step does not read everywhere. At ss_cold and code 0 the 10 ps run gives -5.54 dBm
+(IM3 slope 2.91), while at 5 ps the lower IM3 product (32 uV) lies less than 20 dB above the
+spectrum's floor next to it (49 uV), so the bench prints no figure:
+
+```
+signoff sim signoff/pirqtank.toml iip3 --corner ss_cold --samples 0 --at code=0 --at maxstep=10p
+signoff sim signoff/pirqtank.toml iip3 --corner ss_cold --samples 0 --at code=0 --at maxstep=5p
+```
+
+The model bench fits the pair's limit from that run, so at ss_cold it leaves the model linear
+and prints `model_limits_fitted = 0`, which misses its row. The cause of the floor at the smaller
+step is not yet known.
+
 ## Input 1 dB compression point
 
 `bench/p1db.sp` drives one 1.96 GHz tone through the balun at -40 dBm and then from -30 dBm to
