@@ -39,8 +39,9 @@ signoff sim signoff/pirqtank.toml iip3 --corner ss_cold --samples 0 --at code=0 
 ```
 
 The model bench fits the pair's limit from that run, so at ss_cold it leaves the model linear
-and prints `model_limits_fitted = 0`, which misses its row. The cause of the floor at the smaller
-step is not yet known.
+and prints `model_limits_fitted = 0`, which misses its row. At 5 ps the off-grid bins beside the
+tones hold up to 97 uV (about 52 dB below the tones, against 9 nV at 10 ps), as a slow change of
+the tones' amplitude inside the window would leave. Its cause is not yet known.
 
 ## Input 1 dB compression point
 
