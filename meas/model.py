@@ -36,6 +36,10 @@ TONE_WINDOW = (20e-9, 45e-9)
 TONES = (1.95e9, 1.97e9)
 PIN_DBM, PIN_LOW_DBM = -40, -45
 WINDOW = (30e-9, 130e-9)
+# The fit's two-tone runs take a 10 ps step, transistors and model alike, so the fit stays
+# consistent. It keeps each corner's fit near 4 minutes, and at ss_cold, code 0 the 5 ps step
+# of the iip3 bench leaves its lower IM3 product under the spectrum's floor.
+FIT_STEP = "10p"
 IM3_FREQUENCIES = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 
 # limit voltage of the runs that find each tanh's own IM3, and of a tanh left out
@@ -230,7 +234,8 @@ class Unreadable(MeasurementError):
 
 def _products(corner, folder, code, amplifier=None):
     """Run the two-tone bench and return its IM3 phasors at -40 dBm a tone."""
-    deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier, params={"code": code})
+    deck = run.bench_deck("bench/iip3.sp", corner, amplifier=amplifier,
+                          params={"code": code, "maxstep": FIT_STEP})
     run.simulate(deck, folder, f"iip3_code{code}")
     data = read(folder / "iip3.txt", ("time", "vout"))
     return np.array([spectrum.tone(data["time"], data["vout"], frequency, *WINDOW)
