@@ -199,3 +199,92 @@ The review of the first circuit and of the revised plan found ten more cases.
      - gate_p and gate_n are core nets, and gate_p, gate_n, tail, vb and vbn are labelled on
        metal in the core's top cell.
      - the ac bench on the extracted core
+
+Review of the drawn core
+------------------------
+
+The drawn core was reviewed as layout, extracted netlist and figures. The findings below changed
+the circuit (a cascode on the input pair), the drawing and four figures. DR37 to DR39 belong to the
+receive-band mode, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR25
+     - The pair's drain conductance worked into the tank, so the plain stage needed 2.36 times the
+       width to match and the simulated share read 0.69 at tt. The calculation left gds and the
+       load out and printed 0.566.
+     - high
+     - MC1 and MC2 cascode the pair. The calculation keeps gds and the drain's load in both matched
+       noise factors, and the calc bench simulates the plain stage re-matched on the extracted
+       core.
+     - ``noise_share``, ``share_simulated`` and ``share_agreement`` at every corner; the gds cases
+       of ``tests/test_calc.py``
+   * - DR26
+     - The four RF pin stacks had one cut per via level for about 1.8 mA.
+     - high
+     - Via arrays sized from the kit's current-density table for the largest corner current with
+       half again as margin.
+     - ``pin_cuts`` in ``make rules``; the planted ``pin_stack_one_cut`` slip
+   * - DR27
+     - The pair's tie row reached vss only through the substrate.
+     - medium
+     - A tie ring around the pair, the cascodes and the Q-cell, strapped to vss in metal on both
+       sides.
+     - ``tie_strap`` in ``make rules``; the planted ``pair_ties_left_out`` slip
+   * - DR28
+     - The replica sat 56 um from the pair, MX was A B A B without dummies and the pair was not
+       mirrored.
+     - medium
+     - MR and MCR in the pair's rows beside an end dummy, MX as A B B A with end dummies, the pair's
+       units A B B A about the centre line.
+     - the layout script and its picture
+   * - DR29
+     - The pins lay inside the cell and vdd ran on 0.4 um Metal1.
+     - medium
+     - RF pins on TopMetal1 at the top and bottom edges, iref and the code pins on Metal3 at an
+       edge, 5 um supply straps on Metal4 with edge pins.
+     - the layout script and its picture; ``pin_cuts`` reads the pins by their labels
+   * - DR30
+     - The datasheet's compression point came from the model.
+     - high
+     - The compression point is taken from the extracted transistors at every corner.
+     - ``make compression``, recorded in ``doc/figures.md``
+   * - DR31
+     - The bias bench measured gm drift against a typed value.
+     - medium
+     - The bench simulates its own typical point at 27 C and compares with it.
+     - ``bias_gm_temp``, ``bias_gm``
+   * - DR32
+     - The model's notes called a fitted code a prediction, and its noise row repeats the bench.
+     - medium
+     - The fit names its codes (0, 4 and 7), code 1 is held out of every part and compared, and
+       the notes say that the noise is one fitted source.
+     - the model bench's ``gain_error_heldout_db``; ``doc/model.md``
+   * - DR33
+     - The printed IIP3 moved 0.2 dB with the time step.
+     - low
+     - The two-tone bench runs at 5 ps, where halving the step moves the IIP3 by 0.002 dB.
+     - ``iip3``; ``doc/figures.md``
+   * - DR34
+     - With the replica's drain at its gate, the cascoded pair's current fell 18%.
+     - high
+     - MCR cascodes the replica on the same vcas line, so the replica copies the pair's drain.
+     - ``nf`` at every corner; the bias bench
+   * - DR35
+     - A cascode the pair's size left 0.32 V across the pair at ss_cold.
+     - medium
+     - The cascode is four times the pair's width. The pair has 0.42 V at ss_cold and the drain
+       node's pole is above 13 GHz at every corner.
+     - ``function`` and ``nf`` at ss_cold; ``cascode_pole``
+   * - DR36
+     - Without Cn the drawn Cc gave A of 0.76.
+     - medium
+     - Cc sized again on the cascoded circuit, 28.6 um square for A of 0.87 to 0.90.
+     - the ac bench's coupling gain; ``noise_share``

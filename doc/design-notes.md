@@ -167,3 +167,40 @@ without a tanh left their IM3 in the simulation's floor, so the bench stopped an
 uncaught ("a crash is no catch"). The bench now prints the gain and noise figures before it fits
 the limits, reads only phasors in the fitting runs, and where the transistors' products cannot be
 read it keeps the model linear and prints `model_limits_fitted = 0`, which fails a row of its own.
+
+## The pair's share read 0.69 in the circuit
+Simulated on the extracted core, the pair's part of the noise factor over that of the plain stage
+re-matched in the same circuit was 0.69 at tt, against 0.566 from the calculation. The pair's gds
+worked into the tank (gds Z_L near 0.25), which the calculation left out. MC1 and MC2 now cascode
+the pair, so gds Z_L is 0.05 to 0.08, and the calculation keeps gds and the drain's load in both
+stages.
+
+## Over-matched once cascoded
+With the cascode and the first sizes (22 fingers, Cc of 30 um) the input conductance rose to
+27 mS at tt and 30 mS at ff_cold, because the cascode removes the 1/(1 + gds Z_L) that had held it
+down. The noise figure was 2.48 dB at tt, but the pair's share fell to 0.43 at tt and 0.39 at
+ff_cold, outside 0.45 to 0.65, since an over-matched stage is no matched one. The pair went to 16
+fingers of 2.1 um and Cc to 28.6 um, which gives 21 mS at tt.
+
+## Replica current moved 10% with the supply
+At ff_cold the replica carried 77 uA at 1.08 V and 86 uA at 1.32 V. MS's drain sits one PMOS Vsg
+below vdd and followed it, and the 1 um PMOS mirror added to that. The input conductance then
+spread from 19 to 24 mS over the corners, wider than the share window allows. MSC now cascodes
+MS with its gate on vb, and the PMOS mirror is 2 um long, so the current moves 3% over the same
+supply range.
+
+## The replica cascode sits near triode
+MCR's drain is vb, about 0.7 V, and its source follows the pair's drain, so MCR has only about
+0.12 V across it. The replica's drain still lands within 45 mV of the pair's and its current
+within 2% of a pair finger's (operating point at tt), so it was kept.
+
+## vb line left RB1 open
+After the pair shrank, LVS found RB1's vb end on a net of its own, because the Metal4 vb line
+started at the tie ring's edge. The line now starts at RB1's end. Where it meets the bias strap
+its end is widened, since the two landed 0.2 um apart and left a 0.1 um Metal4 notch.
+
+## Model fit under the floor at ss_cold
+At the two-tone bench's settled 5 ps step the lower IM3 product at ss_cold and code 0 lies under
+the spectrum's floor beside the tones, so the model stayed linear there, and each corner's fit
+took 10 to 12 minutes. The fit's own two-tone runs take a 10 ps step, transistors and model alike,
+which reads at every corner and keeps the fit near 4 minutes.
