@@ -688,7 +688,7 @@ rsil RF RF [expr {[right CF] + 3.0}] $ybottomrow
 set ynmos [expr {$ybias + 1.5}]
 row sg13_lv_nmos $xright $ynmos \
     [list {BD1 MBN 1} [list MBN MBN $size(MBN,ng)] [list MS MS $size(MS,ng)] \
-        [list MSC MSC $size(MSC,ng)] {BD2 MBN 1}]
+        [list MSC MSC $size(MSC,ng)] [list MSU MSU $size(MSU,ng)] {BD2 MBN 1}]
 set ynmostop [g MBN ury]
 set yiref [expr {$ynmostop + 1.0}]
 set ypgate [expr {$ynmostop + 2.0}]
@@ -732,11 +732,18 @@ columns MS 1 $ybiasgnd 1
 
 # MSC: gate on vb, holds MS's drain still against vdd
 column MSC 1 $ymirror
-hline metal3 [expr {[colx MS 0] - 0.15}] [expr {[colx MSC 1] + 0.15}] $ymirror 0.15
+hline metal3 [expr {[colx MS 0] - 0.15}] [expr {[colx MSU 1] + 0.15}] $ymirror 0.15
 columns MSC 0 $ypgate
 set stub [expr {[g MSC urx] + 0.6}]
 gatebar MSC top $stub
 riser $stub [padrow MSC top] $yvbstrap
+
+# MSU: diode on pgate beside MSC, starts the mirror while vb is low
+column MSU 1 $ymirror
+column MSU 0 $ypgate
+set stub [expr {[g MSU urx] + 0.6}]
+gatebar MSU top $stub
+riser $stub [padrow MSU top] $ypgate
 
 # PMOS mirror
 set stub [expr {[g MPD llx] - 0.6}]
@@ -756,7 +763,7 @@ columns MPR 1 $ybiasvdd 1
 set xbiasright [expr {[g BP2 urx] + 0.5}]
 set xvbriser [expr {$xtie + 1.0}]
 hline metal3 [expr {[g MBN llx] - 1.0}] [expr {[g MS urx] - 0.3}] $yiref
-hline metal3 [expr {min([g MS llx], [g MPD llx]) - 0.8}] [expr {max([g MSC urx], [g MPD urx]) - 0.3}] $ypgate
+hline metal3 [expr {min([g MS llx], [g MPD llx]) - 0.8}] [expr {max([g MSU urx] + 0.9, [g MPD urx]) - 0.3}] $ypgate
 hline metal3 [expr {$xvbriser - 0.3}] [g MPR urx] $yvbstrap
 
 # bias caps and resistors

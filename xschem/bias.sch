@@ -16,7 +16,9 @@ the reference diode} 210 100 0 0 0.2 0.2 {}
 T {MSC cascodes MS, gate on vb.
 MS drain stays near 0.25 V, so
 the replica current moves 3%
-from 1.08 to 1.32 V, not 10%} -120 -275 0 0 0.2 0.2 {}
+from 1.08 to 1.32 V, not 10%.
+MSU starts the loop while vb is
+low, and is nearly off once it runs} -120 -290 0 0 0.2 0.2 {}
 T {copy of MBN, feeds
 the PMOS mirror} 410 40 0 0 0.2 0.2 {}
 T {L of 2 um holds the ratio against vdd,
@@ -48,7 +50,14 @@ N 300 0 340 0 {lab=vbn}
 N 200 -80 200 30 {lab=vbn}
 N 240 -80 240 -140 {lab=vbn}
 N 200 90 200 200 {lab=vss}
-N 380 -50 380 -30 {lab=mirror_drain}
+N 380 -50 380 -40 {lab=mirror_drain}
+N 380 -40 380 -30 {lab=mirror_drain}
+N 480 -50 480 -40 {lab=mirror_drain}
+N 480 -40 380 -40 {lab=mirror_drain}
+N 480 -110 480 -120 {lab=pgate}
+N 480 -120 440 -120 {lab=pgate}
+N 440 -80 440 -120 {lab=pgate}
+N 480 -80 500 -80 {lab=vss}
 N 380 -110 380 -120 {lab=pgate}
 N 380 -80 400 -80 {lab=vss}
 N 400 -80 400 0 {lab=vss}
@@ -107,6 +116,8 @@ C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CF model=cap_cmim w=25u l=25u m=1 sp
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MS l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -80 0 0 {name=MSC l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -80 0 0 {name=l6 lab=vb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -80 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -80 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 380 -40 0 0 {name=l7 lab=mirror_drain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=MPD l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=2u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}

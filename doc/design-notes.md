@@ -204,3 +204,11 @@ At the two-tone bench's settled 5 ps step the lower IM3 product at ss_cold and c
 the spectrum's floor beside the tones, so the model stayed linear there, and each corner's fit
 took 10 to 12 minutes. The fit's own two-tone runs take a 10 ps step, transistors and model alike,
 which reads at every corner and keeps the fit near 4 minutes.
+
+## The bias mirror would not start with MSC
+With MSC's gate on vb the mirror had a second stable state at zero current: vb low turns MSC off,
+so MS pulls nothing from the PMOS diode and vb stays low. The first sign-off run found the whole
+amplifier dead after the supply ramp at every corner (0.16 mA drawn). MSU, a 1 um by 4 um NMOS
+diode from pgate to MS's drain, now conducts while pgate sits near vdd and starts the loop. Once
+the mirror runs it has 0.2 to 0.6 V of Vgs and carries a small part of MS's current, which MSC
+still sets.
