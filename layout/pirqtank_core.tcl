@@ -301,6 +301,25 @@ proc toptap {inst x y lo {cuts 1}} {
 
 proc mwidth {device fingers} {global size; expr {0.3 + $fingers * ($size($device,l) + 0.38)}}
 
+# a row's ends: the replica between two dummies on the left, the same mirrored as dummies on the right
+proc rowends {prefix dummy replica y left right} {
+    global gap size
+    set dummywidth [mwidth $dummy 1]
+    set replicawidth [mwidth $replica $size($replica,ng)]
+    set x [expr {$left - $gap - $dummywidth}]
+    mos ${prefix}1 $dummy sg13_lv_nmos $x $y 1
+    set x [expr {$x - $gap - $replicawidth}]
+    mos $replica $replica sg13_lv_nmos $x $y $size($replica,ng)
+    set x [expr {$x - $gap - $dummywidth}]
+    mos ${prefix}3 $dummy sg13_lv_nmos $x $y 1
+    set x [expr {$right + $gap}]
+    mos ${prefix}2 $dummy sg13_lv_nmos $x $y 1 1
+    set x [expr {$x + $dummywidth + $gap}]
+    mos ${prefix}4 $replica sg13_lv_nmos $x $y $size($replica,ng) 1
+    set x [expr {$x + $replicawidth + $gap}]
+    mos ${prefix}5 $dummy sg13_lv_nmos $x $y 1 1
+}
+
 # gate stub beside a unit: left of it, or right of it when the unit is mirrored
 proc stubx {inst} {
     if {[g $inst flip]} {return [expr {[g $inst urx] + 0.6}]}
@@ -380,20 +399,7 @@ set pairright [tcl::mathfunc::max {*}[lmap inst $pairunits {g $inst urx}]]
 set ypairtop [g [lindex $pairunits 0] ury]
 
 # replica beside the end dummy on the left, a dummy in its place on the right
-set dummywidth [mwidth M1 1]
-set mrwidth [mwidth MR $size(MR,ng)]
-set x [expr {$pairleft - $gap - $dummywidth}]
-mos PD1 M1 sg13_lv_nmos $x $ypair 1
-set x [expr {$x - $gap - $mrwidth}]
-mos MR MR sg13_lv_nmos $x $ypair $size(MR,ng)
-set x [expr {$x - $gap - $dummywidth}]
-mos PD3 M1 sg13_lv_nmos $x $ypair 1
-set x [expr {$pairright + $gap}]
-mos PD2 M1 sg13_lv_nmos $x $ypair 1 1
-set x [expr {$x + $dummywidth + $gap}]
-mos PD4 MR sg13_lv_nmos $x $ypair $size(MR,ng) 1
-set x [expr {$x + $mrwidth + $gap}]
-mos PD5 M1 sg13_lv_nmos $x $ypair 1 1
+rowends PD M1 MR $ypair $pairleft $pairright
 
 # drain node: pair drains end at yd, cascode sources at ydc, on one short strap a unit
 set yd [expr {$ypairtop + 0.5}]
@@ -411,20 +417,7 @@ set casleft [tcl::mathfunc::min {*}[lmap inst $casunits {g $inst llx}]]
 set casright [tcl::mathfunc::max {*}[lmap inst $casunits {g $inst urx}]]
 set ycastop [g [lindex $casunits 0] ury]
 
-set casdummy [mwidth MC1 1]
-set mcrwidth [mwidth MCR $size(MCR,ng)]
-set x [expr {$casleft - $gap - $casdummy}]
-mos CD1 MC1 sg13_lv_nmos $x $ycas 1
-set x [expr {$x - $gap - $mcrwidth}]
-mos MCR MCR sg13_lv_nmos $x $ycas $size(MCR,ng)
-set x [expr {$x - $gap - $casdummy}]
-mos CD3 MC1 sg13_lv_nmos $x $ycas 1
-set x [expr {$casright + $gap}]
-mos CD2 MC1 sg13_lv_nmos $x $ycas 1 1
-set x [expr {$x + $casdummy + $gap}]
-mos CD4 MCR sg13_lv_nmos $x $ycas $size(MCR,ng) 1
-set x [expr {$x + $mcrwidth + $gap}]
-mos CD5 MC1 sg13_lv_nmos $x $ycas 1 1
+rowends CD MC1 MCR $ycas $casleft $casright
 
 set xring [expr {max([g PD5 urx], [g CD5 urx]) + 1.2}]
 set ytie2 [expr {$ycastop + 0.5}]

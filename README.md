@@ -5,9 +5,9 @@ transceiver, on IHP SG13G2 with sg13_lv MOS, rsil and cap_cmim at 1.2 V. The inp
 common-gate pair with capacitive cross-coupling: each input device's gate is driven from the
 opposite input through a MIM capacitor, so the pair sees (1+A) times the input and matches 50 ohm
 with about half the gm of a plain common-gate stage, and its share of the noise factor drops by
-about the same factor. An LC tank loads the pair, and a cross-coupled NMOS cell whose tail is a
-3-bit current DAC trims its Q. A bias generator with a replica of the input device holds the pair's
-gm over temperature.
+about the same factor. A cascode keeps the pair's drain off the tank. An LC tank loads the
+cascodes, and a cross-coupled NMOS cell whose tail is a 3-bit current DAC trims its Q. A bias
+generator with a cascoded replica of the input device holds the pair's gm, and with it the match.
 
 ```
           vdd                                   vdd
@@ -18,9 +18,10 @@ gm over temperature.
            |        gate = out_n  gate = out_p   |
            |              sources = tail <------ dac (d2 d1 d0, vbn)
            |                                     |
+          MC1 drain                           MC2 drain         cascodes, gates on vcas
+          MC1 source = drain_p     drain_n = MC2 source         (vdd through RCAS, CCAS to vss)
           M1 drain                             M2 drain          cg_pair
           M1 gate <--Cc-- in_n      in_p --Cc--> M2 gate
-          M1 gate <--Cn-- out_n    out_p --Cn--> M2 gate
           M1 gate <--RB-- vb  <-- bias --> vb --RB--> M2 gate
           M1 source                            M2 source
            |                                     |
@@ -36,74 +37,87 @@ The datasheet is `doc/datasheet.md`.
 ## Results
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
-signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24 on the commit that carries this table.
-Every locked row is simulated on the core extracted from its layout by Magic (capacitance only,
-the coils and the bench fixture around it). Code 4 unless stated. The model's rows compare the
-Verilog-A model, fitted at each corner, with the same extracted core.
+signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
+the commit that carries this table. Every locked row is simulated on the core extracted from its
+layout by Magic (capacitance only, the coils and the bench fixture around it). Code 4 unless
+stated. The model's rows compare the Verilog-A model, fitted at each corner, with the same
+extracted core.
 
 | row | limit | worst | where | least to greatest |
 |---|---|---|---|---|
-| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.55 dB | tt | |
-| gain | at least 10 dB | 18.37 dB | ss_hot | 18.37 to 22.55 dB |
-| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.29 dB | ss_hot | 2.00 to 3.29 dB |
-| nf_typ_stretch (stretch) | at most 3.5 dB | 2.56 dB | tt | |
-| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -12.8 dB | ff_cold | -18.1 to -12.8 dB |
-| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -9.27 dBm | tt | |
-| iip3_stretch (stretch) | at least -8 dBm | -9.27 dBm, missed | tt | |
-| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.63 ns | ff_cold, code 7 | 1.03 to 1.63 ns |
-| power at 1.2 V and 27 C | at most 10 mW | 4.64 mW | tt | |
-| function_typ, transient gain | at least 14 dB | 22.44 dB | tt | |
-| function, transient gain | at least 10 dB | 17.93 dB | ss_hot | 17.93 to 22.44 dB |
-| startup, settling after a 100 ns supply ramp | at most 2 us | 0.076 us | ss_hot | |
-| gain_mismatch, 20 samples | at least 14 dB | 22.09 dB | tt | 22.09 to 22.84 dB |
-| s11_mismatch, 20 samples | at most -8 dB | -13.9 dB | tt | -16.0 to -13.9 dB |
-| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.42 ns | tt | 1.41 to 1.42 ns |
-| model_gain, model against transistors | at most 1 dB | 0.42 dB | tt | 0.07 to 0.42 dB |
-| noise_share, pair's share over a plain common-gate stage | 0.45 to 0.65 | 0.583 | ff_cold | 0.563 to 0.583 |
-| noise_calc, calculated noise factor against .noise | at most 10% | 4.0% | ss_hot | 2.1 to 4.0% |
+| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.66 dB | tt | |
+| gain | at least 10 dB | 17.97 dB | ss_hot | 17.97 to 22.66 dB |
+| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.68 dB | ss_hot | 2.38 to 3.68 dB |
+| nf_typ_stretch (stretch) | at most 3.5 dB | 2.96 dB | tt | |
+| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -19.8 dB | ff_cold | -27.2 to -19.8 dB |
+| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -9.85 dBm | tt | |
+| iip3_stretch (stretch) | at least -8 dBm | -9.85 dBm, missed | tt | |
+| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.95 ns | ff_cold, code 7 | 1.14 to 1.95 ns |
+| power at 1.2 V and 27 C | at most 10 mW | 3.51 mW | tt | |
+| function_typ, transient gain | at least 14 dB | 22.51 dB | tt | |
+| function, transient gain | at least 10 dB | 17.43 dB | ss_hot | 17.43 to 22.51 dB |
+| startup, settling after a 100 ns supply ramp | at most 2 us | 0.254 us | ss_cold | 0.087 to 0.254 us |
+| gain_mismatch, 20 samples | at least 14 dB | 22.19 dB | tt | 22.19 to 23.26 dB |
+| s11_mismatch, 20 samples | at most -8 dB | -19.8 dB | tt | -24.8 to -19.8 dB |
+| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.64 ns | tt | 1.62 to 1.64 ns |
+| model_gain, model against transistors | at most 1 dB | 0.34 dB | ss_cold | 0.001 to 0.34 dB |
+| noise_share, pair's share over a plain common-gate stage, calculated | 0.45 to 0.65 | 0.633 | ss_hot | 0.522 to 0.633 |
+| noise_calc, calculated noise factor against .noise | at most 10% | 5.8% | ss_hot | 4.2 to 5.8% |
 
-Our own rows, from the same runs. The gain span and the kick amplitude come from the extracted
-core like the locked rows. The bias and DAC rows come from the benches of those two leaves,
+Our own rows, from the same runs. The bias and DAC rows come from the benches of those two leaves,
 which simulate their schematics (extraction adds only capacitance, which these DC and start-up
-figures barely see). The model rows are the fitted model's own figures at each corner.
+figures barely see). The model rows are the fitted model's own figures at each corner. The others
+come from the extracted core.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| gain_span, gain at code 7 less code 0 | at least 2 dB | 2.38 dB | tt | extracted |
-| kick_amplitude | at most 20 mV | 8.0 mV | ff_cold | extracted |
-| bias_gm_temp, pair gm against 27 C, -40 to 105 C at tt | at most 10% | 6.7% | tt, -40 C | schematic |
-| bias_gm, pair gm against typical | at most 20% | 16.1% | ff_cold | schematic |
-| bias_current | at most 0.4 mA | 0.112 mA | ff_cold | schematic |
-| bias_start_forced, from forced-off gates | at most 2 us | 0.069 us | ss_cold | schematic |
+| share_simulated, pair's part from .noise over the plain stage re-matched | 0.45 to 0.65 | 0.492 | ff_cold | extracted, 0.492 to 0.582 |
+| share_agreement, calculated share against simulated | at most 10% | 8.7% | ss_hot | extracted |
+| cascode_pole, the pair's drain node | at least 12 GHz | 13.8 GHz | ss_hot | extracted |
+| gain_span, gain at code 7 less code 0 | at least 2 dB | 3.04 dB | tt | extracted |
+| kick_amplitude | at most 20 mV | 8.4 mV | ff_cold | extracted |
+| bias_gm_temp, pair gm against its own 27 C run, -40 to 105 C at tt | at most 10% | 5.8% | tt, 105 C | schematic |
+| bias_gm, pair gm against typical | at most 20% | 9.3% | ss_hot | schematic |
+| bias_current | at most 0.4 mA | 0.105 mA | ff_cold | schematic |
+| bias_start_forced, from forced-off gates | at most 2 us | 0.236 us | ss_cold | schematic |
 | bias_start_slow, after a 1 ms ramp | at most 2 us | 0 us | every corner | schematic |
 | dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 143 mV | ss_hot | schematic |
 | dac_monotonic | 1 | 1 | every corner | schematic |
 | dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.6% | ss_hot | schematic |
-| model_gain_level, the model's own gain | at least 10 dB | 18.21 dB | ss_hot | model |
-| model_nf_level, the model's own noise figure | at most 5 dB | 3.29 dB | ss_hot | model |
+| model_gain_level, the model's own gain | at least 10 dB | 17.64 dB | ss_hot | model |
+| model_nf_level, the model's own noise figure | at most 5 dB | 3.68 dB | ss_hot | model |
 | model_limits_fitted, limits fitted from readable two-tone runs | 1 | 1 | every corner | model |
-| core_area, drawn core without coils | at most 60000 um2 | 23024 um2 | | layout |
-| core_balance, common mode over differential output | at most -40 dB | -84.3 dB | ss_cold | extracted |
+| core_area, drawn core without coils | at most 60000 um2 | CORE_AREA um2 | | layout |
+| core_balance, common mode over differential output | at most -40 dB | CORE_BALANCE dB | CORE_BALANCE_WHERE | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
 (1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
-at 1.960 GHz and the coupling gain A is 0.86. The crossings of the ranges (fast and hot at low
-supply, passives against transistors) are recorded in `doc/crossings.md`. What is still open is
-listed in `signoff/pending`.
+at 1.961 GHz, the coupling gain A is 0.88 (0.87 to 0.90 over the corners), and the input
+conductance is 21.0 mS (19.1 to 22.5 mS). The pair carries 1.33 mA a side. The crossings of the
+ranges (fast and hot at low supply, passives against transistors) were recorded in
+`doc/crossings.md` on the core before the cascode and have not been run again. What is still
+open is listed in `signoff/pending`.
 
 ## The drawn core
 
 ![pirqtank_core](doc/pirqtank_core.png)
 
 The core without its coils is drawn in Magic by `layout/pirqtank_core.tcl`, which places the
-kit's device generators and takes every size from the netlisted leaves. It measures 242 um by
-95 um (23024 um2). The pair sits on the centre line with its inputs at the bottom and its outputs
-at the top, M1 and M2 interleaved in ten 4-finger units with a dummy at each end, and the
-coupling, input shunt, neutralizing and trim caps mirrored about the centre. The bias and the DAC
-sit to the right behind a column of substrate ties, the DAC sinks in one row by bit (2 1 2 0 2 1
-2) with dummies. `signoff run signoff/pirqtank_core.toml` passes the kit's DRC and LVS on it, and
-`layout/rules.py` measures LU.b and the wide-line spacing rules on the same GDS with no
-violation.
+kit's device generators and takes every size from the netlisted leaves. The pair sits on the
+centre line with its inputs at the bottom and its outputs at the top. M1 and M2 are each split in
+two units drawn A B B A about the centre, every cascode unit sits over its pair unit, and the
+replica MR with its cascode MCR sits in the pair's rows beside an end dummy. MX1 and MX2 are
+A B B A with end dummies. A tie ring strapped to vss in metal on both sides surrounds the pair,
+the cascodes and the Q-cell. The RF pins are on TopMetal1 at the top and bottom edges, iref and
+the code pins on Metal3 at an edge, and vdd and vss run as 5 um Metal4 straps with their pins at
+the edge. Every stack that carries DC has a via array sized from the kit's current-density table
+for the largest corner current with half again as margin. The bias and the DAC sit to the right,
+well clear of CS2.
+
+`signoff run signoff/pirqtank_core.toml` runs the kit's DRC and LVS on it. `layout/rules.py`
+measures on the same GDS the two rules that the specification names (LU.b and the wide-line
+spacing) and two of our own: the cuts in every DC pin stack against the current the pin carries,
+and a metal path from every tie to vss. `make rules` prints the count of violations of each.
 
 ## The model and the noise calculation
 
@@ -111,26 +125,37 @@ violation.
 each input, a tanh transconductance for the pair, a parallel R, L and C on each output with the
 Q-cell's tanh negative conductance for the code on the pins, and an input-referred series voltage
 and shunt current for the noise. The model bench (`meas/model.py`) fits it to the extracted core
-at each corner, from the same decks that it then runs the model in. Codes 0 and 4 fix the two
-limits, and code 7 is left as a prediction. `doc/model.md` gives the equations and the fit, and
-`make model-sweeps` records gain and IIP3 against code at every corner, and P1dB at tt, in
-`doc/model_sweeps.md`.
+at each corner, from the same decks that it then runs the model in. Code 0 gives the tank loss and
+the pair's limit, code 4 everything else and the noise, and code 7 the Q-cell's growth. Code 1 is
+held out of every part of the fit, and the model's gain is compared with the transistors there
+(`gain_error_heldout_db`). The noise is one fitted source, so the model's noise figure repeats
+the noise bench's. `doc/model.md` gives the equations and the fit.
 
-The calc bench (`meas/calc.py`) finds the input devices and the Q-cell in the extracted netlist
-by their nets, biases a copy of each at the extracted circuit's node voltages, and computes the
-matched noise factor term by term:
+The calc bench (`meas/calc.py`, with its SPICE reading in `meas/netlist.py`) finds the input
+devices, the cascodes and the Q-cell in the extracted netlist by their nets, biases a copy of each
+at the extracted circuit's node voltages, and computes two matched noise factors term by term
+with gds and the pair's drain load kept in both: the cross-coupled stage as built, and the plain
+common-gate stage re-matched in the same circuit with its gates at AC ground. `share_ratio` is
+the ratio of their pair terms. The same bench then simulates that plain stage on the extracted
+core (far ends of Cc to vss, 25 pF on each gate, pair fingers added and the input shunt caps
+retuned until S11 is below -30 dB) and takes the pair's part of each noise factor from the noise
+analysis's per-device contributions, which gives `share_sim`.
 
-| corner | pair | tank | Q-cell | RB | source coils | F calculated | F from .noise | error | share ratio |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.330 | 0.307 | 0.059 | 0.008 | 0.035 | 1.739 | 1.804 | 3.6% | 0.566 |
-| ss_hot | 0.492 | 0.437 | 0.067 | 0.006 | 0.044 | 2.045 | 2.131 | 4.0% | 0.564 |
-| ff_cold | 0.235 | 0.224 | 0.053 | 0.013 | 0.027 | 1.551 | 1.584 | 2.1% | 0.583 |
-| ss_cold | 0.256 | 0.250 | 0.052 | 0.006 | 0.027 | 1.591 | 1.641 | 3.0% | 0.563 |
+| corner | A | Gin (mS) | pair | tank | Q-cell | RB | source coils | F calculated | F from .noise | error | pair, plain stage | share_ratio | share_sim |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.880 | 21.0 | 0.383 | 0.388 | 0.075 | 0.003 | 0.035 | 1.884 | 1.978 | 4.7% | 0.676 | 0.568 | 0.541 |
+| ss_hot | 0.898 | 19.1 | 0.539 | 0.533 | 0.082 | 0.002 | 0.044 | 2.199 | 2.336 | 5.8% | 0.853 | 0.633 | 0.582 |
+| ff_cold | 0.874 | 22.5 | 0.276 | 0.284 | 0.067 | 0.004 | 0.027 | 1.657 | 1.731 | 4.2% | 0.529 | 0.522 | 0.492 |
+| ss_cold | 0.896 | 21.0 | 0.285 | 0.302 | 0.063 | 0.002 | 0.027 | 1.679 | 1.758 | 4.5% | 0.510 | 0.558 | 0.520 |
 
-The share ratio follows the plan's definitions, (1 + chi)/(1 + A + chi) with chi = gmb/gm, in
-which both stages are matched with gds left out. With gds and the load kept, the plain stage needs
-a larger device to match and gains from the load's feedback, so the same ratio reads 0.62 to 0.86
-(`share_ratio_loaded`, printed and not a row).
+The plain stage reached S11 of -45 to -53 dB in the bench's search. With gds left out, both
+stages matched give (1 + chi)/(1 + A + chi) with chi = gmb/gm, printed as `share_ratio_no_gds`
+(0.555 to 0.562). The shares move over the corners with the input match, which the bias holds
+to within 9% of 21 mS. The calculation reads the plain stage's pair part 9 to 13% below the
+simulation (0.676 against 0.743 at tt) and the cross-coupled one about 5% below, which is why
+`share_agreement` reaches 8.7% at ss_hot. The cause of the plain stage's larger gap is not
+known. Its operating point shifts when fingers are added on the same cascode, which the
+calculation, scaling the pair at the built point, does not follow.
 
 ## Building and checking
 
@@ -138,6 +163,7 @@ a larger device to match and gains from the load's feedback, so the same ratio r
 make            # netlists the leaves, draws the core, writes its picture, prints the typical ac, noise and tran figures
 make test       # what CI runs: the Python tests, the rule script on the core, then signoff run on each configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make compression         # the input 1 dB compression point on the extracted core at every corner, outside CI
 make model-sweeps        # the model's gain and IIP3 against code, and P1dB, from the last sign-off run
 make curves              # the datasheet's curves from the last sign-off run
 make schematic-pictures  # the leaf schematics as PNG, with ImageMagick
@@ -164,8 +190,9 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | patch | slip | caught by |
 |---|---|---|
 | `coupling_same_side.patch` | the coupling caps taken from the same-side input, in the schematic and the layout | `s11` |
-| `trim_cap_ten_times.patch` | the tank trim caps drawn 156 um long where 15.6 um was meant | `model_gain_level`, the model's own gain |
-| `pair_ties_left_out.patch` | the substrate-tie row over the input pair left out of the layout | `make rules` (LU.b) |
+| `trim_cap_ten_times.patch` | the tank trim caps drawn 153.5 um long where 15.35 um was meant | `model_gain_level`, the model's own gain |
+| `pair_ties_left_out.patch` | the tie ring and tie rows around the input pair left out of the layout | `make rules` (LU.b) |
+| `pin_stack_one_cut.patch` | the out_p pin stack drawn with one cut per via level | `make rules` (pin cuts) |
 
 ## Layout of the tree
 
@@ -179,13 +206,23 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | `meas/` | the measurement code that turns bench output into figures, the model fit and the noise calculation |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
+| `extras/` | the configuration of the compression runs, kept out of CI |
 | `tests/` | tests of the measurement code, the model, the calculation, the rule script and the schematics, test cases and planted faults |
-| `doc/` | the datasheet and its curves, the model's description and sweeps, the design review, the design notes, the crossings, and the layout and schematic pictures |
+| `doc/` | the datasheet and its curves, the model's description and sweeps, the recorded figures, the design review, the design notes, the attempts, the crossings, and the layout and schematic pictures |
 
 ## Known misses
 
-The IIP3 stretch row (-8 dBm) is missed at -9.27 dBm. The Q-cell's trim range and its linearity
-pull against each other through the DAC's headroom (design notes, "IIP3 against the trim range").
+The IIP3 stretch row (-8 dBm) is missed at -9.85 dBm on the cascoded core. The Q-cell's trim range
+and its linearity pull against each other through the DAC's headroom (design notes, "IIP3 against
+the trim range"), and five sizing attempts are recorded in `doc/attempts/iip3_stretch.md`.
+
+The plan's noise-figure budget for the cascoded pair (2.5 dB at tt, 3.3 dB at ss_hot) is missed at
+2.96 dB and 3.69 dB. The locked limit (5.0 dB) and the stretch row (3.5 dB at tt) are met. At the
+match the coil's loss sets most of the rest, and a larger coil costs the IIP3 row. The three
+attempts are in `doc/attempts/nf_cascoded.md`.
+
+The crossings in `doc/crossings.md` were run on the core before the cascode and have not been run
+on the cascoded core.
 
 The noise-figure test on a hot pad keeps one case that fails as expected: a resistor given
 `temp=16.85` makes its noise at 317 K in ngspice 45, not 290 K. The noise bench avoids this with a

@@ -5,15 +5,17 @@ transceiver, built from sg13_lv MOS, rsil and cap_cmim and running from 1.2 V. I
 50 ohm per side source through a balun and drives the gates of a mixer switching quad. The input
 is a common-gate pair with capacitive cross-coupling, so the pair matches 50 ohm with about half
 the gm of a plain common-gate stage and its share of the noise factor drops to about 0.57 of
-that stage's. An LC tank gives the gain, and a cross-coupled NMOS cell, whose tail current a
-3-bit DAC sets from static pins, trims its Q. A bias generator with a replica of the input device
-holds the pair's gm, and with it the match, over temperature.
+that stage's. A cascode keeps the pair's drain off the tank. An LC tank gives the gain, and a
+cross-coupled NMOS cell, whose tail current a 3-bit DAC sets from static pins, trims its Q. A
+bias generator with a cascoded replica of the input device holds the pair's gm, and with it the
+match, over temperature and supply.
 
-- Noise figure 2.56 dB at 1.96 GHz, 3.29 dB at worst over process, supply and temperature
-- Voltage gain 22.6 dB, trimmed over 2.4 dB by a 3-bit code
-- IIP3 of -9.3 dBm with two tones 20 MHz apart
-- 4.6 mW from 1.2 V
-- Core of 242 um by 95 um without its coils
+- Noise figure 2.96 dB at 1.96 GHz, 3.68 dB at worst over process, supply and temperature
+- Voltage gain 22.7 dB, trimmed over 3.0 dB by a 3-bit code
+- S11 below -19.8 dB from 1.8 to 2.1 GHz at every corner
+- IIP3 of -9.85 dBm with two tones 20 MHz apart
+- 3.5 mW from 1.2 V
+- Core of 291 um by 121 um without its coils
 
 ## Block diagram
 
@@ -26,9 +28,10 @@ holds the pair's gm, and with it the match, over temperature.
            |        gate = out_n  gate = out_p   |
            |              sources = tail <------ dac (d2 d1 d0, vbn)
            |                                     |
+          MC1 drain                           MC2 drain         cascodes, gates on vcas
+          MC1 source = drain_p     drain_n = MC2 source         (vdd through RCAS, CCAS to vss)
           M1 drain                             M2 drain          cg_pair
           M1 gate <--Cc-- in_n      in_p --Cc--> M2 gate
-          M1 gate <--Cn-- out_n    out_p --Cn--> M2 gate
           M1 gate <--RB-- vb  <-- bias --> vb --RB--> M2 gate
           M1 source                            M2 source
            |                                     |
@@ -43,9 +46,10 @@ The input pair (`xschem/cg_pair.sch`):
 
 ![cg_pair schematic](schematic_cg_pair.png)
 
-Each gate is driven from the opposite input through Cc (700 fF) and neutralized from the
-opposite output through Cn (22 fF, equal to Cgd), which makes the coupling gain A about 0.86
-and independent of the gain. The other leaves are drawn in
+Each gate is driven from the opposite input through Cc (1.2 pF), which makes the coupling gain
+A about 0.88. The cascodes MC1 and MC2, four times the pair's width, hold the pair's drain at low
+impedance, so neither A nor the input match depends on the tank or the code. Their gates sit on
+vcas, fed from vdd through 200 ohm and held at AC ground by 2.2 pF. The other leaves are drawn in
 [qcell](schematic_qcell.png), [dac](schematic_dac.png) and [bias](schematic_bias.png).
 
 ## Pins
@@ -55,7 +59,7 @@ and independent of the gain. The other leaves are drawn in
 | vdd | supply | 1.2 V supply, and the return of the load coils |
 | vss | ground | ground, and the return of the source coils |
 | in_p, in_n | RF input | differential input, the pair's sources; each needs a 12 nH coil to vss |
-| out_p, out_n | RF output | differential output, the pair's drains; each needs a 4 nH coil to vdd |
+| out_p, out_n | RF output | differential output, the cascodes' drains; each needs a 4 nH coil to vdd |
 | iref | bias input | sinks the 20 uA reference current |
 | d2, d1, d0 | static logic input | Q-cell trim code, d2 the MSB; 0 V or vdd |
 
@@ -83,38 +87,39 @@ carries this page, and the mismatch lines from its 20 fixed-seed samples at tt.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| voltage gain | differential output over differential input-pin voltage | 18.37 | 22.55 | 22.55 | dB | E |
-| voltage gain, mismatch | 20 samples at tt | 22.09 | | 22.84 | dB | E |
-| gain peak frequency | | 1.881 | 1.960 | 2.050 | GHz | E |
-| noise figure | 50 ohm source at 290 K | 2.00 | 2.56 | 3.29 | dB | E |
-| input reflection S11 | worst from 1.8 to 2.1 GHz | -18.1 | -14.7 | -12.8 | dB | E |
-| S11, mismatch | 20 samples at tt | -16.0 | | -13.9 | dB | E |
-| IIP3 | two tones of -40 dBm, 1.95 and 1.97 GHz, tt | | -9.27 | | dBm | E |
-| IIP3 | the same, over the corners | -9.85 | | -1.13 | dBm | E |
-| input 1 dB compression | one tone, available power | -17.8 | -17.1 | -8.3 | dBm | E |
-| supply power | | 3.47 | 4.64 | 5.38 | mW | E |
-| transient gain | a -40 dBm tone through the whole circuit | 17.93 | 22.44 | 22.44 | dB | E |
-| coupling gain A | v(gate_p) over v(in_n) | 0.80 | 0.86 | 0.86 | | E |
-| envelope halving after a kick | every code | 1.03 | | 1.63 | ns | E |
-| envelope halving, mismatch | code 7, 20 samples at tt | 1.41 | | 1.42 | ns | E |
-| start-up | after a 100 ns supply ramp, to 5% of the final current | 0.016 | 0.042 | 0.076 | us | E |
-| pair gm against its typical value | | 1.4 | 4.0 | 16.1 | % | S |
-| pair gm drift, -40 to 105 C | tt | | | 6.7 | % | S |
-| bias generator current | | 0.092 | 0.103 | 0.112 | mA | S |
-| pair's noise share over a plain common-gate stage | matched, calculated | 0.563 | 0.566 | 0.583 | | E |
-| calculated noise factor against .noise | | 2.1 | 3.6 | 4.0 | % | E |
-| model gain against the transistors | code 4 | 0.07 | 0.42 | 0.42 | dB | M |
-| model gain against the transistors | codes 0 and 7 | 0.02 | | 0.53 | dB | M |
-| model IIP3 against the transistors | code 7, predicted | -0.20 | -0.10 | 0.02 | dB | M |
+| voltage gain | differential output over differential input-pin voltage | 17.97 | 22.66 | 22.66 | dB | E |
+| voltage gain, mismatch | 20 samples at tt | 22.19 | | 23.26 | dB | E |
+| gain peak frequency | | 1.885 | 1.961 | 2.047 | GHz | E |
+| noise figure | 50 ohm source at 290 K | 2.38 | 2.96 | 3.68 | dB | E |
+| input reflection S11 | worst from 1.8 to 2.1 GHz | -27.2 | -22.6 | -19.8 | dB | E |
+| S11, mismatch | 20 samples at tt | -24.8 | | -19.8 | dB | E |
+| input conductance | calculated at the operating point | 19.1 | 21.0 | 22.5 | mS | E |
+| IIP3 | two tones of -40 dBm, 1.95 and 1.97 GHz, tt | | -9.85 | | dBm | E |
+| input 1 dB compression | one tone, available power | P1DB_MIN | P1DB_TYP | P1DB_MAX | dBm | E |
+| supply power | | 2.87 | 3.51 | 3.85 | mW | E |
+| transient gain | a -40 dBm tone through the whole circuit | 17.43 | 22.51 | 22.51 | dB | E |
+| coupling gain A | v(gate_p) over v(in_n) | 0.874 | 0.880 | 0.898 | | E |
+| cascode node pole | drain swing over the pair's vgs, 3 dB below 1 GHz | 13.8 | 14.4 | 15.0 | GHz | E |
+| envelope halving after a kick | every code | 1.14 | | 1.95 | ns | E |
+| envelope halving, mismatch | code 7, 20 samples at tt | 1.62 | | 1.64 | ns | E |
+| start-up | after a 100 ns supply ramp, to 5% of the final current | 0.087 | 0.147 | 0.254 | us | E |
+| pair gm against its typical value | | | 0 | 9.3 | % | S |
+| pair gm drift against 27 C, -40 to 105 C | tt | | | 5.8 | % | S |
+| bias generator current | | 0.096 | 0.103 | 0.105 | mA | S |
+| pair's noise share over a plain common-gate stage | matched, calculated | 0.522 | 0.568 | 0.633 | | E |
+| pair's noise share over a plain common-gate stage | from .noise, plain stage re-matched | 0.492 | 0.541 | 0.582 | | E |
+| calculated noise factor against .noise | | 4.2 | 4.7 | 5.8 | % | E |
+| model gain against the transistors | code 4 | 0.001 | 0.001 | 0.34 | dB | M |
+| model gain against the transistors | code 1, held out of the fit | | 0.028 | 0.40 | dB | M |
+| model IIP3 against the transistors | code 7 | -0.27 | -0.23 | -0.07 | dB | M |
 
-Where a typical figure equals the min or max, tt is that extreme. The IIP3 is highest at ss_hot,
-where the Q-cell's current and cancellation are lowest.
+Where a typical figure equals the min or max, tt is that extreme. The gain and the noise figure
+are worst at ss_hot, where the tank peaks 4% low and the devices are slowest.
 The 1 dB compression point is not part of the sign-off run. It comes from `make compression`
-on the cascoded extracted core at the four corners (2026-12-24, recorded with its run in
+on the extracted core at the four corners (recorded with its run in
 [Recorded figures](figures.md)), with the gain defined as above and the level as the tone's
 available power. The fitted model's own figure (`make model-sweeps`) is the model's and not the
-circuit's, because its tanh forms are fitted at -40 dBm and saturate more gently than the
-transistors.
+circuit's, because its tanh forms are fitted at -40 dBm and not up to compression.
 
 ## Trim codes
 
@@ -125,17 +130,17 @@ the gain from the sign-off run and the IIP3 from the fitted model by `make model
 
 | code | tail current (uA, S) | gain (dB, E) | IIP3 (dBm, M, `make model-sweeps`) |
 |---|---|---|---|
-| 0 | 0.0 | 20.83 | -2.47 |
-| 1 | 35.3 | 21.54 | -10.01 |
-| 2 | 70.3 | 21.95 | -9.47 |
-| 3 | 104.6 | 22.27 | -9.30 |
-| 4 | 138.4 | 22.55 | -9.26 |
-| 5 | 171.5 | 22.80 | -9.31 |
-| 6 | 204.2 | 23.02 | -9.39 |
-| 7 | 236.4 | 23.22 | -9.51 |
+| 0 | 0.0 | 20.48 | -4.62 |
+| 1 | 35.3 | 21.38 | -10.36 |
+| 2 | 70.3 | 21.89 | -9.98 |
+| 3 | 104.6 | 22.31 | -9.89 |
+| 4 | 138.4 | 22.66 | -9.91 |
+| 5 | 171.5 | 22.98 | -9.99 |
+| 6 | 204.2 | 23.27 | -10.10 |
+| 7 | 236.4 | 23.53 | -10.24 |
 
-The gain span from code 0 to code 7 is 2.38 dB at tt (E), and the envelope after a kick halves
-within 1.63 ns at every code and corner, so no code oscillates.
+The gain span from code 0 to code 7 is 3.04 dB at tt (E), and the envelope after a kick halves
+within 1.95 ns at every code and corner, so no code oscillates.
 
 ## Typical curves
 
@@ -154,25 +159,30 @@ named above, on the extracted core.
 
 ![pirqtank_core layout](pirqtank_core.png)
 
-The core measures 242 um by 95 um (23024 um2) without its coils, and passes the kit's DRC and LVS
-(`signoff run signoff/pirqtank_core.toml`). The pair sits on the centre line, M1 and M2
-interleaved with a dummy at each end, and every cap is mirrored about that line, so the common
-mode at the output stays 84 dB below the differential at worst (ss_cold).
+The core measures 291 um by 121 um (CORE_AREA um2) without its coils, and passes the kit's DRC
+and LVS (`signoff run signoff/pirqtank_core.toml`). The pair and its cascodes sit on the centre
+line in units drawn A B B A, the replica and its cascode sit in the same rows beside the end
+dummies, and every cap is mirrored about that line, so the common mode at the output stays
+CORE_BALANCE_ABS dB below the differential at worst (CORE_BALANCE_WHERE). A tie ring strapped to vss
+surrounds the pair, the cascodes and the Q-cell, the RF pins sit on TopMetal1 at the top and
+bottom edges, and every stack that carries DC has enough cuts for the kit's current-density
+limits.
 
 ## Model
 
 `model/pirqtank.va` is a Verilog-A model of the amplifier with its coils, for OpenVAF. The model
 bench fits it to the extracted core at each corner and runs it in the same benches. Codes 0, 4
-and 7 are fitted, and code 1 is held out of every part of the fit. On the cascoded core at tt
-(`signoff sim signoff/pirqtank.toml model --corner tt --samples 0`, 2026-12-24) its gain was
-0.016 dB from the transistors' at code 4 and 0.029 dB at the held-out code 1. Its IIP3 was
-0.17 dB below the transistors' at code 4, 0.25 dB below at code 7 and 1.83 dB below at code 0,
-where the pair's limit cannot meet the transistors' IM3 phasors. Its noise is one fitted source,
-so its noise figure repeats the noise bench's and is not a prediction. The equations, the fit and
-what each comparison means are described in [The behavioural model](model.md), and the sweeps
-against code in [Sweeps on the model](model_sweeps.md).
+and 7 are fitted, and code 1 is held out of every part of the fit. In the sign-off run its gain
+was within 0.34 dB of the transistors' at code 4 and within 0.40 dB at the held-out code 1, and
+its IIP3 within 0.27 dB at code 7. At code 0 its IIP3 is up to 1.9 dB below the transistors'
+(tt), where the pair's limit cannot meet the transistors' IM3 phasors. Its noise is one fitted
+source, so its noise figure repeats the noise bench's and is not a prediction. The equations, the
+fit and what each comparison means are described in [The behavioural model](model.md), and the
+sweeps against code in [Sweeps on the model](model_sweeps.md).
 
 ## Known limits
 
-The IIP3 misses the -8 dBm stretch goal at tt (-9.27 dBm). More Q-cell current would raise it at
-the cost of the DAC's headroom at ss_hot (design notes, "IIP3 against the trim range").
+The IIP3 misses the -8 dBm stretch goal at tt (-9.85 dBm). More Q-cell current would raise it at
+the cost of the DAC's headroom at ss_hot (design notes, "IIP3 against the trim range"). The noise
+figure meets the 5.0 dB limit and the 3.5 dB stretch goal but misses the design's own budget of
+2.5 dB at tt and 3.3 dB at ss_hot (noise-figure attempts of the cascoded pair).
