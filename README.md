@@ -87,8 +87,8 @@ come from the extracted core.
 | model_gain_level, the model's own gain | at least 10 dB | 17.64 dB | ss_hot | model |
 | model_nf_level, the model's own noise figure | at most 5 dB | 3.68 dB | ss_hot | model |
 | model_limits_fitted, limits fitted from readable two-tone runs | 1 | 1 | every corner | model |
-| core_area, drawn core without coils | at most 60000 um2 | CORE_AREA um2 | | layout |
-| core_balance, common mode over differential output | at most -40 dB | CORE_BALANCE dB | CORE_BALANCE_WHERE | extracted |
+| core_area, drawn core without coils | at most 60000 um2 | 35059 um2 | | layout |
+| core_balance, common mode over differential output | at most -40 dB | -80.3 dB | ss_hot | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
 (1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
@@ -179,8 +179,8 @@ extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction
 its own.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
-an empty HOME it took 9 minutes 24 seconds on 8 cores on 2026-12-24, both configurations ending in
-`SIGNOFF PASS`.
+an empty HOME it took 19 minutes on 8 cores on 2026-12-24 (commit 0ed4b78, while a compression run
+shared the machine), both configurations ending in `SIGNOFF PASS`.
 
 ## Planted faults
 

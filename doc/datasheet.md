@@ -15,7 +15,7 @@ match, over temperature and supply.
 - S11 below -19.8 dB from 1.8 to 2.1 GHz at every corner
 - IIP3 of -9.85 dBm with two tones 20 MHz apart
 - 3.5 mW from 1.2 V
-- Core of 291 um by 121 um without its coils
+- Core of 285 um by 123 um without its coils
 
 ## Block diagram
 
@@ -95,7 +95,7 @@ carries this page, and the mismatch lines from its 20 fixed-seed samples at tt.
 | S11, mismatch | 20 samples at tt | -24.8 | | -19.8 | dB | E |
 | input conductance | calculated at the operating point | 19.1 | 21.0 | 22.5 | mS | E |
 | IIP3 | two tones of -40 dBm, 1.95 and 1.97 GHz, tt | | -9.85 | | dBm | E |
-| input 1 dB compression | one tone, available power | P1DB_MIN | P1DB_TYP | P1DB_MAX | dBm | E |
+| input 1 dB compression | one tone, available power | -16.4 | -16.4 | -7.7 | dBm | E |
 | supply power | | 2.87 | 3.51 | 3.85 | mW | E |
 | transient gain | a -40 dBm tone through the whole circuit | 17.43 | 22.51 | 22.51 | dB | E |
 | coupling gain A | v(gate_p) over v(in_n) | 0.874 | 0.880 | 0.898 | | E |
@@ -159,11 +159,11 @@ named above, on the extracted core.
 
 ![pirqtank_core layout](pirqtank_core.png)
 
-The core measures 291 um by 121 um (CORE_AREA um2) without its coils, and passes the kit's DRC
+The core measures 285 um by 123 um (35059 um2) without its coils, and passes the kit's DRC
 and LVS (`signoff run signoff/pirqtank_core.toml`). The pair and its cascodes sit on the centre
 line in units drawn A B B A, the replica and its cascode sit in the same rows beside the end
 dummies, and every cap is mirrored about that line, so the common mode at the output stays
-CORE_BALANCE_ABS dB below the differential at worst (CORE_BALANCE_WHERE). A tie ring strapped to vss
+80 dB below the differential at worst (ss_hot). A tie ring strapped to vss
 surrounds the pair, the cascodes and the Q-cell, the RF pins sit on TopMetal1 at the top and
 bottom edges, and every stack that carries DC has enough cuts for the kit's current-density
 limits.

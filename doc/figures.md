@@ -4,7 +4,8 @@ These figures take too long for CI or are needed only once, so they are made wit
 outside CI and recorded here with the command that made them. Each comes from the cascoded
 core extracted from its layout by Magic (capacitance only), with the coils and the bench
 fixture around it, at code 4. The runs were made on 2026-12-24 with signoff 1.6c on commit
-cdf9f28.
+cdf9f28, the first cascoded sizing with 22 pair fingers, except where a section names another
+commit.
 
 ## Time step of the two-tone bench
 
@@ -24,7 +25,12 @@ signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=2.5p
 | 5 ps | -10.890 dBm | -10.952 dBm | 2.975 | -0.120 dB | 3 min 55 s |
 | 2.5 ps | -10.888 dBm | -10.951 dBm | 2.975 | +0.002 dB | 7 min 15 s |
 
-The figure has settled at 5 ps, which `bench/iip3.sp` uses. The iip3 bench runs once, for the tt
+The figure has settled at 5 ps, which `bench/iip3.sp` uses. On the matched sizing (commit
+7b453cd) the bench gave -9.85 dBm at 5 ps in the sign-off run and -9.91 dBm at 2.5 ps
+(`signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=2.5p`, 7 min 46 s),
+a change of 0.06 dB, just over the 0.05 dB we aimed for. The bench keeps 5 ps, because the
+difference is small against the 2.1 dB margin to the -12 dBm limit and the 2.5 ps run would nearly
+double the bench's time in CI; the IIP3 is quoted at -9.85 dBm with that 0.06 dB step error. The iip3 bench runs once, for the tt
 rows. The model bench runs the same deck at codes 0, 4 and 7 on the transistors and several
 more times on the model at each corner, and took 10 to 12 minutes a corner on the cascoded core
 (about 4 minutes a corner at the 10 ps step before the cascode).
@@ -38,8 +44,9 @@ signoff sim signoff/pirqtank.toml iip3 --corner ss_cold --samples 0 --at code=0 
 signoff sim signoff/pirqtank.toml iip3 --corner ss_cold --samples 0 --at code=0 --at maxstep=5p
 ```
 
-The model bench fits the pair's limit from that run, so at ss_cold it leaves the model linear
-and prints `model_limits_fitted = 0`, which misses its row. At 5 ps the off-grid bins beside the
+The model bench fitted the pair's limit from that run, so at ss_cold it left the model linear
+and printed `model_limits_fitted = 0`, which missed its row. The model bench's own two-tone runs
+now take a 10 ps step, transistors and model alike, which reads at every corner. At 5 ps the off-grid bins beside the
 tones hold up to 97 uV (about 52 dB below the tones, against 9 nV at 10 ps), as a slow change of
 the tones' amplitude inside the window would leave. Its cause is not yet known.
 
@@ -60,14 +67,17 @@ which runs `signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_
 
 | corner | small-signal gain, -40 dBm tone | input 1 dB compression point | largest drop, at 0 dBm |
 |---|---|---|---|
-| tt | 24.70 dB | -17.1 dBm | 10.1 dB |
-| ss_hot | 19.35 dB | -8.3 dBm | 4.7 dB |
-| ff_cold | 24.16 dB | -17.8 dBm | 10.0 dB |
-| ss_cold | 20.74 dB | -10.6 dBm | 5.3 dB |
+| tt | 22.51 dB | -16.4 dBm | 8.6 dB |
+| ss_hot | 17.43 dB | -7.7 dBm | 4.1 dB |
+| ff_cold | 21.27 dB | -16.0 dBm | 7.2 dB |
+| ss_cold | 18.80 dB | -10.1 dBm | 4.6 dB |
 
-The four corners took 30 minutes on two cores. The gain over 10 to 22 ns of each record lies
-within 0.06 dB of the gain over 20 to 45 ns at every level and corner, so the fast part of the
-response has settled. The bias network's own settling under a large tone takes microseconds and
+These figures come from the matched cascoded core (16 pair fingers of 2.1 um), run on commit
+7b453cd on 2026-12-24, where the four corners took 28 minutes on two cores while other runs
+shared the machine. On commit cdf9f28, the first cascoded sizing with 22 fingers, the same runs
+gave -17.1, -8.3, -17.8 and -10.6 dBm. On that commit the gain over 10 to 22 ns of each record
+lay within 0.06 dB of the gain over 20 to 45 ns at every level and corner, so the fast part of
+the response had settled. The bias network's own settling under a large tone takes microseconds and
 is not in these figures. The compression point is lowest at tt and ff_cold, where the gain is
 highest.
 
