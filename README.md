@@ -179,8 +179,8 @@ extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction
 its own.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
-an empty HOME it took 19 minutes on 8 cores on 2026-12-24 (commit 0ed4b78, while a compression run
-shared the machine), both configurations ending in `SIGNOFF PASS`.
+an empty HOME it took 17 minutes on 8 cores on 2026-12-24 (commit 37fe469), both configurations ending in
+`SIGNOFF PASS`.
 
 ## Planted faults
 
