@@ -38,7 +38,7 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-the commit that carries this table. Every locked row is simulated on the core extracted from its
+commit 37fe469 (the commits after it change only this README). Every locked row is simulated on the core extracted from its
 layout by Magic (capacitance only, the coils and the bench fixture around it). Code 4 unless
 stated. The model's rows compare the Verilog-A model, fitted at each corner, with the same
 extracted core.
