@@ -37,8 +37,8 @@ TONES = (1.95e9, 1.97e9)
 PIN_DBM, PIN_LOW_DBM = -40, -45
 WINDOW = (30e-9, 130e-9)
 # The fit's two-tone runs take a 10 ps step, transistors and model alike, so the fit stays
-# consistent. It keeps each corner's fit near 4 minutes, and at ss_cold, code 0 the 5 ps step
-# of the iip3 bench leaves its lower IM3 product under the spectrum's floor.
+# consistent. At ss_cold, code 0 the 5 ps step of the iip3 bench leaves its lower IM3 product
+# under the spectrum's floor, and 5 ps took 10 to 12 minutes a corner against about 6 at 10 ps.
 FIT_STEP = "10p"
 IM3_FREQUENCIES = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 

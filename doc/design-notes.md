@@ -203,7 +203,8 @@ its end is widened, since the two landed 0.2 um apart and left a 0.1 um Metal4 n
 At the two-tone bench's settled 5 ps step the lower IM3 product at ss_cold and code 0 lies under
 the spectrum's floor beside the tones, so the model stayed linear there, and each corner's fit
 took 10 to 12 minutes. The fit's own two-tone runs take a 10 ps step, transistors and model alike,
-which reads at every corner and keeps the fit near 4 minutes.
+which reads at every corner. The tt fit took about 6 minutes in the CI run of commit 37fe469,
+with other benches sharing the machine.
 
 ## The bias mirror would not start with MSC
 With MSC's gate on vb the mirror had a second stable state at zero current: vb low turns MSC off,
