@@ -12,7 +12,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-.PHONY: all venv netlists schematic-pictures layout model model-sweeps rules typical crossings compression curves test pytest signoff clean
+.PHONY: all venv netlists schematic-pictures layout model model-sweeps rules typical crossings compression integration curves test pytest signoff clean
 
 all: netlists layout model doc/pirqtank_core.png typical
 
@@ -101,6 +101,25 @@ crossings: netlists venv
 compression: netlists layout venv
 	signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 \
 	  --out build/signoff/compression
+
+# figures for a receiver integrator on the extracted core, written to doc/integration.md. Each
+# run leaves its command line in its folder, where the page reads it.
+INTEGRATION := build/signoff/integration
+INTEGRATION_CORNERS := tt,ss_hot,ff_cold,ss_cold
+INTEGRATION_CODES := 0,1,2,3,4,5,6,7
+
+define integration_run
+	signoff sim extras/pirqtank.toml $(2) --samples 0 -j 2 --out $(INTEGRATION)/$(1)
+	echo "signoff sim extras/pirqtank.toml $(2) --samples 0 -j 2 --out $(INTEGRATION)/$(1)" > $(INTEGRATION)/$(1)/command
+endef
+
+integration: netlists layout venv
+	$(call integration_run,sparam_tt,sparam --corner tt)
+	$(call integration_run,sparam_ff_cold,sparam --corner ff_cold --at code=7)
+	$(call integration_run,dc,dc --corner $(INTEGRATION_CORNERS))
+	$(call integration_run,wake,wake --corner $(INTEGRATION_CORNERS))
+	$(call integration_run,codes,ac noise iip3 --corner tt --at code=$(INTEGRATION_CODES))
+	$(PYTHON) -m meas.integration $(INTEGRATION) doc/integration.md
 
 # datasheet curves from the last sign-off run, or from the signoff sim runs beside it
 curves: venv

@@ -19,7 +19,12 @@ let vin = v(xfix.in_p) - v(xfix.in_n)
 let vout = v(out_p) - v(out_n)
 let zin = v(port) / (-i(vport))
 let coupling = v(xfix.xdut.xcore.gate_p) / v(xfix.in_n)
-wrdata ac.txt vin vout zin coupling
+
+* Q-cell degeneration N: gate to tail over gate to source, the tail being the signal's ground
+let tail = v(xfix.xdut.xcore.tail)
+let degeneration_p = (v(out_n) - tail) / (v(out_n) - v(xfix.xdut.xcore.source_p))
+let degeneration_n = (v(out_p) - tail) / (v(out_p) - v(xfix.xdut.xcore.source_n))
+wrdata ac.txt vin vout zin coupling degeneration_p degeneration_n
 
 * every other code, for the trim curve and the match at the ends
 foreach other_code 0 1 2 3 5 6 7

@@ -24,7 +24,7 @@ rcode1 code1 d1 1k
 rcode0 code0 d0 1k
 
 * cell under test, tail current sensed in vsense
-xqcell out_p out_n tail_q 0 qcell
+xqcell out_p out_n tail_q source_p source_n 0 qcell
 vsense tail_q tail 0
 xdac tail vbn d2 d1 d0 vdd 0 dac
 

@@ -288,3 +288,40 @@ receive-band mode, which is not built yet.
      - medium
      - Cc sized again on the cascoded circuit, 28.6 um square for A of 0.87 to 0.90.
      - the ac bench's coupling gain; ``noise_share``
+
+Review of the Q-cell's linearity
+--------------------------------
+
+The plan for the degenerated Q-cell was reviewed on trial copies of the cascoded extracted core
+before the cell was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR40
+     - Split tails with a resistor between them do not degenerate at RF. Each tail carries about
+       160 fF of the DAC's switches and wiring, which shunts the resistor at 1.96 GHz, so N was
+       1.24 and the IIP3 fell to -10.1 dBm.
+     - high
+     - A rsil resistor in series with each MX source, both arms on one common tail, which stays
+       the signal's virtual ground. N is read from an .ac run at 1.96 GHz, not from DC values.
+     - ``qcell_degeneration`` (the ac bench's ``degeneration``); ``iip3_stretch``
+   * - DR41
+     - The intercept's gain from degeneration mixed amplitude and power. At equal cancellation the
+       intercept power rises by N^3, not N^1.5.
+     - medium
+     - N sized near 1.5 from runs, not from the formula. The cell took 7 um of MX at 0.17 V
+       overdrive, because a wider MX at the same N read 1 to 1.5 dB less IIP3.
+     - ``iip3_stretch``; ``qcell_degeneration``
+   * - DR42
+     - At N = 2 the trim span has no margin, since degeneration flattens the cancellation against
+       the code, and the larger MX moves the tank's peak.
+     - medium
+     - N of 1.5, the DAC unchanged, and the trim caps CT1 and CT2 made smaller for the larger MX.
+     - ``gain_span``; the ac bench's ``peak_ghz``

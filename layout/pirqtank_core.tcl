@@ -203,39 +203,54 @@ proc cap {inst device x y} {
     return $box($inst)
 }
 
-# rsil meander; the generator leaves a 0.05 um gap in the end poly of the last finger
-proc rsil {inst device x y} {
-    global size box
+# rsil meander, laid on its side (a quarter turn counterclockwise) and mirrored when asked; the
+# generator leaves a 0.05 um gap in the end poly of the last finger
+proc rsil {inst device x y {quarter 0} {mirror 0}} {
+    global size box frame
     set fingers [expr {$size($device,b) + 1}]
     # The snake is drawn relative to the cursor box, so it is made at the origin and moved.
     box 0 0 0 0
     magic::gencell sg13g2::rsil $inst w $size($device,w) l $size($device,l) guard 0 bar 0 vias 0 \
         nx $fingers snake [expr {$fingers > 1}]
     select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    set frame($inst) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}] $quarter $mirror]
+    if {$quarter} {clockwise 270}
+    if {$mirror} {sideways}
     move to [ongrid $x] [ongrid $y]
     set box($inst) [box values]
     select clear
-    lassign $box($inst) x1 y1 x2 y2
+    lassign $frame($inst) width height
     if {$fingers > 1} {
-        set left [expr {$x2 - $size($device,w)}]
+        set left [expr {$width - $size($device,w)}]
         if {$fingers % 2 == 0} {
-            rect poly $left [expr {$y1 + 0.30}] $x2 [expr {$y1 + 0.35}]
+            set corners [list $left 0.30 $width 0.35]
         } else {
-            rect poly $left [expr {$y2 - 0.35}] $x2 [expr {$y2 - 0.30}]
+            set corners [list $left [expr {$height - 0.35}] $width [expr {$height - 0.30}]]
         }
+        rect poly {*}[resxy $inst {*}[lrange $corners 0 1]] {*}[resxy $inst {*}[lrange $corners 2 3]]
     }
     return $box($inst)
 }
 
+# top-cell place of a point given in the resistor generator's own frame, from its lower left
+proc resxy {inst u v} {
+    global frame
+    lassign $frame($inst) width height quarter mirror
+    if {$quarter} {lassign [list [expr {$height - $v}] $u] u v}
+    if {$mirror} {set u [expr {[right $inst] - [left $inst] - $u}]}
+    list [expr {[left $inst] + $u}] [expr {[bottom $inst] + $v}]
+}
 
-# resistor terminals: the first finger's is at the bottom left, the last finger's at the right
+# resistor terminals, as placed; in the generator's frame the first finger's is at the bottom left
+# and the last finger's at the right
 proc resend {inst device which} {
-    global box size
-    lassign $box($inst) x1 y1 x2 y2
+    global size frame
+    lassign $frame($inst) width height
     set half [expr {$size($device,w) / 2.0}]
-    if {$which eq "first"} {return [list [expr {$x1 + $half}] [expr {$y1 + 0.15}]]}
-    if {$size($device,b) % 2 == 1} {return [list [expr {$x2 - $half}] [expr {$y1 + 0.15}]]}
-    return [list [expr {$x2 - $half}] [expr {$y2 - 0.15}]]
+    if {$which eq "first"} {return [resxy $inst $half 0.15]}
+    if {$size($device,b) % 2 == 1} {return [resxy $inst [expr {$width - $half}] 0.15]}
+    return [resxy $inst [expr {$width - $half}] [expr {$height - 0.15}]]
 }
 
 proc pad {layer x y {half 0.2}} {
@@ -570,22 +585,50 @@ foreach device $qorder index [lsearch -all $qorder *] {
 }
 mos QD2 MX1 sg13_lv_nmos $x $yq 1 1
 set yqtop [g QD1 ury]
-set ytail [expr {$yqtop + 1.2}]
+set ysourcep [expr {$yqtop + 0.8}]
+set ysourcen [expr {$ysourcep + 0.8}]
+set ytail [expr {$ysourcen + 1.0}]
 # The cascode drains pass up to both output straps at the same x, so the cell comes down on Metal4
 set ylanding [expr {$yq - 0.45}]
 foreach inst $qunits {
-    if {$qdevice($inst) eq "MX1"} {set drain $youtp; set gate $youtn} else {set drain $youtn; set gate $youtp}
+    if {$qdevice($inst) eq "MX1"} {
+        set drain $youtp; set gate $youtn; set source $ysourcep
+    } else {
+        set drain $youtn; set gate $youtp; set source $ysourcen
+    }
     set stub [gatestub $inst]
     riser $stub [padrow $inst bottom] $ylanding
     column $inst 0 $ylanding
-    column $inst 1 $ytail
+    column $inst 1 $source
     foreach x [list $stub [colx $inst 0]] y [list $gate $drain] {
         stack $x $ylanding 3 4
         vline metal4 $x $y $ylanding 0.2
         stack $x $y 3 4
     }
 }
-set xqleft [expr {[g QD1 llx] - 1.0}]
+
+# RS1 and RS2 on their sides in the cell's row, ends inward; RS1 takes the mirror of RS2's place
+set rsheight [expr {$size(RS2,w) + $size(RS2,b) * ($size(RS2,w) + 0.18)}]
+set yrsbottom [expr {($yq + $yqtop - $rsheight) / 2.0}]
+rsil RS2 RS2 [expr {[g QD2 urx] + 2.0}] $yrsbottom 1 1
+rsil RS1 RS1 [expr {-[right RS2]}] $yrsbottom 1 0
+
+# first ends to the source lines, last ends up to tail
+set tailends {}
+foreach inst {RS1 RS2} inward {1 -1} ysource [list $ysourcep $ysourcen] {
+    lassign [resend $inst $inst first] xfirst yfirst
+    lassign [resend $inst $inst last] xlast ylast
+    set xsource($inst) [expr {$xfirst + $inward * 1.0}]
+    hline metal1 $xfirst $xsource($inst) $yfirst 0.2
+    riser $xsource($inst) $yfirst $ysource
+    riser $xlast $ylast $ytail
+    lappend tailends $xlast
+}
+# Both source lines span both resistors, so each side sees the same wiring.
+foreach y [list $ysourcep $ysourcen] {
+    hline metal3 [expr {$xsource(RS1) - 0.2}] [expr {$xsource(RS2) + 0.2}] $y 0.2
+}
+set xtailleft [expr {[tcl::mathfunc::min {*}$tailends] - 0.5}]
 
 # ---------------------------------------------------------------- tie ring and the pair's tie rows
 set yringtop [expr {$ytail + 1.0}]
@@ -669,7 +712,7 @@ stack $xrcasvdd $yrcasvdd 1 4
 set xtie [expr {[right RCAS] + 4.0}]
 set xright [expr {$xtie + 2.6}]
 set xtailriser [expr {$xtie - 1.0}]
-hline metal3 $xqleft $xtailriser $ytail 0.5
+hline metal3 $xtailleft $xtailriser $ytail 0.5
 lassign [capsize CB] cbw cbh
 lassign [capsize CF] cfw cfh
 set ybottomrow 7.4
@@ -956,6 +999,8 @@ pin gate_n metal2 [expr {$xrb2gate - 1.6}] [expr {$ygn - 0.3}] [expr {$xrb2gate 
 pin drain_p metal4 -0.3 [expr {$ydrainp - 0.2}] 0.3 [expr {$ydrainp + 0.2}]
 pin drain_n metal4 -0.3 [expr {$ydrainn - 0.2}] 0.3 [expr {$ydrainn + 0.2}]
 pin vcas metal4 -0.3 [expr {$ycasgate - 0.2}] 0.3 [expr {$ycasgate + 0.2}]
+pin source_p metal3 -0.3 [expr {$ysourcep - 0.15}] 0.3 [expr {$ysourcep + 0.15}]
+pin source_n metal3 -0.3 [expr {$ysourcen - 0.15}] 0.3 [expr {$ysourcen + 0.15}]
 pin tail metal3 [expr {$xtailriser - 3.0}] [expr {$ytail - 0.5}] [expr {$xtailriser - 2.0}] [expr {$ytail + 0.5}]
 pin vb metal4 [expr {$xvbriser - 1.6}] [expr {$yvb - 0.3}] [expr {$xvbriser - 1.0}] [expr {$yvb + 0.3}]
 pin vbn metal4 [expr {$xrfvbn - 0.3}] [expr {$ydac + 5.0}] [expr {$xrfvbn + 0.3}] [expr {$ydac + 5.6}]

@@ -16,10 +16,10 @@ GS = 1 / 50
 
 # role: the half it belongs to, by the output it drives
 HALVES = {
-    "p": {"input": "m1", "cascode": "mc1", "qcell": "mx1", "rb": "rb1", "cc": "cc1", "cn": "cn1",
-          "coupling": "coupling", "output": "out_p", "source": "in_p"},
-    "n": {"input": "m2", "cascode": "mc2", "qcell": "mx2", "rb": "rb2", "cc": "cc2", "cn": "cn2",
-          "coupling": "coupling_n", "output": "out_n", "source": "in_n"},
+    "p": {"input": "m1", "cascode": "mc1", "qcell": "mx1", "rs": "rs1", "rb": "rb1", "cc": "cc1",
+          "cn": "cn1", "coupling": "coupling", "output": "out_p", "source": "in_p"},
+    "n": {"input": "m2", "cascode": "mc2", "qcell": "mx2", "rs": "rs2", "rb": "rb2", "cc": "cc2",
+          "cn": "cn2", "coupling": "coupling_n", "output": "out_n", "source": "in_n"},
 }
 
 
@@ -42,6 +42,26 @@ def tank_impedance(gp, gm_x, gds_x):
     if conductance_left <= 0:
         raise MeasurementError(f"the Q-cell cancels the whole tank loss ({conductance_left:g} S left)")
     return 1 / conductance_left
+
+
+def degeneration(gm_x, gmb_x, gds_x, rs):
+    """N of a Q-cell device whose source reaches the tail through rs, the tail at AC ground.
+
+    One half, channel noise i_n from drain to source, vs = rs id:
+        id = gm vg + gds vd - (gm + gmb + gds) vs + i_n = (gm vg + gds vd + i_n) / N
+        N = 1 + (gm + gmb + gds) rs
+    The gate is on the other output, vg = -vd, so the output sees -(gm - gds) / N. With the
+    outputs shorted, i_n arrives as i_n / N and the resistor's 4kT/rs as (N - 1) / N of it;
+    gds belongs in N - 1 there as well, since the source's swing drives it against the held drain.
+    """
+    return 1 + (gm_x + gmb_x + gds_x) * rs
+
+
+def qcell_noise(sid_x, gm_x, gmb_x, gds_x, rs, temp):
+    """Output noise current densities of a Q-cell half: its channel's and its resistor's."""
+    n = degeneration(gm_x, gmb_x, gds_x, rs)
+    resistor = 4 * BOLTZMANN * temp * rs * ((gm_x + gmb_x + gds_x) / n)**2
+    return sid_x / n**2, resistor
 
 
 def drain_load(z_tank, gm_c=0.0, gmb_c=0.0, gds_c=0.0):
@@ -94,6 +114,7 @@ class Half:
     """One side of the amplifier in SI units; the Q-cell device is the one on this output.
 
     gm_c, gmb_c and gds_c are the cascode's, all zero where the pair's drain is the output.
+    rs is the Q-cell's degeneration resistor, zero where its source is on the tail.
     """
 
     coupling: float
@@ -103,6 +124,7 @@ class Half:
     cgg: float
     sid: float
     gm_x: float
+    gmb_x: float
     gds_x: float
     sid_x: float
     rb: float
@@ -113,6 +135,7 @@ class Half:
     gm_c: float = 0.0
     gmb_c: float = 0.0
     gds_c: float = 0.0
+    rs: float = 0.0
 
 
 def check(half):
@@ -126,7 +149,8 @@ def check(half):
 
 def loads(half):
     """Impedance at the pair's drain as built, and with the output shorted."""
-    z_tank = tank_impedance(half.gp, half.gm_x, half.gds_x)
+    n = degeneration(half.gm_x, half.gmb_x, half.gds_x, half.rs)
+    z_tank = tank_impedance(half.gp, half.gm_x / n, half.gds_x / n)
     return (drain_load(z_tank, half.gm_c, half.gmb_c, half.gds_c),
             drain_load(0.0, half.gm_c, half.gmb_c, half.gds_c))
 
@@ -140,12 +164,14 @@ def stage_terms(half, temp, scale=1.0, plain=False, gs=GS):
     g_short = input_conductance(g, scale * half.gds, shorted)
     rb = 0.0 if plain else bias_resistor_term(half.gm, half.rb, half.cc + half.cn + half.cgg,
                                               temp, g, gs)
+    channel, resistor = qcell_noise(half.sid_x, half.gm_x, half.gmb_x, half.gds_x, half.rs, temp)
     return {
         "f_pair": pair_term(scale * half.sid, g, gs),
         "f_tank": output_term(4 * BOLTZMANN * temp * half.gp, g_short, gs),
-        "f_qcell": output_term(half.sid_x, g_short, gs),
+        "f_qcell": output_term(channel, g_short, gs),
         "f_rb": rb,
         "f_coil": source_coil_term(half.gps, temp, gs),
+        "f_rs": output_term(resistor, g_short, gs),
     }
 
 
@@ -178,7 +204,7 @@ def figures(halves, temp, nf_bench_db, gs=GS):
     no_gds = [(1 + half.gmb / half.gm) / (1 + half.coupling + half.gmb / half.gm) for half in halves]
 
     means = {name: _mean([getattr(half, name) for half in halves])
-             for name in ("coupling", "gm", "gmb", "gds", "gm_x", "rb")}
+             for name in ("coupling", "gm", "gmb", "gds", "gm_x", "rb", "rs")}
     return {
         "share_ratio": max(ratios),
         "error_pct": 100 * abs(factor - bench) / bench,
@@ -201,6 +227,9 @@ def figures(halves, temp, nf_bench_db, gs=GS):
         "gamma_alpha": _mean([gamma_alpha(half.sid, half.gm, temp) for half in halves]),
         "gm_x_ms": means["gm_x"] * 1e3,
         "rb_kohm": means["rb"] / 1e3,
+        "qcell_n": _mean([degeneration(half.gm_x, half.gmb_x, half.gds_x, half.rs)
+                          for half in halves]),
+        "rs_kohm": means["rs"] / 1e3,
     }
 
 
@@ -230,10 +259,7 @@ def calculate(corner):
     devices = netlist.find_devices(text, corner.netlist.name)
     inductors = netlist.coils(top, coil)
 
-    nets = {net for device in devices.values()
-            for net in ((device.drain, device.gate, device.source)
-                        if isinstance(device, netlist.Transistor) else device.ends)}
-    voltages, coupling = netlist.operating_point(corner, nets)
+    voltages, coupling = netlist.operating_point(corner, netlist.bias_nets(devices))
     nf_bench = netlist.bench_noise_figure(corner)
     measured = {}
     for role, device in devices.items():
@@ -249,11 +275,12 @@ def calculate(corner):
         halves.append(Half(
             coupling=coupling[roles["coupling"]],
             gm=inner["gm"], gmb=inner["gmb"], gds=inner["gds"], cgg=inner["cgg"], sid=inner["sid"],
-            gm_x=qcell["gm"], gds_x=qcell["gds"], sid_x=qcell["sid"],
+            gm_x=qcell["gm"], gmb_x=qcell["gmb"], gds_x=qcell["gds"], sid_x=qcell["sid"],
             rb=measured[roles["rb"]], cc=measured[roles["cc"]], cn=measured.get(roles["cn"], 0.0),
             gp=parallel_loss(*inductors[roles["output"]]),
             gps=parallel_loss(*inductors[roles["source"]]),
-            gm_c=cascode["gm"], gmb_c=cascode["gmb"], gds_c=cascode["gds"]))
+            gm_c=cascode["gm"], gmb_c=cascode["gmb"], gds_c=cascode["gds"],
+            rs=measured.get(roles["rs"], 0.0)))
     results = figures(halves, corner.temp + 273.15, nf_bench)
 
     # the same pair part from .noise, as built and as the plain stage re-matched

@@ -250,11 +250,48 @@ def pair_fingers(leaves, side, where="netlist"):
     return fingers, drains.pop()
 
 
+def qcell_fingers(leaves, side, where="netlist"):
+    """Fingers of one side's Q-cell device, the net its source is on, and the rsil under it.
+
+    The source is either tail itself, with no resistor, or a net that an rsil joins to tail.
+    """
+    nets = SIDES[side]
+    number = ROLE_NUMBERS[side]
+    fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
+               and leaf.nets[1] == nets["other_output"] and nets["output"] in _channel(leaf)
+               and len(_channel(leaf)) == 2]
+    if not fingers:
+        raise MeasurementError(f"{where}: no MX{number}, an {NMOS} with its gate on "
+                               f"{nets['other_output']} and its drain on {nets['output']}")
+    sources = {(_channel(leaf) - {nets["output"]}).pop() for leaf in fingers}
+    if len(sources) > 1:
+        raise MeasurementError(f"{where}: the fingers of MX{number} end on "
+                               f"{' and '.join(sorted(sources))}")
+    source_net = sources.pop()
+    if source_net == "tail":
+        return fingers, source_net, []
+
+    resistors = _between(leaves, "rsil", source_net, "tail")
+    if not resistors:
+        raise MeasurementError(f"{where}: no RS{number}, an rsil from {source_net} to tail, where "
+                               f"MX{number} has its source")
+    return fingers, source_net, resistors
+
+
+def bias_nets(devices):
+    """Nets whose node voltages bias the copies of these devices."""
+    return {net for device in devices.values()
+            for net in ((device.drain, device.gate, device.source)
+                        if isinstance(device, Transistor) else device.ends)}
+
+
 def find_devices(text, source="netlist", cell=CELL):
     """The amplifier's devices in a netlist, found by their nets, fingers summed.
 
     The pair's drain is whatever net its fingers end on. Where that is not the output, a
-    cascode (MC1, MC2) must join it to the output. CN1 and CN2 are taken where they are drawn.
+    cascode (MC1, MC2) must join it to the output. The Q-cell's sources are on tail, or each
+    on its own net with a degeneration resistor (RS1, RS2) to tail. CN1 and CN2 are taken where
+    they are drawn.
     """
     _, leaves = core(text, source, cell)
     devices = {}
@@ -277,14 +314,11 @@ def find_devices(text, source="netlist", cell=CELL):
             devices[f"mc{number}"] = _transistor(f"mc{number}", fingers, nets["output"],
                                                  gates.pop(), drain, source)
 
-        fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
-                   and leaf.nets[1] == nets["other_output"]
-                   and _channel(leaf) == {nets["output"], "tail"}]
-        if not fingers:
-            raise MeasurementError(f"{source}: no MX{number}, an {NMOS} with its gate on "
-                                   f"{nets['other_output']} between {nets['output']} and tail")
+        fingers, source_net, resistors = qcell_fingers(leaves, side, source)
         devices[f"mx{number}"] = _transistor(f"mx{number}", fingers, nets["output"],
-                                             nets["other_output"], "tail", source)
+                                             nets["other_output"], source_net, source)
+        if resistors:
+            devices[f"rs{number}"] = Passive("rsil", (source_net, "tail"), resistors)
 
         wanted = {"rb": ("rsil", "vb", True), "cc": ("cap_cmim", nets["opposite"], True),
                   "cn": ("cap_cmim", nets["other_output"], False)}

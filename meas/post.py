@@ -8,8 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasurementError, envelope, rf, settle, spectrum
+from meas import MeasurementError, envelope, rf, settle, spectrum, twoport, wake
 from meas.wrdata import read
+
+
+def _magnitude(freq, ratio):
+    return 10 ** (rf.gain_db(freq, ratio, np.ones(freq.size)) / 20)
 
 
 def _ac(data, options):
@@ -20,7 +24,9 @@ def _ac(data, options):
         ("s11_max_db", rf.s11_max_db(freq, zin), ""),
         ("peak_ghz", None if peak is None else peak / 1e9,
          "peak_ghz, the gain is largest at an end of the sweep"),
-        ("coupling_gain", 10 ** (rf.gain_db(freq, data["coupling"], np.ones(freq.size)) / 20), ""),
+        ("coupling_gain", _magnitude(freq, data["coupling"]), ""),
+        ("degeneration", np.mean([_magnitude(freq, data[f"degeneration_{side}"]) for side in "pn"]),
+         ""),
     ]
 
     # the same sweep at the ends of the code range
@@ -99,15 +105,46 @@ def _startup(data, options):
     return [("settle_us", result.settle_us, f"settle_us, {result.reason}")]
 
 
+S_NAMES = ("s11", "s12", "s21", "s22")
+
+
+def _sparam(data, options):
+    freq = data["frequency"]
+    s = {name: twoport.at(freq, data[name], options.f0) for name in S_NAMES}
+    zout = twoport.impedance(s["s22"], options.z0)
+    results = [(f"{name}_db", twoport.db(s[name]), "") for name in S_NAMES]
+    results += [("zout_re_ohm", zout.real, ""), ("zout_im_ohm", zout.imag, "")]
+
+    # stability alone and with the mixer load
+    loaded = read(options.folder / "sparam_loaded.txt", ("frequency",), S_NAMES)
+    for suffix, run in (("", data), ("_loaded", loaded)):
+        least, where = twoport.least_mu(run["frequency"], *(run[name] for name in S_NAMES),
+                                        options.f_lo, options.f_hi)
+        results += [(f"mu_min{suffix}", least, ""), (f"mu_min{suffix}_ghz", where / 1e9, "")]
+    return results
+
+
+def _wake(data, options):
+    time, enable, idd = data["time"], data["enable"], data["idd"]
+    standby = wake.standby_current(time, enable, idd)
+    result = wake.wake(time, enable, idd, options.min_current)
+    return [("idd_standby_ua", standby * 1e6, ""),
+            ("idd_awake_ma", result.final_current * 1e3, ""),
+            ("wake_us", result.settle_us, f"wake_us, {result.reason}")]
+
+
 # bench: (figures, real vectors, complex vectors); None where the bench reads its own records
 BENCHES = {
-    "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling")),
+    "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling", "degeneration_p",
+                                  "degeneration_n")),
     "noise": (_noise, ("frequency", "inoise"), ()),
     "iip3": (_iip3, ("time", "vout"), ()),
     "p1db": (_p1db, None, None),
     "kick": (_kick, ("time", "vout"), ()),
     "tran": (_tran, ("time", "vin", "vout", "vdd", "idd"), ()),
     "startup": (_startup, ("time", "vdd", "idd"), ()),
+    "sparam": (_sparam, ("frequency",), S_NAMES),
+    "wake": (_wake, ("time", "enable", "idd"), ()),
 }
 
 
@@ -146,6 +183,17 @@ def _parser():
 
     startup = benches.add_parser("startup")
     startup.add_argument("--min-current", type=float, required=True,
+                         help="final supply current in A below which the circuit is dead")
+
+    sparam = benches.add_parser("sparam")
+    sparam.add_argument("--f0", type=float, default=rf.F0, help="frequency of the S-parameters in Hz")
+    sparam.add_argument("--z0", type=float, required=True,
+                        help="differential reference at the pins in ohm, the port's through its balun")
+    sparam.add_argument("--f-lo", type=float, required=True, help="lowest frequency for mu in Hz")
+    sparam.add_argument("--f-hi", type=float, required=True, help="highest frequency for mu in Hz")
+
+    wake_up = benches.add_parser("wake")
+    wake_up.add_argument("--min-current", type=float, required=True,
                          help="final supply current in A below which the circuit is dead")
     return parser
 

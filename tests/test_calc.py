@@ -17,13 +17,13 @@ GS = calc.GS
 def plain_stage(gamma_over_alpha):
     """A plain common-gate half at match with every other noise source left out."""
     return calc.Half(coupling=0, gm=GS, gmb=0, gds=0, cgg=100e-15,
-                     sid=4 * K * T0 * gamma_over_alpha * GS, gm_x=0, gds_x=0, sid_x=0,
+                     sid=4 * K * T0 * gamma_over_alpha * GS, gm_x=0, gmb_x=0, gds_x=0, sid_x=0,
                      rb=math.inf, cc=700e-15, cn=20e-15, gp=1e-6, gps=0)
 
 
 def typical_half(**changes):
     half = calc.Half(coupling=0.86, gm=13.8e-3, gmb=1.6e-3, gds=0.5e-3, cgg=60e-15,
-                     sid=4 * K * 300 * 0.9 * 13.8e-3, gm_x=0.47e-3, gds_x=20e-6,
+                     sid=4 * K * 300 * 0.9 * 13.8e-3, gm_x=0.47e-3, gmb_x=80e-6, gds_x=20e-6,
                      sid_x=4 * K * 300 * 0.9 * 0.47e-3, rb=7.2e3, cc=700e-15, cn=22e-15,
                      gp=calc.parallel_loss(4e-9, 10), gps=calc.parallel_loss(12e-9, 10))
     return replace(half, **changes)
@@ -41,7 +41,7 @@ def test_plain_stage_at_match_gives_one_plus_gamma_alpha():
     half = plain_stage(1.3)
     terms = calc.stage_terms(half, T0)
     assert terms["f_pair"] == pytest.approx(1.3, rel=1e-9)
-    assert terms["f_rb"] == terms["f_qcell"] == terms["f_coil"] == 0
+    assert terms["f_rb"] == terms["f_qcell"] == terms["f_coil"] == terms["f_rs"] == 0
     assert terms["f_tank"] == pytest.approx(4 * 1e-6 / GS, rel=1e-9)
     results = calc.figures([half, half], T0, 3.0)
     assert results["f_calc"] == pytest.approx(2.3 + 4 * 1e-6 / GS, rel=1e-9)
@@ -83,6 +83,83 @@ def test_cascode_load_with_the_tank_behind_it():
     assert calc.drain_load(500, 50e-3, 5e-3, 5e-3) == pytest.approx(58.3333, rel=1e-5)
     assert calc.drain_load(0, 50e-3, 5e-3, 5e-3) == pytest.approx(1 / 60e-3, rel=1e-9)
     assert calc.drain_load(500) == 500
+
+
+# Q-cell degeneration
+
+def q_cell_short_circuit(gm, gmb, gds, rs, drain=0.0, channel=0.0, resistor=0.0):
+    """Current out of one half's output, drain held at drain volts, by KCL at the source node.
+
+    channel is a noise current from drain to source, resistor one from tail into the source.
+    """
+    # id = gm (vg - vs) - gmb vs + gds (vd - vs) + channel, vg = -vd; vs = rs (id + resistor)
+    source = rs * ((gds - gm) * drain + channel + resistor) / (1 + (gm + gmb + gds) * rs)
+    return (gds - gm) * drain - (gm + gmb + gds) * source + channel
+
+
+def test_degeneration_by_hand():
+    # (1 + 0.15 + 0.05) mS x 1 kohm = 1.2, so N = 2.2
+    n = calc.degeneration(1e-3, 0.15e-3, 0.05e-3, 1e3)
+    assert n == pytest.approx(2.2, rel=1e-12)
+    channel, resistor = calc.qcell_noise(1e-22, 1e-3, 0.15e-3, 0.05e-3, 1e3, 300)
+    # densities are far below approx's default absolute tolerance
+    assert channel == pytest.approx(1e-22 / 4.84, rel=1e-12, abs=0)
+    assert resistor == pytest.approx(4 * K * 300 / 1e3 * (1.2 / 2.2)**2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("rs", [350.0, 830.0, 4e3])
+def test_degeneration_against_the_half_circuit(rs):
+    gm, gmb, gds = 0.69e-3, 0.12e-3, 0.03e-3
+    n = calc.degeneration(gm, gmb, gds, rs)
+    admittance = q_cell_short_circuit(gm, gmb, gds, rs, drain=1.0)
+    assert admittance == pytest.approx(-(gm - gds) / n, rel=1e-12)
+
+    sid = 4 * K * 300 * gm
+    channel, resistor = calc.qcell_noise(sid, gm, gmb, gds, rs, 300)
+    assert channel == pytest.approx(sid * q_cell_short_circuit(gm, gmb, gds, rs, channel=1.0)**2,
+                                    rel=1e-12, abs=0)
+    assert resistor == pytest.approx(
+        4 * K * 300 / rs * q_cell_short_circuit(gm, gmb, gds, rs, resistor=1.0)**2, rel=1e-12, abs=0)
+
+
+def test_without_degeneration_the_q_cell_terms_are_undegenerated():
+    half = typical_half()
+    assert half.rs == 0
+    terms = calc.stage_terms(half, 300)
+    g = calc.conductance(half.gm, half.gmb, half.gds, half.coupling)
+    assert terms["f_qcell"] == calc.output_term(half.sid_x, g)
+    assert terms["f_rs"] == 0
+    load, _ = calc.loads(half)
+    assert load == 1 / (half.gp - half.gm_x + half.gds_x)
+    results = calc.figures([half, half], 300, 2.5)
+    assert results["qcell_n"] == 1 and results["rs_kohm"] == 0
+
+
+def test_degenerated_q_cell_terms():
+    # N = 1 + (1 + 0.15 + 0.05) mS x 1 kohm = 2.2
+    half = typical_half(gm_x=1e-3, gmb_x=0.15e-3, gds_x=0.05e-3, sid_x=4 * K * 300 * 1e-3, rs=1e3)
+    terms = calc.stage_terms(half, 300)
+    g = calc.conductance(half.gm, half.gmb, half.gds, half.coupling)
+    assert terms["f_qcell"] == pytest.approx(calc.output_term(4 * K * 300 * 1e-3, g) / 4.84, rel=1e-12)
+    assert terms["f_rs"] == pytest.approx(calc.output_term(4 * K * 300 / 1e3, g) * 1.44 / 4.84,
+                                          rel=1e-12)
+    results = calc.figures([half, half], 300, 2.5)
+    assert results["qcell_n"] == pytest.approx(2.2, rel=1e-12)
+    assert results["rs_kohm"] == pytest.approx(1, rel=1e-12)
+    assert results["gm_x_ms"] == pytest.approx(1, rel=1e-12)
+    assert results["f_calc"] == pytest.approx(1 + sum(terms.values()), rel=1e-12)
+
+
+def test_degeneration_divides_the_q_cell_conductance_on_the_tank():
+    # 0.5 + 0.1 mS into 5/3 kohm gives N = 2, so 2.5 - 0.5 / 2 leaves 2.25 mS
+    half = loaded_half(gmb_x=0.1e-3, rs=1e3 / 0.6)
+    assert calc.figures([half, half], 300, 2.5)["zl_ohm"] == pytest.approx(1 / 2.25e-3, rel=1e-12)
+    assert calc.figures([loaded_half(), loaded_half()], 300, 2.5)["zl_ohm"] == pytest.approx(500)
+
+    # a Q-cell that would cancel the tank alone keeps gp - gm_x/N + gds_x/N > 0 with N = 4
+    cancelling = typical_half(gm_x=5e-3, gmb_x=0.7e-3, gds_x=0.3e-3, rs=500)
+    load, _ = calc.loads(cancelling)
+    assert load == pytest.approx(1 / (cancelling.gp - 5e-3 / 4 + 0.3e-3 / 4), rel=1e-12)
 
 
 # share ratio

@@ -51,8 +51,13 @@ def write_ac(folder, centre, ends=(0, 7)):
     tank = 1 / (1 + 3j * (freq / centre - centre / freq))
     zin = np.full(freq.size, 75 + 0j)
     coupling = np.full(freq.size, -0.6 + 0.6j)
+    # N rising with frequency on one side, flat on the other: 1.4 and 1.6 at the centre
+    degeneration_p = 1.4 * freq / centre * np.exp(0.1j)
+    degeneration_n = np.full(freq.size, 1.6 - 0j)
     write_wrdata(folder / "ac.txt", {"frequency": freq, "vin": vin, "vout": 10 * tank * vin,
-                                     "zin": zin, "coupling": coupling})
+                                     "zin": zin, "coupling": coupling,
+                                     "degeneration_p": degeneration_p,
+                                     "degeneration_n": degeneration_n})
 
     # code 0 with half the gain and 25 ohm, code 7 with twice the gain and 100 ohm
     for code, scale, resistance in ((0, 5, 25), (7, 20, 100)):
@@ -70,6 +75,7 @@ def test_ac(run_dir, capsys):
     assert values["s11_max_db"] == pytest.approx(20 * math.log10(25 / 125), abs=1e-3)
     assert values["peak_ghz"] == pytest.approx(1.96, abs=2e-3)
     assert values["coupling_gain"] == pytest.approx(0.6 * math.sqrt(2), rel=1e-6)
+    assert values["degeneration"] == pytest.approx(1.5, rel=1e-5)
     assert values["gain_db_code0"] == pytest.approx(20 * math.log10(5), abs=1e-3)
     assert values["gain_db_code7"] == pytest.approx(20 * math.log10(20), abs=1e-3)
     assert values["gain_span_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)

@@ -27,6 +27,8 @@ def test_fingers_are_found_by_their_nets_and_summed():
     assert devices["m2"].fingers == 2
     assert devices["mx1"].width == pytest.approx(3e-6, rel=1e-9)
     assert devices["mx1"].fingers == devices["mx2"].fingers == 2
+    assert devices["mx1"].source == devices["mx2"].source == "tail"
+    assert "rs1" not in devices and "rs2" not in devices
     assert "mc1" not in devices and "mc2" not in devices
     assert [instance.name for instance in devices["rb2"].instances] == ["x15"]
     assert [instance.name for instance in devices["cc2"].instances] == ["x16"]
@@ -54,6 +56,71 @@ def test_cascode_is_found_between_the_pair_and_the_output():
     assert all("xbias" not in net for device in devices.values()
                for instance in device.instances for net in instance.nets)
     assert "cn1" not in devices and "cn2" not in devices
+
+
+def test_degenerated_q_cell_is_found_through_its_source_resistors():
+    devices = netlist.find_devices(read("degenerated.spice"))
+    mx1, mx2 = devices["mx1"], devices["mx2"]
+    assert (mx1.drain, mx1.gate, mx1.source) == ("out_p", "out_n", "source_p")
+    assert (mx2.drain, mx2.gate, mx2.source) == ("out_n", "out_p", "source_n")
+    assert mx1.width == mx2.width == pytest.approx(7e-6, rel=1e-9)
+    assert mx1.length == pytest.approx(0.5e-6, rel=1e-9)
+    assert [instance.name for instance in mx1.instances] == ["x12", "x14"]
+    assert [instance.name for instance in mx2.instances] == ["x13", "x15"]
+
+    rs1, rs2 = devices["rs1"], devices["rs2"]
+    assert (rs1.model, rs1.ends) == ("rsil", ("source_p", "tail"))
+    assert rs2.ends == ("source_n", "tail")
+    assert [instance.name for instance in rs1.instances] == ["x16"]
+    assert [instance.name for instance in rs2.instances] == ["x17"]
+    # the DAC's sink on tail is no part of the Q-cell
+    assert all(instance.name != "x18" for device in devices.values() for instance in device.instances)
+
+
+def test_q_cell_copies_are_biased_at_their_source_nets():
+    nets = netlist.bias_nets(netlist.find_devices(read("degenerated.spice")))
+    assert {"source_p", "source_n", "tail", "out_p", "out_n"} <= nets
+    assert "source_p" not in netlist.bias_nets(netlist.find_devices(read("cascode.spice")))
+
+
+def test_q_cell_copy_takes_the_source_voltage(tmp_path, monkeypatch):
+    device = netlist.find_devices(read("degenerated.spice"))["mx2"]
+    voltages = {"out_p": 1.07, "out_n": 1.08, "source_n": 0.352, "source_p": 0.351, "tail": 0.294}
+    decks = []
+
+    def simulate(deck, folder, name):
+        decks.append(deck)
+        (folder / f"{name}_noise.txt").write_text(
+            "frequency onoise_spectrum\n1.95e9 2e-12\n1.96e9 2e-12\n1.97e9 2e-12\n")
+        return "dev_gm = 6.9e-04\ndev_gmb = 1.2e-04\ndev_gds = 2.0e-05\ndev_cgg = 2.1e-14\n"
+
+    monkeypatch.setattr(netlist.run, "simulate", simulate)
+    corner = netlist.run.Corner("tt", tmp_path, tmp_path / "tt.spice", tmp_path / "core.spice", 27, 1.2)
+    values = netlist.transistor("mx2", device, voltages, corner)
+    lines = decks[0].splitlines()
+    assert "vdrain supply 0 1.08" in lines
+    assert "vgate gate 0 dc 1.07 ac 1" in lines
+    assert "vsource source 0 0.352" in lines
+    assert values["gmb"] == pytest.approx(1.2e-4, rel=1e-9, abs=0)
+    assert values["sid"] == pytest.approx(4e-24, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ([("X17 tail source_n vss rsil l=14.6u w=0.5u b=3 ps=0.18u\n", "")],
+     "no RS2, an rsil from source_n to tail"),
+    ([("X16 source_p tail vss", "X16 source_p vss vss")], "no RS1, an rsil from source_p to tail"),
+    ([("X14 out_p out_n source_p", "X14 out_p out_n tail")], "fingers of MX1 end on source_p and tail"),
+    ([("X13 out_n out_p source_n", "X13 out_n vss source_n"),
+      ("X15 source_n out_p out_n", "X15 source_n vss out_n")],
+     "no MX2, an sg13_lv_nmos with its gate on out_p and its drain on out_n"),
+], ids=["no_rs2", "rs1_to_vss", "mx1_on_two_sources", "no_mx2"])
+def test_broken_q_cell_fails(changes, reason):
+    text = read("degenerated.spice")
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    with pytest.raises(MeasurementError, match=reason):
+        netlist.find_devices(text, "degenerated.spice")
 
 
 @pytest.mark.parametrize("case, reason", [

@@ -6,8 +6,10 @@ common-gate pair with capacitive cross-coupling: each input device's gate is dri
 opposite input through a MIM capacitor, so the pair sees (1+A) times the input and matches 50 ohm
 with about half the gm of a plain common-gate stage, and its share of the noise factor drops by
 about the same factor. A cascode keeps the pair's drain off the tank. An LC tank loads the
-cascodes, and a cross-coupled NMOS cell whose tail is a 3-bit current DAC trims its Q. A bias
-generator with a cascoded replica of the input device holds the pair's gm, and with it the match.
+cascodes, and a cross-coupled NMOS cell whose tail is a 3-bit current DAC trims its Q. Each of
+that cell's sources reaches the tail through its own resistor, which degenerates the cell by
+about 1.5 and raises its intercept. A bias generator with a cascoded replica of the input device
+holds the pair's gm, and with it the match.
 
 ```
           vdd                                   vdd
@@ -16,7 +18,9 @@ generator with a cascoded replica of the input device holds the pair's gm, and w
            |                                     |
  out_p <---+------ MX1 drain     MX2 drain ------+---> out_n     (mixer-quad gates)
            |        gate = out_n  gate = out_p   |
-           |              sources = tail <------ dac (d2 d1 d0, vbn)
+           |        source_p      source_n       |
+           |         [RS1]          [RS2]        |   0.85 kohm rsil each
+           |              tail <---------------- dac (d2 d1 d0, vbn)
            |                                     |
           MC1 drain                           MC2 drain         cascodes, gates on vcas
           MC1 source = drain_p     drain_n = MC2 source         (vdd through RCAS, CCAS to vss)
@@ -107,7 +111,9 @@ kit's device generators and takes every size from the netlisted leaves. The pair
 centre line with its inputs at the bottom and its outputs at the top. M1 and M2 are each split in
 two units drawn A B B A about the centre, every cascode unit sits over its pair unit, and the
 replica MR with its cascode MCR sits in the pair's rows beside an end dummy. MX1 and MX2 are
-A B B A with end dummies. A tie ring strapped to vss in metal on both sides surrounds the pair,
+A B B A with end dummies, and their sources run up to two Metal3 lines of equal length, source_p
+and source_n. RS1 and RS2 lie on their sides in the Q-cell's row, one on each side of it and
+mirrored about the centre line, and both end on the tail line above. A tie ring strapped to vss in metal on both sides surrounds the pair,
 the cascodes and the Q-cell. The RF pins are on TopMetal1 at the top and bottom edges, iref and
 the code pins on Metal3 at an edge, and vdd and vss run as 5 um Metal4 straps with their pins at
 the edge. Every stack that carries DC has a via array sized from the kit's current-density table
@@ -164,6 +170,7 @@ make            # netlists the leaves, draws the core, writes its picture, print
 make test       # what CI runs: the Python tests, the rule script on the core, then signoff run on each configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 make compression         # the input 1 dB compression point on the extracted core at every corner, outside CI
+make integration         # S12, output impedance, mu, supply and standby currents, wake-up, DC levels, figures against code
 make model-sweeps        # the model's gain and IIP3 against code, and P1dB, from the last sign-off run
 make curves              # the datasheet's curves from the last sign-off run
 make schematic-pictures  # the leaf schematics as PNG, with ImageMagick
@@ -190,7 +197,8 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | patch | slip | caught by |
 |---|---|---|
 | `coupling_same_side.patch` | the coupling caps taken from the same-side input, in the schematic and the layout | `s11` |
-| `trim_cap_ten_times.patch` | the tank trim caps drawn 153.5 um long where 15.35 um was meant | `model_gain_level`, the model's own gain |
+| `trim_cap_ten_times.patch` | the tank trim caps drawn 152.5 um long where 15.25 um was meant | `model_gain_level`, the model's own gain |
+| `degeneration_tenth.patch` | the Q-cell's degeneration resistors drawn 1.46 um a leg where 14.6 um was meant | `qcell_degeneration` |
 | `pair_ties_left_out.patch` | the tie ring and tie rows around the input pair left out of the layout | `make rules` (LU.b) |
 | `pin_stack_one_cut.patch` | the out_p pin stack drawn with one cut per via level | `make rules` (pin cuts) |
 

@@ -213,3 +213,25 @@ amplifier dead after the supply ramp at every corner (0.16 mA drawn). MSU, a 1 u
 diode from pgate to MS's drain, now conducts while pgate sits near vdd and starts the loop. Once
 the mirror runs it has 0.2 to 0.6 V of Vgs and carries a small part of MS's current, which MSC
 still sets.
+
+## DAC steps compressed by the arms' drop
+The first degenerated cell took 52 uA units (nine fingers) and a 4.5 um MX with 0.7 kohm arms, for
+N of 1.43 and -6.3 dBm on the schematic. At ss_hot the tail fell to 0.20 V at code 7 and the step
+error reached 15.7%. The units are in soft saturation up to about 0.5 V of drain at 105 C: forced
+tail sweeps of the DAC alone gave 4.8% more current from 0.3 to 0.5 V even at L = 6 um, so longer
+units do not help. The arms' drop adds I Rs to the tail's swing over the codes. The DAC keeps its
+35 uA units, and the cell takes a wider MX (7 um) with longer arms (0.85 kohm) for N of 1.5 at the
+same current. The step error at ss_hot is 8.9% on the schematic.
+
+## A wider MX lost IIP3 at the same N
+At N near 1.53 on 35 uA units, MX of 7, 8 and 10 um read -7.4, -7.8 and -8.9 dBm (schematic, tt).
+A wider device runs at a lower overdrive and a higher gm for the same current, so the cell cancels
+more and its own cubic term is larger. The 7 um cell keeps 0.17 V of overdrive and the gain at
+code 4 within 0.4 dB of the undegenerated cell.
+
+## The model's Q-cell law reads low at code 7
+The model carries the Q-cell's limit from code 4 to the other codes as an undegenerated cell's,
+growing with the square root of its current. With the degenerated cell the transistors' IIP3
+rises from -7.32 dBm at code 4 to -6.20 dBm at code 7 at tt, and the model reads -7.33 dBm at
+code 7. The code-7 IIP3 is a comparison, not a row, so the law was kept and the model's notes
+say where it falls short.

@@ -106,6 +106,17 @@ The Q-cell's limit fitted at code 4 then brought the model within 0.17 dB at cod
 at code 7. The gain errors in the same run were 0.074, 0.016 and 0.046 dB at codes 0, 4 and 7,
 and 0.029 dB at the held-out code 1. One noise source was fitted.
 
+The Q-cell is degenerated in each arm, and its conductance keeps its own tanh, fitted at code 4
+from the transistors' two-tone run. The law that carries its limit to the other codes assumes an
+undegenerated cell, whose limit grows as the square root of its current. A degenerated cell
+linearizes further as its current rises, because gm Rs rises with it, so the law reads low at
+code 7. In the fit at tt on the degenerated core
+(`signoff sim signoff/pirqtank.toml model --corner tt --samples 0`, 2026-12-24) the model's IIP3
+was 0.08 dB from the transistors' at code 4 and 1.13 dB below it at code 7 (-7.33 against
+-6.20 dBm), while the gain errors stayed at 0.05, 0.006 and 0.004 dB at codes 0, 4 and 7, and
+0.048 dB at the held-out code 1. The model's IIP3 against code above code 4 is therefore
+pessimistic, and the datasheet takes the IIP3 against code from the transistors.
+
 Its tanh forms are fitted to the products at -40 dBm and saturate more gently than the
 transistors, so the model's 1 dB compression point is its own. The transistors' is recorded in
 [Recorded figures](figures.md).
