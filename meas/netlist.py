@@ -233,21 +233,23 @@ def _channel(leaf):
     return {leaf.nets[0], leaf.nets[2]}
 
 
+def _fingers(leaves, gate, end, terminal, name, where):
+    """Fingers of an NMOS with its gate on gate and one channel end on end, and their other end."""
+    fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
+               and leaf.nets[1] == gate and end in _channel(leaf) and len(_channel(leaf)) == 2]
+    if not fingers:
+        raise MeasurementError(f"{where}: no {name}, an {NMOS} with its gate on {gate} and its "
+                               f"{terminal} on {end}")
+    others = {(_channel(leaf) - {end}).pop() for leaf in fingers}
+    if len(others) > 1:
+        raise MeasurementError(f"{where}: the fingers of {name} end on {' and '.join(sorted(others))}")
+    return fingers, others.pop()
+
+
 def pair_fingers(leaves, side, where="netlist"):
     """Fingers of one side's input device and the net its drain ends on."""
     nets = SIDES[side]
-    role = f"m{ROLE_NUMBERS[side]}"
-    fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
-               and leaf.nets[1] == nets["gate"] and nets["input"] in _channel(leaf)
-               and len(_channel(leaf)) == 2]
-    if not fingers:
-        raise MeasurementError(f"{where}: no {role.upper()}, an {NMOS} with its gate on "
-                               f"{nets['gate']} and its source on {nets['input']}")
-    drains = {(_channel(leaf) - {nets["input"]}).pop() for leaf in fingers}
-    if len(drains) > 1:
-        raise MeasurementError(f"{where}: the fingers of {role.upper()} end on "
-                               f"{' and '.join(sorted(drains))}")
-    return fingers, drains.pop()
+    return _fingers(leaves, nets["gate"], nets["input"], "source", f"M{ROLE_NUMBERS[side]}", where)
 
 
 def qcell_fingers(leaves, side, where="netlist"):
@@ -257,17 +259,8 @@ def qcell_fingers(leaves, side, where="netlist"):
     """
     nets = SIDES[side]
     number = ROLE_NUMBERS[side]
-    fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
-               and leaf.nets[1] == nets["other_output"] and nets["output"] in _channel(leaf)
-               and len(_channel(leaf)) == 2]
-    if not fingers:
-        raise MeasurementError(f"{where}: no MX{number}, an {NMOS} with its gate on "
-                               f"{nets['other_output']} and its drain on {nets['output']}")
-    sources = {(_channel(leaf) - {nets["output"]}).pop() for leaf in fingers}
-    if len(sources) > 1:
-        raise MeasurementError(f"{where}: the fingers of MX{number} end on "
-                               f"{' and '.join(sorted(sources))}")
-    source_net = sources.pop()
+    fingers, source_net = _fingers(leaves, nets["other_output"], nets["output"], "drain",
+                                   f"MX{number}", where)
     if source_net == "tail":
         return fingers, source_net, []
 
