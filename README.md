@@ -42,65 +42,69 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-commit 37fe469 (the commits after it change only this README). Every locked row is simulated on the core extracted from its
-layout by Magic (capacitance only, the coils and the bench fixture around it). Code 4 unless
-stated. The model's rows compare the Verilog-A model, fitted at each corner, with the same
-extracted core.
+commit ec0af46 (the commits after it change only documents and the pending list). Every locked
+row is simulated on the core extracted from its layout by Magic (capacitance only, the coils and
+the bench fixture around it). Code 4 unless stated. The model's rows compare the Verilog-A model,
+fitted at each corner, with the same extracted core.
 
 | row | limit | worst | where | least to greatest |
 |---|---|---|---|---|
-| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.66 dB | tt | |
-| gain | at least 10 dB | 17.97 dB | ss_hot | 17.97 to 22.66 dB |
-| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.68 dB | ss_hot | 2.38 to 3.68 dB |
-| nf_typ_stretch (stretch) | at most 3.5 dB | 2.96 dB | tt | |
-| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -19.8 dB | ff_cold | -27.2 to -19.8 dB |
-| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -9.85 dBm | tt | |
-| iip3_stretch (stretch) | at least -8 dBm | -9.85 dBm, missed | tt | |
-| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.95 ns | ff_cold, code 7 | 1.14 to 1.95 ns |
+| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.30 dB | tt | |
+| gain | at least 10 dB | 17.87 dB | ss_hot | 17.87 to 22.30 dB |
+| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.73 dB | ss_hot | 2.42 to 3.73 dB |
+| nf_typ_stretch (stretch) | at most 3.5 dB | 3.00 dB | tt | |
+| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -19.8 dB | ff_cold | -27.3 to -19.8 dB |
+| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -7.47 dBm | tt | |
+| iip3_stretch (stretch) | at least -8 dBm | -7.47 dBm | tt | |
+| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.76 ns | ff_cold, code 7 | 1.14 to 1.76 ns |
 | power at 1.2 V and 27 C | at most 10 mW | 3.51 mW | tt | |
-| function_typ, transient gain | at least 14 dB | 22.51 dB | tt | |
-| function, transient gain | at least 10 dB | 17.43 dB | ss_hot | 17.43 to 22.51 dB |
+| function_typ, transient gain | at least 14 dB | 22.16 dB | tt | |
+| function, transient gain | at least 10 dB | 17.35 dB | ss_hot | 17.35 to 22.16 dB |
 | startup, settling after a 100 ns supply ramp | at most 2 us | 0.254 us | ss_cold | 0.087 to 0.254 us |
-| gain_mismatch, 20 samples | at least 14 dB | 22.19 dB | tt | 22.19 to 23.26 dB |
-| s11_mismatch, 20 samples | at most -8 dB | -19.8 dB | tt | -24.8 to -19.8 dB |
-| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.64 ns | tt | 1.62 to 1.64 ns |
-| model_gain, model against transistors | at most 1 dB | 0.34 dB | ss_cold | 0.001 to 0.34 dB |
-| noise_share, pair's share over a plain common-gate stage, calculated | 0.45 to 0.65 | 0.633 | ss_hot | 0.522 to 0.633 |
-| noise_calc, calculated noise factor against .noise | at most 10% | 5.8% | ss_hot | 4.2 to 5.8% |
+| gain_mismatch, 20 samples | at least 14 dB | 21.79 dB | tt | 21.79 to 22.79 dB |
+| s11_mismatch, 20 samples | at most -8 dB | -20.3 dB | tt | -25.0 to -20.3 dB |
+| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.49 ns | tt | 1.49 to 1.49 ns |
+| model_gain, model against transistors | at most 1 dB | 0.32 dB | ss_cold | 0.006 to 0.32 dB |
+| noise_share, pair's share over a plain common-gate stage, calculated | 0.45 to 0.65 | 0.632 | ss_hot | 0.522 to 0.632 |
+| noise_calc, calculated noise factor against .noise | at most 10% | 7.0% | ss_hot | 4.8 to 7.0% |
 
 Our own rows, from the same runs. The bias and DAC rows come from the benches of those two leaves,
 which simulate their schematics (extraction adds only capacitance, which these DC and start-up
-figures barely see). The model rows are the fitted model's own figures at each corner. The others
+figures barely see, and it draws RS 5% shorter, so the DAC's tail sits a little higher on the core
+than in its bench). The model rows are the fitted model's own figures at each corner. The others
 come from the extracted core.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
 | share_simulated, pair's part from .noise over the plain stage re-matched | 0.45 to 0.65 | 0.492 | ff_cold | extracted, 0.492 to 0.582 |
-| share_agreement, calculated share against simulated | at most 10% | 8.7% | ss_hot | extracted |
+| share_agreement, calculated share against simulated | at most 10% | 8.6% | ss_hot | extracted |
 | cascode_pole, the pair's drain node | at least 12 GHz | 13.8 GHz | ss_hot | extracted |
-| gain_span, gain at code 7 less code 0 | at least 2 dB | 3.04 dB | tt | extracted |
-| kick_amplitude | at most 20 mV | 8.4 mV | ff_cold | extracted |
+| gain_span, gain at code 7 less code 0 | at least 2 dB | 2.30 dB | tt | extracted |
+| qcell_degeneration, the Q-cell's N at 1.96 GHz | 1.4 to 1.6 | 1.481 | tt | extracted |
+| kick_amplitude | at most 20 mV | 8.3 mV | ff_cold | extracted |
 | bias_gm_temp, pair gm against its own 27 C run, -40 to 105 C at tt | at most 10% | 5.8% | tt, 105 C | schematic |
 | bias_gm, pair gm against typical | at most 20% | 9.3% | ss_hot | schematic |
 | bias_current | at most 0.4 mA | 0.105 mA | ff_cold | schematic |
 | bias_start_forced, from forced-off gates | at most 2 us | 0.236 us | ss_cold | schematic |
 | bias_start_slow, after a 1 ms ramp | at most 2 us | 0 us | every corner | schematic |
-| dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 143 mV | ss_hot | schematic |
+| dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 159 mV | ss_hot | schematic |
 | dac_monotonic | 1 | 1 | every corner | schematic |
-| dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.6% | ss_hot | schematic |
-| model_gain_level, the model's own gain | at least 10 dB | 17.64 dB | ss_hot | model |
-| model_nf_level, the model's own noise figure | at most 5 dB | 3.68 dB | ss_hot | model |
+| dac_step, worst deviation from the best-fit line | at most 10% of a step | 8.9% | ss_hot | schematic |
+| model_gain_level, the model's own gain | at least 10 dB | 17.57 dB | ss_hot | model |
+| model_nf_level, the model's own noise figure | at most 5 dB | 3.73 dB | ss_hot | model |
 | model_limits_fitted, limits fitted from readable two-tone runs | 1 | 1 | every corner | model |
-| core_area, drawn core without coils | at most 60000 um2 | 35059 um2 | | layout |
-| core_balance, common mode over differential output | at most -40 dB | -80.3 dB | ss_hot | extracted |
+| core_area, drawn core without coils | at most 60000 um2 | 35997 um2 | | layout |
+| core_balance, common mode over differential output | at most -40 dB | -77.9 dB | ff_cold | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
 (1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
 at 1.961 GHz, the coupling gain A is 0.88 (0.87 to 0.90 over the corners), and the input
-conductance is 21.0 mS (19.1 to 22.5 mS). The pair carries 1.33 mA a side. The crossings of the
-ranges (fast and hot at low supply, passives against transistors) are recorded in
-`doc/crossings.md`, run on the cascoded core with no binding row missed. What is still
-open is listed in `signoff/pending`.
+conductance is 21.0 mS (19.2 to 22.5 mS). The pair carries 1.33 mA a side. The Q-cell's N is
+1.42 to 1.52 over the corners, and its trim span, 2.30 dB at tt, falls to 0.49 dB at ss_hot,
+where the tank peaks at 1.887 GHz and a higher Q only narrows a peak that is already off 1.96
+GHz. The crossings of the ranges (fast and hot at low supply, passives against transistors) are
+recorded in `doc/crossings.md`, run on this core with no binding row missed. What is still open
+is listed in `signoff/pending`.
 
 ## The drawn core
 
@@ -138,30 +142,41 @@ held out of every part of the fit, and the model's gain is compared with the tra
 the noise bench's. `doc/model.md` gives the equations and the fit.
 
 The calc bench (`meas/calc.py`, with its SPICE reading in `meas/netlist.py`) finds the input
-devices, the cascodes and the Q-cell in the extracted netlist by their nets, biases a copy of each
-at the extracted circuit's node voltages, and computes two matched noise factors term by term
-with gds and the pair's drain load kept in both: the cross-coupled stage as built, and the plain
-common-gate stage re-matched in the same circuit with its gates at AC ground. `share_ratio` is
-the ratio of their pair terms. The same bench then simulates that plain stage on the extracted
-core (far ends of Cc to vss, 25 pF on each gate, pair fingers added and the input shunt caps
-retuned until S11 is below -30 dB) and takes the pair's part of each noise factor from the noise
-analysis's per-device contributions, which gives `share_sim`.
+devices, the cascodes, the Q-cell and its degeneration resistors in the extracted netlist by their
+nets, biases a copy of each device at the extracted circuit's node voltages, and computes two
+matched noise factors term by term with gds and the pair's drain load kept in both: the
+cross-coupled stage as built, and the plain common-gate stage re-matched in the same circuit with
+its gates at AC ground. `share_ratio` is the ratio of their pair terms. The Q-cell enters through
+its degeneration N = 1 + (gm + gmb + gds) Rs, printed as `qcell_n`: its conductance on the tank
+is gm/N, its channel noise reaches the output as 1/N^2 of itself, and each resistor adds its own
+term (`f_rs`). The same bench then simulates the plain stage on the extracted core (far ends of Cc
+to vss, 25 pF on each gate, pair fingers added and the input shunt caps retuned until S11 is below
+-30 dB) and takes the pair's part of each noise factor from the noise analysis's per-device
+contributions, which gives `share_sim`.
 
-| corner | A | Gin (mS) | pair | tank | Q-cell | RB | source coils | F calculated | F from .noise | error | pair, plain stage | share_ratio | share_sim |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.880 | 21.0 | 0.383 | 0.388 | 0.075 | 0.003 | 0.035 | 1.884 | 1.978 | 4.7% | 0.676 | 0.568 | 0.541 |
-| ss_hot | 0.898 | 19.1 | 0.539 | 0.533 | 0.082 | 0.002 | 0.044 | 2.199 | 2.336 | 5.8% | 0.853 | 0.633 | 0.582 |
-| ff_cold | 0.874 | 22.5 | 0.276 | 0.284 | 0.067 | 0.004 | 0.027 | 1.657 | 1.731 | 4.2% | 0.529 | 0.522 | 0.492 |
-| ss_cold | 0.896 | 21.0 | 0.285 | 0.302 | 0.063 | 0.002 | 0.027 | 1.679 | 1.758 | 4.5% | 0.510 | 0.558 | 0.520 |
+| corner | A | Gin (mS) | pair | tank | Q-cell | RS | RB | source coils | F calculated | F from .noise | error | pair, plain stage | share_ratio | share_sim |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.881 | 21.0 | 0.383 | 0.388 | 0.041 | 0.036 | 0.003 | 0.035 | 1.885 | 1.996 | 5.6% | 0.677 | 0.567 | 0.541 |
+| ss_hot | 0.898 | 19.2 | 0.539 | 0.533 | 0.041 | 0.040 | 0.002 | 0.044 | 2.198 | 2.363 | 7.0% | 0.854 | 0.632 | 0.582 |
+| ff_cold | 0.874 | 22.5 | 0.276 | 0.284 | 0.041 | 0.031 | 0.004 | 0.027 | 1.663 | 1.747 | 4.8% | 0.529 | 0.522 | 0.492 |
+| ss_cold | 0.896 | 21.0 | 0.285 | 0.302 | 0.035 | 0.031 | 0.002 | 0.027 | 1.682 | 1.773 | 5.1% | 0.511 | 0.558 | 0.520 |
 
-The plain stage reached S11 of -45 to -53 dB in the bench's search. With gds left out, both
+The plain stage reached S11 of -44 to -53 dB in the bench's search. With gds left out, both
 stages matched give (1 + chi)/(1 + A + chi) with chi = gmb/gm, printed as `share_ratio_no_gds`
 (0.555 to 0.562). The shares move over the corners with the input match, which the bias holds
 to within 9% of 21 mS. The calculation reads the plain stage's pair part 9 to 13% below the
-simulation (0.676 against 0.743 at tt) and the cross-coupled one about 5% below, which is why
-`share_agreement` reaches 8.7% at ss_hot. The cause of the plain stage's larger gap is not
+simulation (0.677 against 0.743 at tt) and the cross-coupled one about 5% below, which is why
+`share_agreement` reaches 8.6% at ss_hot. The cause of the plain stage's larger gap is not
 known. Its operating point shifts when fingers are added on the same cascode, which the
 calculation, scaling the pair at the built point, does not follow.
+
+The Q-cell's two terms are low-frequency forms, and N in them (1.53 to 1.69) is larger than the
+N that the ac bench reads at 1.96 GHz (1.42 to 1.52). On the schematic at tt the noise
+analysis's per-device contributions gave 0.051 for MX1 and MX2 and 0.046 for RS1 and RS2,
+against 0.039 and 0.036 calculated, so these terms account for about 0.02 of the calculation's
+shortfall. The likely cause is that MX runs at about 0.4 of its transit frequency (gm/2 pi Cgg
+near 5.2 GHz at tt), where its capacitances change the division that the low-frequency form
+assumes.
 
 ## Building and checking
 
@@ -216,18 +231,32 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
 | `extras/` | the configuration of the compression runs, kept out of CI |
 | `tests/` | tests of the measurement code, the model, the calculation, the rule script and the schematics, test cases and planted faults |
-| `doc/` | the datasheet and its curves, the model's description and sweeps, the recorded figures, the design review, the design notes, the attempts, the crossings, and the layout and schematic pictures |
+| `doc/` | the datasheet and its curves, the model's description and sweeps, the recorded figures, the integration figures, the design review, the design notes, the attempts, the crossings, and the layout and schematic pictures |
 
 ## Known misses
 
-The IIP3 stretch row (-8 dBm) is missed at -9.85 dBm on the cascoded core. The Q-cell's trim range
-and its linearity pull against each other through the DAC's headroom (design notes, "IIP3 against
-the trim range"), and five sizing attempts are recorded in `doc/attempts/iip3_stretch.md`.
+The plan's IIP3 budget for the degenerated Q-cell (-7 dBm at tt) is missed at -7.47 dBm, while
+the specification's stretch row (-8 dBm) is met. Trials of the cell at a higher overdrive reached
+-6.3 to -6.7 dBm on the schematic, but each compressed the DAC's steps by more than 10% of a step
+at ss_hot, because the arms' drop adds to the tail's swing over the codes and the unit sinks sit
+in soft saturation at 105 C (design notes, "DAC steps compressed by the arms' drop"). The trials
+are recorded in `doc/attempts/iip3_stretch.md`.
 
 The plan's noise-figure budget for the cascoded pair (2.5 dB at tt, 3.3 dB at ss_hot) is missed at
-2.96 dB and 3.69 dB. The locked limit (5.0 dB) and the stretch row (3.5 dB at tt) are met. At the
-match the coil's loss sets most of the rest, and a larger coil costs the IIP3 row. The three
-attempts are in `doc/attempts/nf_cascoded.md`.
+3.00 dB and 3.73 dB. The locked limit (5.0 dB) and the stretch row (3.5 dB at tt) are met. At the
+match the coil's loss sets most of the rest, and a larger coil costs IIP3. The three attempts are
+in `doc/attempts/nf_cascoded.md`. The degenerated Q-cell added 0.04 dB at tt, since its resistors
+add their own noise while the device's falls.
+
+As a two-port with 50 ohm differential ports the amplifier is not unconditionally stable above the
+band: mu falls to 0.989 near 4.6 GHz at ff_cold and code 7 (`doc/integration.md`). The coil model
+holds its series resistance at the 1.96 GHz value, so above the band the tank loses less than a
+real coil would while the Q-cell's negative conductance stays. This is not yet repaired, and no
+row holds it.
+
+The model's IIP3 at code 7 is 1.13 dB below the transistors' at tt, because the law that carries
+the Q-cell's limit from code 4 to the other codes is an undegenerated cell's (`doc/model.md`).
+The datasheet takes the IIP3 against code from the transistors.
 
 The noise-figure test on a hot pad keeps one case that fails as expected: a resistor given
 `temp=16.85` makes its noise at 317 K in ngspice 45, not 290 K. The noise bench avoids this with a

@@ -35,6 +35,11 @@ rows. The model bench runs the same deck at codes 0, 4 and 7 on the transistors 
 more times on the model at each corner, and took 10 to 12 minutes a corner on the cascoded core
 (about 4 minutes a corner at the 10 ps step before the cascode).
 
+On the degenerated Q-cell (commit ec0af46) the bench gave -7.47 dBm at 5 ps and -7.53 dBm at
+2.5 ps (`signoff sim signoff/pirqtank.toml iip3 --corner tt --samples 0 --at maxstep=2.5e-12`,
+4 min 56 s), again a change of 0.06 dB, with the IM3 slope at 2.99 in both runs. The run was
+made on the working tree just before that commit, with the same circuit and layout.
+
 The smaller step does not read everywhere. At ss_cold and code 0 the 10 ps run gives -5.54 dBm
 (IM3 slope 2.91), while at 5 ps the lower IM3 product (32 uV) lies less than 20 dB above the
 spectrum's floor next to it (49 uV), so the bench prints no figure:
@@ -67,19 +72,20 @@ which runs `signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_
 
 | corner | small-signal gain, -40 dBm tone | input 1 dB compression point | largest drop, at 0 dBm |
 |---|---|---|---|
-| tt | 22.51 dB | -16.4 dBm | 8.6 dB |
-| ss_hot | 17.43 dB | -7.7 dBm | 4.1 dB |
-| ff_cold | 21.27 dB | -16.0 dBm | 7.2 dB |
-| ss_cold | 18.80 dB | -10.1 dBm | 4.6 dB |
+| tt | 22.16 dB | -15.7 dBm | 8.0 dB |
+| ss_hot | 17.35 dB | -9.7 dBm | 4.2 dB |
+| ff_cold | 21.28 dB | -12.8 dBm | 7.1 dB |
+| ss_cold | 18.71 dB | -11.4 dBm | 4.6 dB |
 
-These figures come from the matched cascoded core (16 pair fingers of 2.1 um), run on commit
-7b453cd on 2026-12-24, where the four corners took 28 minutes on two cores while other runs
-shared the machine. On commit cdf9f28, the first cascoded sizing with 22 fingers, the same runs
-gave -17.1, -8.3, -17.8 and -10.6 dBm. On that commit the gain over 10 to 22 ns of each record
-lay within 0.06 dB of the gain over 20 to 45 ns at every level and corner, so the fast part of
-the response had settled. The bias network's own settling under a large tone takes microseconds and
-is not in these figures. The compression point is lowest at tt and ff_cold, where the gain is
-highest.
+These figures come from the core with the degenerated Q-cell, run on commit ec0af46 on
+2026-12-24, where the four corners took 23 minutes on two cores while other runs shared the
+machine. The matched cascoded core before it (commit 7b453cd) gave -16.4, -7.7, -16.0 and
+-10.1 dBm, and the first cascoded sizing with 22 fingers (commit cdf9f28) -17.1, -8.3, -17.8 and
+-10.6 dBm. On commit cdf9f28 the gain over 10 to 22 ns of each record lay within 0.06 dB of the
+gain over 20 to 45 ns at every level and corner, so the fast part of the response had settled.
+The bias network's own settling under a large tone takes microseconds and is not in these
+figures. The degenerated cell moved the compression point up by 0.7 dB at tt and 3.2 dB at
+ff_cold, where the cell carries the most current, and down by 2.0 dB at ss_hot.
 
 The fitted model gives its own compression point (`make model-sweeps`), which is the model's and
 not the circuit's. Its tanh forms are fitted to the two-tone products at -40 dBm and saturate

@@ -1,6 +1,6 @@
 # Integration figures
 
-These are the figures that a receiver needs around pirqtank, measured on the core extracted from its layout by Magic (capacitance only) with its coils and the bench fixture. The core was built from commit 1944a49. `make integration` makes every run below and writes this page (meas/integration.py), so the page is refreshed by running it again. Code 4 unless stated.
+These are the figures that a receiver needs around pirqtank, measured on the core extracted from its layout by Magic (capacitance only) with its coils and the bench fixture. The core was built from commit ec0af46. `make integration` makes every run below and writes this page (meas/integration.py), so the page is refreshed by running it again. Code 4 unless stated.
 
 ## Ports and stability
 
@@ -8,18 +8,18 @@ The two-port is the amplifier with its coils between two 50 ohm ports, each thro
 
 | figure | tt, code 4 | ff_cold, code 7 | unit |
 |---|---|---|---|
-| S12 at 1.96 GHz | -53.1 | -55.1 | dB |
-| S21 at 1.96 GHz | -0.57 | -0.23 | dB |
+| S12 at 1.96 GHz | -53.2 | -55.1 | dB |
+| S21 at 1.96 GHz | -0.60 | -0.28 | dB |
 | S11 at 1.96 GHz | -25.0 | -21.3 | dB |
-| S22 at 1.96 GHz | -1.34 | -1.05 | dB |
-| output impedance, real | 1213 | 398 | ohm |
-| output impedance, imaginary | 323 | 702 | ohm |
-| least mu | 0.993 | 0.984 |  |
-| where | 5.34 | 4.29 | GHz |
-| least mu with the mixer load | 0.994 | 0.985 |  |
-| where | 5.34 | 4.27 | GHz |
+| S22 at 1.96 GHz | -1.40 | -1.15 | dB |
+| output impedance, real | 1172 | 426 | ohm |
+| output impedance, imaginary | 293 | 674 | ohm |
+| least mu | 0.995 | 0.989 |  |
+| where | 5.75 | 4.61 | GHz |
+| least mu with the mixer load | 0.996 | 0.989 |  |
+| where | 5.73 | 4.60 | GHz |
 
-From the runs `sparam_tt` and `sparam_ff_cold`. mu falls below 1 (least 0.984, at ff_cold at code 7), so the differential two-port is not unconditionally stable over the whole sweep. Note that the load coils' model holds its series resistance at the 1.96 GHz value, so above the band the coils lose less than a real coil and the Q-cell's negative conductance at the output is less damped than it will be.
+From the runs `sparam_tt` and `sparam_ff_cold`. mu falls below 1 (least 0.989, at ff_cold at code 7), so the differential two-port is not unconditionally stable over the whole sweep. Note that the load coils' model holds its series resistance at the 1.96 GHz value, so above the band the coils lose less than a real coil and the Q-cell's negative conductance at the output is less damped than it will be.
 
 ## Supply current
 
@@ -27,10 +27,10 @@ The supply current is taken from an operating point, and again at the end of a 4
 
 | corner | operating point (mA) | after the ramp (mA) |
 |---|---|---|
-| tt | 2.921 | 2.921 |
-| ss_hot | 3.019 | 3.019 |
-| ff_cold | 2.915 | 2.915 |
-| ss_cold | 2.655 | 2.655 |
+| tt | 2.923 | 2.923 |
+| ss_hot | 3.020 | 3.020 |
+| ff_cold | 2.917 | 2.917 |
+| ss_cold | 2.657 | 2.657 |
 
 From the run `dc`.
 
@@ -64,7 +64,7 @@ Levels in volts from the operating point, in the fixture (code pins through 1 ko
 | d0 | 0.000 | 0.000 | 0.000 | 0.000 |
 | vb (inner) | 0.690 | 0.732 | 0.656 | 0.769 |
 | vcas (inner) | 1.200 | 1.080 | 1.320 | 1.080 |
-| tail (inner) | 0.572 | 0.422 | 0.720 | 0.425 |
+| tail (inner) | 0.618 | 0.469 | 0.768 | 0.469 |
 
 From the run `dc`.
 
@@ -74,14 +74,14 @@ At tt, from the sign-off's own ac, noise and iip3 benches at each code.
 
 | code | gain (dB) | worst S11, 1.8 to 2.1 GHz (dB) | noise figure (dB) | IIP3 (dBm) |
 |---|---|---|---|---|
-| 0 | 20.48 | -22.7 | 2.78 | -2.89 |
-| 1 | 21.37 | -22.6 | 2.86 | -9.90 |
-| 2 | 21.88 | -22.6 | 2.90 | -9.82 |
-| 3 | 22.30 | -22.6 | 2.94 | -9.82 |
-| 4 | 22.66 | -22.6 | 2.96 | -9.85 |
-| 5 | 22.97 | -22.6 | 2.98 | -9.90 |
-| 6 | 23.26 | -22.6 | 3.00 | -9.99 |
-| 7 | 23.53 | -22.6 | 3.02 | -10.10 |
+| 0 | 20.48 | -22.7 | 2.78 | -2.93 |
+| 1 | 21.35 | -22.6 | 2.90 | -10.86 |
+| 2 | 21.77 | -22.6 | 2.95 | -9.23 |
+| 3 | 22.07 | -22.6 | 2.98 | -8.20 |
+| 4 | 22.30 | -22.6 | 3.00 | -7.47 |
+| 5 | 22.49 | -22.6 | 3.02 | -6.96 |
+| 6 | 22.64 | -22.6 | 3.03 | -6.60 |
+| 7 | 22.77 | -22.6 | 3.04 | -6.35 |
 
 From the run `codes`.
 

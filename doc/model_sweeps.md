@@ -9,23 +9,23 @@ sign-off run's model bench measured on the extracted core.
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 20.26 | 21.24 | 21.70 | 22.07 | 22.39 | 22.69 | 22.97 | 23.24 |
-| ss_hot | 16.31 | 16.68 | 16.84 | 16.96 | 17.06 | 17.15 | 17.23 | 17.30 |
-| ff_cold | 19.69 | 20.53 | 20.92 | 21.22 | 21.47 | 21.70 | 21.91 | 22.10 |
-| ss_cold | 17.30 | 17.86 | 18.09 | 18.27 | 18.42 | 18.55 | 18.67 | 18.78 |
+| tt | 20.25 | 21.29 | 21.61 | 21.85 | 22.04 | 22.21 | 22.36 | 22.50 |
+| ss_hot | 16.38 | 16.76 | 16.86 | 16.94 | 17.00 | 17.05 | 17.09 | 17.13 |
+| ff_cold | 19.78 | 20.76 | 21.07 | 21.29 | 21.47 | 21.63 | 21.76 | 21.88 |
+| ss_cold | 17.35 | 17.96 | 18.13 | 18.25 | 18.34 | 18.42 | 18.49 | 18.55 |
 
 ## IIP3 against code (dBm, two tones of -40 dBm)
 
 | corner | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -4.62 | -10.36 | -9.98 | -9.89 | -9.91 | -9.99 | -10.10 | -10.24 |
-| ss_hot | 8.44 | -3.14 | -2.04 | -1.45 | -1.06 | -0.77 | -0.56 | -0.38 |
-| ff_cold | 1.32 | -11.21 | -10.69 | -10.50 | -10.43 | -10.43 | -10.47 | -10.53 |
-| ss_cold | -5.06 | -8.20 | -7.82 | -7.72 | -7.73 | -7.77 | -7.83 | -7.90 |
+| tt | -4.70 | -9.18 | -8.02 | -7.59 | -7.40 | -7.33 | -7.31 | -7.33 |
+| ss_hot | 8.32 | -2.79 | -0.40 | 0.92 | 1.80 | 2.44 | 2.94 | 3.33 |
+| ff_cold | 1.42 | -12.49 | -10.58 | -9.50 | -8.78 | -8.25 | -7.84 | -7.53 |
+| ss_cold | -5.30 | -9.02 | -7.82 | -7.43 | -7.29 | -7.23 | -7.23 | -7.24 |
 
 ## Input 1 dB compression point at tt, code 4 (dBm of available power in the tone)
 
--16.65
+-14.45
 
 This is the model's own figure. Its tanh forms are fitted to the two-tone products at -40 dBm, and how they carry on up to compression is not fitted. The transistors' compression point is recorded in `doc/figures.md`.
 
@@ -33,10 +33,10 @@ This is the model's own figure. Its tanh forms are fitted to the two-tone produc
 
 | code | model IIP3 (dBm) | transistors' IIP3 (dBm) | difference (dB) |
 |---|---|---|---|
-| 0 | -4.62 | -2.69 | -1.93 |
-| 4 | -9.91 | -9.74 | -0.17 |
-| 7 | -10.24 | -10.01 | -0.23 |
+| 0 | -4.70 | -2.76 | -1.94 |
+| 4 | -7.40 | -7.32 | -0.08 |
+| 7 | -7.33 | -6.20 | -1.13 |
 
 Codes 0 and 4 are the codes that the limits are fitted at, so their difference shows only the fit's tolerance. At code 7 the Q-cell's conductance is fitted and its limit follows from the model's law, which the difference there checks.
 
-At code 1, which no part of the fit reads, the same run gave a gain of 21.25 dB on the model and 21.27 dB on the transistors (a -40 dBm tone).
+At code 1, which no part of the fit reads, the same run gave a gain of 21.30 dB on the model and 21.25 dB on the transistors (a -40 dBm tone).
