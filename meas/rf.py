@@ -11,7 +11,8 @@ BOLTZMANN = 1.380649e-23
 F0 = 1.96e9
 
 
-def _inside(freq, f, what):
+def require_inside(freq, f, what):
+    """Fail where f lies outside the sweep."""
     if not freq[0] <= f <= freq[-1]:
         raise MeasurementError(
             f"{what} {f:g} Hz lies outside the sweep {freq[0]:g} Hz to {freq[-1]:g} Hz")
@@ -25,7 +26,7 @@ def _ratio(vout, vin):
 
 def gain_db(freq, vout, vin, f0=F0):
     freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin})
-    _inside(freq, f0, "f0")
+    require_inside(freq, f0, "f0")
     ratio = interpolate(freq, _ratio(vout, vin), f0)
     if ratio == 0:
         raise MeasurementError(f"vout is zero at {f0:g} Hz")
@@ -51,8 +52,8 @@ def s11_max_db(freq, zin, f_lo=1.8e9, f_hi=2.1e9, z0=50):
     freq, (zin,) = sweep(freq, {"zin": zin})
     if f_hi <= f_lo:
         raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
-    _inside(freq, f_lo, "band edge")
-    _inside(freq, f_hi, "band edge")
+    require_inside(freq, f_lo, "band edge")
+    require_inside(freq, f_hi, "band edge")
     s11 = _s11(zin.astype(complex), z0)
 
     # sweep points in the band plus both edges
@@ -68,7 +69,7 @@ def nf_db(freq, inoise, f0=F0, r_source=50, t0=290):
         raise MeasurementError("inoise must be real")
     if np.any(inoise <= 0):
         raise MeasurementError("inoise must be positive")
-    _inside(freq, f0, "f0")
+    require_inside(freq, f0, "f0")
 
     # Interpolate the power density, which is what adds up.
     density = interpolate(freq, inoise**2, f0)

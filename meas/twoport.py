@@ -4,12 +4,7 @@ import numpy as np
 
 from meas import MeasurementError
 from meas.arrays import interpolate, sweep
-
-
-def _inside(freq, f, what):
-    if not freq[0] <= f <= freq[-1]:
-        raise MeasurementError(
-            f"{what} {f:g} Hz lies outside the sweep {freq[0]:g} Hz to {freq[-1]:g} Hz")
+from meas.rf import require_inside
 
 
 def mu(s11, s12, s21, s22):
@@ -32,8 +27,8 @@ def least_mu(freq, s11, s12, s21, s22, f_lo, f_hi):
     freq, (s11, s12, s21, s22) = sweep(freq, {"s11": s11, "s12": s12, "s21": s21, "s22": s22})
     if f_hi <= f_lo:
         raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
-    _inside(freq, f_lo, "band edge")
-    _inside(freq, f_hi, "band edge")
+    require_inside(freq, f_lo, "band edge")
+    require_inside(freq, f_hi, "band edge")
     inside = (freq >= f_lo) & (freq <= f_hi)
     factor = mu(s11[inside], s12[inside], s21[inside], s22[inside])
     index = int(np.argmin(factor))
@@ -43,7 +38,7 @@ def least_mu(freq, s11, s12, s21, s22, f_lo, f_hi):
 def at(freq, s, f0):
     """One S-parameter at f0, interpolated between sweep points."""
     freq, (s,) = sweep(freq, {"s": s})
-    _inside(freq, f0, "f0")
+    require_inside(freq, f0, "f0")
     return complex(interpolate(freq, s.astype(complex), f0))
 
 
