@@ -42,8 +42,8 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-commit ec0af46. The run on commit 59e8ce6, which adds documents, the pending list, a refactor of
-the calculation's device search and the integration target, printed the same figures. Every locked
+commit ec0af46. The runs on commits 59e8ce6 and 2866048, which add documents, the pending list,
+two refactors of the measurement code and the integration target, printed the same figures. Every locked
 row is simulated on the core extracted from its layout by Magic (capacitance only, the coils and
 the bench fixture around it). Code 4 unless stated. The model's rows compare the Verilog-A model,
 fitted at each corner, with the same extracted core.
@@ -202,8 +202,8 @@ extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction
 its own.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
-an empty HOME it took 18 minutes on 8 cores (55 minutes of user CPU time) on 2026-12-24 (commit
-59e8ce6), both configurations ending in `SIGNOFF PASS`.
+an empty HOME it took 17 minutes on 8 cores (52 minutes of user CPU time) on 2026-12-24 (commit
+2866048), both configurations ending in `SIGNOFF PASS`.
 
 ## Planted faults
 
