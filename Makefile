@@ -1,6 +1,6 @@
 # pirqtank build and checks
 
-LEAVES := cg_pair qcell dac bias
+LEAVES := cg_pair qcell dac bias tune
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -97,10 +97,11 @@ crossings: netlists venv
 	    || { echo "crossings: $$bench at $$corner missed a row or failed" | tee -a build/crossings.log; failed=1; }; \
 	done; done; grep -E "^[a-z_]+ [a-z_]+( code=[0-9])?: " build/crossings.log; exit $$failed
 
-# input 1 dB compression point on the extracted core at the four corners, outside CI
+# input 1 dB compression point on the extracted core at the four corners, with the tune bank all
+# off and at its default code, outside CI
 compression: netlists layout venv
-	signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2 \
-	  --out build/signoff/compression
+	signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --at tune_code=0,7 \
+	  --samples 0 -j 4 --out build/signoff/compression
 
 # figures for a receiver integrator on the extracted core, written to doc/integration.md. Each
 # run leaves its command line in its folder, where the page reads it.

@@ -19,8 +19,8 @@ xpair in_p in_n out_p out_n gate_p gate_n drain_p drain_n vb vcas vdd 0 cg_pair
 vdrain vdd load_p 0
 xld_p load_p out_p coil l=4n q=10
 xld_n vdd out_n coil l=4n q=10
-xls_p in_p 0 coil l=12n q=10
-xls_n in_n 0 coil l=12n q=10
+xls_p in_p 0 coil l=24n q=10
+xls_n in_n 0 coil l=24n q=10
 
 * one DAC unit, code 1 with its tail at half the supply
 ehalf half 0 vdd 0 0.5

@@ -1,5 +1,8 @@
 * fixture: source, load, reference and code pins shared by the benches
 
+* default tune code, which centres the extracted tank on 1.96 GHz at tt
+.param tune_code=7
+
 * lossless balun, 1:2 in impedance so each input sees 50 ohm from the 50 ohm port
 .subckt source_balun port in_p in_n
 L1 port 0 100n
@@ -31,11 +34,24 @@ R1 p1 d1 1k
 R0 p0 d0 1k
 .ends code_pins
 
+* static tune pins through 1 kohm, set from a code of 0 to 15
+.subckt tune_pins t3 t2 t1 t0 vss code=0
+V3 p3 vss {vdd*floor(code/8)}
+V2 p2 vss {vdd*(floor(code/4)-2*floor(code/8))}
+V1 p1 vss {vdd*(floor(code/2)-2*floor(code/4))}
+V0 p0 vss {vdd*(code-2*floor(code/2))}
+R3 p3 t3 1k
+R2 p2 t2 1k
+R1 p1 t1 1k
+R0 p0 t0 1k
+.ends tune_pins
+
 * the amplifier in its bench: reference, code pins, balun from the port, mixer load
 .subckt amplifier_fixture vdd port out_p out_n code=4
-xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 pirqtank
+xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 t3 t2 t1 t0 pirqtank
 xref vdd iref reference
 xcode d2 d1 d0 0 code_pins level2={vdd*floor(code/4)} level1={vdd*(floor(code/2)-2*floor(code/4))} level0={vdd*(code-2*floor(code/2))}
+xtune t3 t2 t1 t0 0 tune_pins code={tune_code}
 xbalun port in_p in_n source_balun
 vmid mid 0 {vdd/2}
 xload out_p out_n mid 0 mixer_load

@@ -15,9 +15,10 @@ K1 L1 L2 0.9999999
 .ends port_balun
 
 vdd vdd 0 {vdd}
-xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 pirqtank
+xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 t3 t2 t1 t0 pirqtank
 xref vdd iref reference
 xcode d2 d1 d0 0 code_pins level2={vdd*floor(code/4)} level1={vdd*(floor(code/2)-2*floor(code/4))} level0={vdd*(code-2*floor(code/2))}
+xtune t3 t2 t1 t0 0 tune_pins code={tune_code}
 
 * The mixer load hangs off the outputs through 1 Tohm, which leaves the amplifier alone, or
 * through 1 mohm with mixer=1.

@@ -14,8 +14,9 @@ rport emf port 50
 venable enable 0 pwl(0 0 500n 0 501n 1)
 bref vdd iref i = v(enable) * (20u + (v(vdd) - v(iref)) / 1meg)
 
-xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 pirqtank
+xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 t3 t2 t1 t0 pirqtank
 xcode d2 d1 d0 0 code_pins level2={vdd*floor(code/4)} level1={vdd*(floor(code/2)-2*floor(code/4))} level0={vdd*(code-2*floor(code/2))}
+xtune t3 t2 t1 t0 0 tune_pins code={tune_code}
 xbalun port in_p in_n source_balun
 vmid mid 0 {vdd/2}
 xload out_p out_n mid 0 mixer_load

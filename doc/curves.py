@@ -33,6 +33,9 @@ F0 = rf.F0
 GAIN_SPAN = (1.5e9, 2.4e9)
 NF_SPAN = (1.71e9, 2.21e9)
 S11_BAND = (1.8e9, 2.1e9)
+TUNE_CODES = range(16)
+TUNE_SPAN = (1.6e9, 2.5e9)
+RECEIVE_BAND = (1.805e9, 2.2e9)
 EXTRACTED = "* pirqtank_core, extracted by"
 TABLE_TOLERANCE_DB = 0.1
 SIDE_TOLERANCE_DB = 0.01
@@ -169,6 +172,16 @@ def load_ac(run):
                 sweeps[corner] = Sweep(freq, gain_curve(freq, vout, vin), rf.s11_db(freq, data["zin"]))
         code_gains[corner] = np.array(gains)
     return sweeps, code_gains
+
+
+def load_tune(run):
+    """Gain in dB at every tune code at tt, Q code 4."""
+    tuned = {}
+    for code in TUNE_CODES:
+        data = run.data("band", "tt", f"band_ac{code}.txt", ("frequency",), ("vin", "vout", "zin"))
+        _cover(data["frequency"], TUNE_SPAN, f"band at tune code {code}")
+        tuned[code] = (data["frequency"], gain_curve(data["frequency"], data["vout"], data["vin"]))
+    return tuned
 
 
 def load_noise(run):
@@ -311,6 +324,23 @@ def draw_gain_code(code_gains, path):
     _save(figure, path)
 
 
+def draw_tune(tuned, path):
+    figure, axes = _figure(f"Gain at every tune code, tt and Q code {CODE}, extracted core")
+    palette = matplotlib.colormaps["viridis"]
+    for code, (freq, gain) in tuned.items():
+        axes.plot(freq / 1e9, gain, color=palette(code / (len(TUNE_CODES) - 1)), linewidth=1)
+    low, high = (f / 1e9 for f in RECEIVE_BAND)
+    axes.axvspan(low, high, color="0.92", zorder=0)
+    axes.text(low, 0.03, " receive band", transform=axes.get_xaxis_transform(), fontsize=8, color="0.4")
+    scale = matplotlib.cm.ScalarMappable(cmap=palette, norm=matplotlib.colors.Normalize(0, len(TUNE_CODES) - 1))
+    figure.colorbar(scale, ax=axes, label="tune code", ticks=[0, 5, 10, 15])
+    axes.set_xlim(TUNE_SPAN[0] / 1e9, TUNE_SPAN[1] / 1e9)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Voltage gain (dB)")
+    axes.grid(alpha=0.3)
+    _save(figure, path)
+
+
 def draw_im3(two_tone, path):
     figure, axes = _figure(f"Two tones at tt, IM3 slope {two_tone.slope:.2f}, extracted core")
     high = two_tone.pin_dbm[0]
@@ -356,6 +386,7 @@ def main(argv=None):
         sweeps, code_gains = load_ac(run)
         noise = load_noise(run)
         two_tone = load_two_tone(run, settings.tones)
+        tuned = load_tune(run)
     except MeasurementError as error:
         print(f"curves: error: {error}", file=sys.stderr)
         return 1
@@ -365,6 +396,7 @@ def main(argv=None):
     draw_nf(noise, settings.nf_max_db, options.out / "nf.png")
     draw_gain_code(code_gains, options.out / "gain_code.png")
     draw_im3(two_tone, options.out / "im3.png")
+    draw_tune(tuned, options.out / "tune.png")
     return 0
 
 

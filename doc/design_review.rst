@@ -325,3 +325,56 @@ before the cell was built.
      - medium
      - N of 1.5, the DAC unchanged, and the trim caps CT1 and CT2 made smaller for the larger MX.
      - ``gain_span``; the ac bench's ``peak_ghz``
+
+Review of the tuned tank
+------------------------
+
+The plan for the tune bank and the coil sweep was reviewed on the cascoded extracted core, and the
+output's stability on the same core with 50 ohm differential ports through ideal baluns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR44
+     - A 3-bit bank cannot keep its steps inside the tank's 1 dB band. Seven steps from 1.727 to
+       2.29 GHz average 80 MHz, and binary steps of equal capacitance run from 56 to 115 MHz
+       against a 1 dB band of 73 MHz at tt, so the gain falls 2.2 dB between two peaks.
+     - high
+     - A 4-bit bank (pins t3 to t0). The rule reads: at every band frequency the best code's gain
+       lies within 1 dB of that code's own peak.
+     - ``tune_falls`` and ``tune_step`` at every corner (the band bench)
+   * - DR45
+     - An off switch whose nodes are pulled to vss conducts on large swings: at 0.45 V a side the
+       branch adds 3.4 kohm a side and compresses the tank by about 1.4 dB.
+     - medium
+     - Both switch nodes of a branch go through 20 kohm of rsil to the complement of the switch's
+       gate, so an off branch sits at vdd and its switch and junctions stay reverse biased.
+     - the compression record at the all-off and the default tune codes (``make compression``)
+   * - DR46
+     - The coil sweep cannot hold today's gain, and its IIP3 falls with the coil: at equal
+       cancellation the cell's intercept power falls as 1/Rp^2.
+     - medium
+     - The sweep ran at the shipped operating point with the gain left to rise. 4 nH stays,
+       because no larger coil keeps the IIP3 at -7.5 dBm.
+     - the load-coil record (Attempts, Load coil sweep)
+   * - DR48
+     - The output is not unconditionally stable above the band. At ff_cold and Q code 7, mu falls
+       to 0.989 at 4.6 GHz, and at code 0 the output resistance is still negative above 6 GHz.
+       The coil's series resistance is held at its 1.96 GHz value, so the tank's loss falls above
+       the band while the Q-cell's negative conductance stays. At code 0 the negative part comes
+       from the 44 fF that the extraction puts across each cascode, from its drain to the pair's
+       drain node: with a capacitive source that coupling and the cascode's gm give a negative
+       conductance that grows as f^2. The same coupling drives the outputs' common mode near
+       6.9 GHz into oscillation at code 0.
+     - medium
+     - A series RC of 300 ohm rsil and 64 fF MIM from each output to vss. Its loss grows as f^2 up
+       to 8.3 GHz and takes over from the coil's. It costs about 0.9 dB of gain at 1.96 GHz, which
+       a wider MX and a larger pair current win back.
+     - ``mu_unconditional`` at every corner, every tune code and Q code, with and without the
+       mixer load (the stability bench)

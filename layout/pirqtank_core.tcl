@@ -1,6 +1,6 @@
 # pirqtank_core drawn from the kit's generators, sized from the leaf netlists
 
-set leaves {cg_pair qcell dac bias}
+set leaves {cg_pair qcell dac bias tune}
 set root [pwd]
 
 # device sizes
@@ -347,6 +347,35 @@ proc gatestub {inst} {
     return $x
 }
 
+# Two inverters in series, placed as N$stage$suffix and P$stage$suffix: sources to the rails,
+# drains joined on M2, and A's output across to B's gate at ymid
+proc inverters {suffix ygnd yvdd ymid} {
+    foreach stage {A B} {
+        set n N$stage$suffix
+        set p P$stage$suffix
+        column $n 1 $ygnd 1
+        column $p 1 $yvdd 1
+        vline metal2 [colx $n 0] [expr {[difftop $n] - 0.1}] [expr {[diffbottom $p] + 0.1}] 0.1
+        vline metal1 [fingerx $n 0] [padrow $n top] [padrow $p bottom] 0.13
+        # the small contacts get M1 out to the side for area
+        foreach device [list $n $p] {
+            set ymiddle [expr {([diffbottom $device] + [difftop $device]) / 2.0}]
+            foreach index {0 1} {
+                set x [colx $device $index]
+                set outward [expr {$x < [fingerx $device 0] ? -0.35 : 0.35}]
+                rect metal1 [expr {$x - 0.15 * ($outward > 0 ? 1 : -1)}] [expr {$ymiddle - 0.105}] \
+                    [expr {$x + $outward}] [expr {$ymiddle + 0.105}]
+            }
+        }
+    }
+    set xvia [expr {[g NB$suffix llx] - 0.5}]
+    hline metal2 [expr {[colx NA$suffix 0] - 0.1}] $xvia $ymid 0.15
+    pad metal1 $xvia $ymid
+    pad metal2 $xvia $ymid
+    pad via1 $xvia $ymid 0.15
+    hline metal1 $xvia [fingerx NB$suffix 0] $ymid 0.15
+}
+
 set gap 1.2
 
 # ---------------------------------------------------------------- input caps and RB
@@ -646,24 +675,23 @@ foreach dummy {QD1 QD2} {
     rect metal1 [g $dummy llx] [g $dummy ury] [g $dummy urx] [expr {$yringtop + 0.1}]
 }
 
-# tank trim caps above the cell, outputs up to the top on TopMetal1
-lassign [capsize CT1] ctw cth
+# Damping RC on each output above the cell, mirrored: RD from the output riser to CD's top plate,
+# CD's bottom plate down to the tie ring
 set yct [expr {$ytail + 4.0}]
-cap CT1 CT1 [expr {-2.0 - $ctw}] $yct
-cap CT2 CT2 2.0 $yct
-hline metal6 $xoutp [expr {[left CT1] + 3.0}] [cy CT1] 1.5
-hline metal6 [expr {[right CT2] - 3.0}] [expr {-$xoutp}] [cy CT2] 1.5
-# CT1's bottom plate crosses on Metal5, CT2's on Metal4 below it
-set xct1 [cx CT1]
-set xct2 [cx CT2]
-vline metal5 $xct1 [expr {$yct - 2.4}] [expr {$yct + 0.5}] 0.5
-hline metal5 [expr {$xct1 - 0.5}] [expr {-$xoutp}] [expr {$yct - 2.0}] 0.4
-stack [expr {-$xoutp}] [expr {$yct - 2.0}] 5 6
-vline metal5 $xct2 [expr {$yct - 1.1}] [expr {$yct + 0.5}] 0.5
-stack $xct2 [expr {$yct - 0.8}] 4 5
-vline metal4 $xct2 [expr {$yct - 3.7}] [expr {$yct - 0.8}] 0.3
-hline metal4 $xoutp $xct2 [expr {$yct - 3.4}] 0.3
-stack $xoutp [expr {$yct - 3.4}] 4 6
+rsil RDP RDP [expr {$xoutp + 1.5}] [expr {$yct - 2.0}]
+rsil RDN RDN [expr {-$xoutp - 1.5 - [right RDP] + [left RDP]}] [expr {$yct - 2.0}] 0 1
+lassign [capsize CDP] cdw cdh
+cap CDP CDP [expr {[right RDP] + 1.5}] $yct
+cap CDN CDN [expr {[left RDN] - 1.5 - $cdw}] $yct
+foreach side {P N} xriser [list $xoutp [expr {-$xoutp}]] inward {1 -1} {
+    lassign [resend RD$side RD$side first] xout yend
+    lassign [resend RD$side RD$side last] xdamp yend
+    hline metal1 $xriser $xout $yend 0.2
+    stack $xriser $yend 1 6
+    hline metal1 $xdamp [cx CD$side] $yend 0.2
+    toptap CD$side [cx CD$side] $yend 1
+    bottomtap CD$side [expr {[cx CD$side] + $inward * ($cdw / 2.0 - 1.5)}] [expr {$yringtop + 0.15}] 1
+}
 
 # ---------------------------------------------------------------- CCAS, RR and RCAS beside the cascodes
 lassign [capsize CCAS1] ccasw ccash
@@ -905,31 +933,7 @@ rect nwell [g PA2 llx] $ybufp [g PB0 urx] [expr {$ybufvdd + 0.8}]
 set ybufvddc [expr {$ybufvdd + 0.15}]
 set ymid [expr {([g NA2 ury] + $ybufp) / 2.0}]
 foreach bit {2 1 0} {
-    foreach stage {A B} {
-        set n N$stage$bit
-        set p P$stage$bit
-        column $n 1 $ybufgnd 1
-        column $p 1 $ybufvddc 1
-        vline metal2 [colx $n 0] [expr {[difftop $n] - 0.1}] [expr {[diffbottom $p] + 0.1}] 0.1
-        vline metal1 [fingerx $n 0] [padrow $n top] [padrow $p bottom] 0.13
-        # the small contacts get M1 out to the side for area
-        foreach device [list $n $p] {
-            set ymiddle [expr {([diffbottom $device] + [difftop $device]) / 2.0}]
-            foreach index {0 1} {
-                set x [colx $device $index]
-                set outward [expr {$x < [fingerx $device 0] ? -0.35 : 0.35}]
-                rect metal1 [expr {$x - 0.15 * ($outward > 0 ? 1 : -1)}] [expr {$ymiddle - 0.105}] \
-                    [expr {$x + $outward}] [expr {$ymiddle + 0.105}]
-            }
-        }
-    }
-    # inverter A's output to inverter B's gate
-    set xvia [expr {[g NB$bit llx] - 0.5}]
-    hline metal2 [expr {[colx NA$bit 0] - 0.1}] $xvia $ymid 0.15
-    pad metal1 $xvia $ymid
-    pad metal2 $xvia $ymid
-    pad via1 $xvia $ymid 0.15
-    hline metal1 $xvia [fingerx NB$bit 0] $ymid 0.15
+    inverters $bit $ybufgnd $ybufvddc $ymid
     # inverter B's output down to the switch gate
     set landing [colx NB$bit 0]
     vline metal2 $landing [padrow MS$bit top] [expr {[diffbottom NB$bit] + 0.1}] 0.1
@@ -946,8 +950,136 @@ foreach bit {2 1 0} {
 set xvdd [expr {max($xdacright, $xbiasright, $xrfiref + 1.0) + 2.5}]
 set xedge [expr {$xvdd + 2.0}]
 set xleft [expr {[left RR] - 1.0}]
-set ytop [expr {max([top CT1] + 1.5, [top CCAS1] + 1.0, $ybufvdd + 1.5, $yrcasvdd + 1.0)}]
-set ycoretop [expr {$ytop + 5.5}]
+set ytop [expr {max([top CDP] + 1.5, [top RDP] + 1.5, [top CCAS1] + 1.0, $ybufvdd + 1.5, $yrcasvdd + 1.0)}]
+# ---------------------------------------------------------------- tune bank
+# The MIMs sit in one row mirrored about the centre line, so each branch is centred on the same
+# point. The outputs pass up between two caps, the switches sit above the row on the centre line,
+# and the bias resistors and the inverters are to the right.
+set ybank [expr {$ytop + 6.5}]
+set youtbus [expr {$ybank + 1.0}]
+set ymim [expr {$ybank + 2.5}]
+set x -1.5
+foreach bit {0 1 2 3} {
+    lassign [capsize CTA$bit] cw ch
+    # a cap that would reach the output riser goes outside it
+    if {$x - $cw < $xoutp + 2.0 && $x > $xoutp - 2.0} {set x [expr {$xoutp - 2.0}]}
+    cap CTA$bit CTA$bit [expr {$x - $cw}] $ymim
+    cap CTB$bit CTB$bit [expr {-$x}] $ymim
+    set x [expr {$x - $cw - 1.5}]
+}
+
+# bottom plates on the outputs
+foreach side {A B} xriser [list $xoutp [expr {-$xoutp}]] {
+    foreach bit {0 1 2 3} {bottomtap CT$side$bit [cx CT$side$bit] $youtbus 5}
+    hline metal5 [cx CT${side}3] [cx CT${side}0] $youtbus 0.5
+    stack $xriser $youtbus 5 6
+}
+
+# switches, one row a branch, each with its body tie below it
+set y [expr {[top CTA3] + 2.0}]
+set xvss [expr {[mwidth MW3 $size(MW3,ng)] / 2.0 + 2.5}]
+foreach bit {0 1 2 3} {
+    set half [expr {[mwidth MW$bit $size(MW$bit,ng)] / 2.0}]
+    ptap [expr {-$half}] $y $half [expr {$y + 0.3}]
+    rect metal1 $half [expr {$y - 0.05}] [expr {$xvss + 0.2}] [expr {$y + 0.35}]
+    pad via1 $xvss [expr {$y + 0.15}] 0.15
+    pad metal2 $xvss [expr {$y + 0.15}]
+    mos MW$bit MW$bit sg13_lv_nmos [expr {-$half}] [expr {$y + 0.9}] $size(MW$bit,ng)
+    set ynodea($bit) [expr {[g MW$bit ury] + 0.6}]
+    set ynodeb($bit) [expr {[g MW$bit ury] + 1.4}]
+    columns MW$bit 0 $ynodea($bit)
+    columns MW$bit 1 $ynodeb($bit)
+    set yswgate($bit) [padrow MW$bit bottom]
+    set xswgate($bit) [expr {[g MW$bit urx] + 0.6}]
+    gatebar MW$bit bottom [expr {$xswgate($bit) + 0.2}]
+    stack $xswgate($bit) $yswgate($bit) 1 4
+    set y [expr {$ynodeb($bit) + 1.0}]
+}
+set yswitchtop $y
+
+# bias resistors in pairs, RB mirrored so both tk_n ends meet in the middle
+set x [expr {[right CTB3] + 1.5}]
+set yres [expr {$ybank + 1.0}]
+foreach bit {3 2 1 0} {
+    rsil RTA$bit RTA$bit $x $yres
+    rsil RTB$bit RTB$bit [expr {[right RTA$bit] + 0.9}] $yres 0 1
+    set x [expr {[right RTB$bit] + 0.9}]
+}
+if {[right RTB0] > $xpin(2) - 1.0} {error "tune resistors reach the d2 pin line"}
+
+# switch nodes to their caps and resistors
+foreach bit {0 1 2 3} {
+    lassign [resend RTA$bit RTA$bit first] xra yra
+    lassign [resend RTB$bit RTB$bit first] xrb yrb
+    toptap CTA$bit [cx CTA$bit] $ynodea($bit) 3
+    toptap CTB$bit [cx CTB$bit] $ynodeb($bit) 3
+    hline metal3 [expr {min([cx CTA$bit], [colx MW$bit 0]) - 0.2}] [expr {$xra + 0.2}] $ynodea($bit) 0.2
+    hline metal3 [expr {[colx MW$bit 1] - 0.2}] [expr {$xrb + 0.2}] $ynodeb($bit) 0.2
+    riser $xra $yra $ynodea($bit)
+    riser $xrb $yrb $ynodeb($bit)
+}
+
+# inverters above the resistors, bit 3 on the left, so no gate line crosses another
+set ytn [expr {[top RTA3] + 5.5}]
+set yinvgnd [expr {$ytn - 1.0}]
+# gate outputs land above the tk_n levels, so their columns never meet the tk_n risers below
+set ygt [expr {$ytn - 1.8}]
+foreach bit {3 2 1 0} index {1 2 3 4} {set ytk($bit) [expr {$ytn - 1.8 - 0.7 * $index}]}
+set xa [expr {[right RTB0] - 4 * 6.8}]
+foreach bit {3 2 1 0} {
+    mos NAT$bit MTN${bit}A sg13_lv_nmos $xa $ytn 1 1
+    mos NBT$bit MTN${bit}B sg13_lv_nmos [expr {$xa + 2.6}] $ytn 1 1
+    set xa [expr {$xa + 6.8}]
+}
+set ytp [expr {[g NAT3 ury] + 1.6}]
+foreach bit {3 2 1 0} {
+    mos PAT$bit MTP${bit}A sg13_lv_pmos [expr {[g NAT$bit llx] - 0.31}] $ytp 1 1
+    mos PBT$bit MTP${bit}B sg13_lv_pmos [expr {[g NBT$bit llx] - 0.31}] $ytp 1 1
+}
+set yinvvdd [expr {[g PAT3 ury] + 0.6}]
+ptap [expr {[g NAT3 llx] - 1.5}] $yinvgnd [g NBT0 urx] [expr {$yinvgnd + 0.3}]
+ntap [g PAT3 llx] $yinvvdd [g PBT0 urx] [expr {$yinvvdd + 0.3}]
+rect nwell [g PAT3 llx] $ytp [g PBT0 urx] [expr {$yinvvdd + 0.8}]
+set ytmid [expr {([g NAT3 ury] + $ytp) / 2.0}]
+foreach bit {3 2 1 0} {
+    inverters T$bit [expr {$yinvgnd + 0.15}] [expr {$yinvvdd + 0.15}] $ytmid
+
+    # inverter A's output down to the middle of its resistor pair
+    lassign [resend RTA$bit RTA$bit last] xtkleft ylast
+    lassign [resend RTB$bit RTB$bit last] xtkright ylast
+    set xtk [expr {($xtkleft + $xtkright) / 2.0}]
+    hline metal1 $xtkleft $xtkright $ylast 0.2
+    riser $xtk $ylast $ytk($bit)
+    column NAT$bit 0 $ytk($bit)
+    hline metal3 [colx NAT$bit 0] $xtk $ytk($bit) 0.2
+
+    # inverter B's output down to the switch gate on Metal4
+    set xg [colx NBT$bit 0]
+    column NBT$bit 0 $ygt
+    stack $xg $ygt 3 4
+    vline metal4 $xg $yswgate($bit) $ygt 0.3
+    hline metal4 $xswgate($bit) $xg $yswgate($bit)
+
+    # tune pin
+    set xtpin($bit) [expr {[g NAT$bit llx] - 0.9}]
+    hline metal1 $xtpin($bit) [fingerx NAT$bit 0] $ytmid 0.15
+    stack $xtpin($bit) $ytmid 1 3
+}
+
+# vss from the cell's tie ring up the right of the switches, on to the inverters' tie row;
+# vdd down from the inverters' n-well tie to the strap on Metal5
+vline metal2 $xvss [expr {$yringtop + 0.15}] [expr {$yinvgnd + 0.15}] 0.2
+pad metal1 $xvss [expr {$yringtop + 0.15}]
+pad via1 $xvss [expr {$yringtop + 0.15}] 0.15
+rect metal1 $xvss [expr {$yinvgnd - 0.05}] [expr {[g NAT3 llx] - 1.5}] [expr {$yinvgnd + 0.35}]
+pad via1 $xvss [expr {$yinvgnd + 0.15}] 0.15
+pad metal1 $xvss [expr {$yinvgnd + 0.15}]
+set xtvdd [expr {[g PAT3 llx] + 0.5}]
+stack $xtvdd [expr {$yinvvdd + 0.15}] 1 5
+stack $xtvdd [expr {$ytop + 3.0}] 4 5
+vline metal5 $xtvdd [expr {$ytop + 3.0}] [expr {$yinvvdd + 0.15}] 0.3
+set ybanktop [expr {max($yswitchtop, $yinvvdd + 1.3)}]
+set ycoretop [expr {$ybanktop + 1.0}]
 
 # vdd: a strap along the top, down to both n-well ties and RCAS
 hline metal4 [expr {$xrcasvdd - 1.0}] $xedge [expr {$ytop + 3.0}] 2.5
@@ -975,6 +1107,9 @@ rect metal1 [expr {$xtie - 1.4}] 2.0 [expr {$xtie + 0.6}] [expr {$ybuffer + 0.35
 foreach bit {2 1 0} {
     vline metal3 $xpin($bit) $ymid $ycoretop 0.2
 }
+foreach bit {3 2 1 0} {
+    vline metal3 $xtpin($bit) $ytmid $ycoretop 0.2
+}
 hline metal3 $xrfiref $xedge $yiref
 
 # outputs up to the top edge, inputs down to the bottom edge
@@ -993,6 +1128,9 @@ pin out_n metal6 [expr {-$xoutp - 1.0}] [expr {$ycoretop - 2.0}] [expr {-$xoutp 
 pin iref metal3 [expr {$xedge - 0.6}] [expr {$yiref - 0.3}] $xedge [expr {$yiref + 0.3}] 7
 foreach bit {2 1 0} index {8 9 10} {
     pin d$bit metal3 [expr {$xpin($bit) - 0.2}] [expr {$ycoretop - 0.6}] [expr {$xpin($bit) + 0.2}] $ycoretop $index
+}
+foreach bit {3 2 1 0} index {11 12 13 14} {
+    pin t$bit metal3 [expr {$xtpin($bit) - 0.2}] [expr {$ycoretop - 0.6}] [expr {$xtpin($bit) + 0.2}] $ycoretop $index
 }
 pin gate_p metal1 [expr {$xrb1gate + 1.0}] [expr {$ygp - 0.3}] [expr {$xrb1gate + 1.6}] [expr {$ygp + 0.3}]
 pin gate_n metal2 [expr {$xrb2gate - 1.6}] [expr {$ygn - 0.3}] [expr {$xrb2gate - 1.0}] [expr {$ygn + 0.3}]

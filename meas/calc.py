@@ -26,6 +26,9 @@ HALVES = {
 # Differential half-circuit at F0, the pair's drain current taken from drain to source.
 # Each term is a noise current's share of the output's short-circuit current against the
 # source's, so the output's own load drops out and only the pair's drain sees a load.
+# The source coil's loss gps sits on the pair's source beside gs, so a noise current through
+# the pair divides against gs + gps while 4kT0 gs stays the reference, and the plain stage
+# matches with gs - gps of its own.
 
 def conductance(gm, gmb, gds, coupling):
     """Current into the pair's source per volt on it, with its drain at AC ground."""
@@ -71,18 +74,18 @@ def drain_load(z_tank, gm_c=0.0, gmb_c=0.0, gds_c=0.0):
     return (1 + gds_c * z_tank) / (gm_c + gmb_c + gds_c)
 
 
-def pair_term(sid, g, gs=GS):
-    return sid * gs / (4 * BOLTZMANN * T0 * g**2)
+def pair_term(sid, g, gs=GS, gps=0.0):
+    return sid * (gs + gps)**2 / (4 * BOLTZMANN * T0 * gs * g**2)
 
 
-def output_term(s_out, g_short, gs=GS):
+def output_term(s_out, g_short, gs=GS, gps=0.0):
     """Noise current density s_out at the output, against the source through the pair."""
-    return s_out * (gs + g_short)**2 / (4 * BOLTZMANN * T0 * gs * g_short**2)
+    return s_out * (gs + gps + g_short)**2 / (4 * BOLTZMANN * T0 * gs * g_short**2)
 
 
-def bias_resistor_term(gm, rb, cg, temp, g, gs=GS, omega=OMEGA):
+def bias_resistor_term(gm, rb, cg, temp, g, gs=GS, gps=0.0, omega=OMEGA):
     current = 4 * BOLTZMANN * temp / rb
-    return gm**2 * current / (omega * cg)**2 * gs / (4 * BOLTZMANN * T0 * g**2)
+    return gm**2 * current / (omega * cg)**2 * (gs + gps)**2 / (4 * BOLTZMANN * T0 * gs * g**2)
 
 
 def source_coil_term(gps, temp, gs=GS):
@@ -100,13 +103,25 @@ def gamma_alpha(sid, gm, temp):
     return sid / (4 * BOLTZMANN * temp * gm)
 
 
-def plain_scale(gm, gmb, gds, load, gs=GS):
-    """Width of the plain stage over this device's that gives an input conductance of gs."""
-    margin = gm + gmb + gds - gs * gds * load
-    if margin <= 0:
+def plain_scale(gm, gmb, gds, load, gs=GS, gps=0.0):
+    """Width of the plain stage over this device's that matches gs with the source coil beside it.
+
+    With a = gds load, complex off the tank's peak, s g Re(1 / (1 + s a)) = gs - gps is a
+    quadratic in the width s. The root taken is the one that goes to (gs - gps) / g as a goes
+    to zero.
+    """
+    target = gs - gps
+    g = gm + gmb + gds
+    a = complex(gds * load)
+    quadratic = g * a.real - target * abs(a)**2
+    linear = g - 2 * target * a.real
+    discriminant = linear**2 + 4 * quadratic * target
+    denominator = linear + math.sqrt(discriminant) if discriminant >= 0 else 0.0
+    if target <= 0 or denominator <= 0:
         raise MeasurementError(
-            f"no plain common-gate stage matches {1 / gs:g} ohm with its gds into {load:.4g} ohm")
-    return gs / margin
+            f"no plain common-gate stage matches {1 / gs:g} ohm beside {gps * 1e3:.3g} mS of "
+            f"source coil with its gds into {load:.4g} ohm")
+    return 2 * target / denominator
 
 
 @dataclass
@@ -115,6 +130,8 @@ class Half:
 
     gm_c, gmb_c and gds_c are the cascode's, all zero where the pair's drain is the output.
     rs is the Q-cell's degeneration resistor, zero where its source is on the tail.
+    z_tank is the output's impedance at F0 as simulated; without it the tank is the load
+    coil's loss and the Q-cell at resonance.
     """
 
     coupling: float
@@ -136,22 +153,34 @@ class Half:
     gmb_c: float = 0.0
     gds_c: float = 0.0
     rs: float = 0.0
+    z_tank: complex | None = None
 
 
 def check(half):
     for field in fields(half):
         value = getattr(half, field.name)
+        if field.name == "z_tank":
+            if value is not None and not (isinstance(value, (int, float, complex))
+                                          and complex(value).real > 0):
+                raise MeasurementError(f"z_tank = {value!r} is no tank for the calculation")
+            continue
         if not isinstance(value, (int, float)) or math.isnan(value) or value < 0:
             raise MeasurementError(f"{field.name} = {value!r} is no value for the calculation")
     if half.gm == 0 or half.sid == 0 or half.rb == 0:
         raise MeasurementError("the pair has no gm, no drain noise or no bias resistor")
 
 
-def loads(half):
-    """Impedance at the pair's drain as built, and with the output shorted."""
+def tank(half):
+    """Impedance on one output at F0."""
+    if half.z_tank is not None:
+        return half.z_tank
     n = degeneration(half.gm_x, half.gmb_x, half.gds_x, half.rs)
-    z_tank = tank_impedance(half.gp, half.gm_x / n, half.gds_x / n)
-    return (drain_load(z_tank, half.gm_c, half.gmb_c, half.gds_c),
+    return tank_impedance(half.gp, half.gm_x / n, half.gds_x / n)
+
+
+def loads(half):
+    """Impedance at the pair's drain at F0 as built, and with the output shorted."""
+    return (drain_load(tank(half), half.gm_c, half.gmb_c, half.gds_c),
             drain_load(0.0, half.gm_c, half.gmb_c, half.gds_c))
 
 
@@ -163,15 +192,15 @@ def stage_terms(half, temp, scale=1.0, plain=False, gs=GS):
     _, shorted = loads(half)
     g_short = input_conductance(g, scale * half.gds, shorted)
     rb = 0.0 if plain else bias_resistor_term(half.gm, half.rb, half.cc + half.cn + half.cgg,
-                                              temp, g, gs)
+                                              temp, g, gs, half.gps)
     channel, resistor = qcell_noise(half.sid_x, half.gm_x, half.gmb_x, half.gds_x, half.rs, temp)
     return {
-        "f_pair": pair_term(scale * half.sid, g, gs),
-        "f_tank": output_term(4 * BOLTZMANN * temp * half.gp, g_short, gs),
-        "f_qcell": output_term(channel, g_short, gs),
+        "f_pair": pair_term(scale * half.sid, g, gs, half.gps),
+        "f_tank": output_term(4 * BOLTZMANN * temp * half.gp, g_short, gs, half.gps),
+        "f_qcell": output_term(channel, g_short, gs, half.gps),
         "f_rb": rb,
         "f_coil": source_coil_term(half.gps, temp, gs),
-        "f_rs": output_term(resistor, g_short, gs),
+        "f_rs": output_term(resistor, g_short, gs, half.gps),
     }
 
 
@@ -179,11 +208,12 @@ def half_figures(half, temp, gs=GS):
     """Both matched stages of one half: terms as built, terms of the plain stage, and its width."""
     check(half)
     load, _ = loads(half)
-    scale = plain_scale(half.gm, half.gmb, half.gds, load, gs)
+    scale = plain_scale(half.gm, half.gmb, half.gds, load, gs, half.gps)
     built = stage_terms(half, temp, gs=gs)
     plain = stage_terms(half, temp, scale, plain=True, gs=gs)
     g = conductance(half.gm, half.gmb, half.gds, half.coupling)
-    return built, plain, {"scale": scale, "load": load, "gin": input_conductance(g, half.gds, load)}
+    gin = complex(input_conductance(g, half.gds, load)).real
+    return built, plain, {"scale": scale, "load": load, "gin": gin}
 
 
 def _mean(values):
@@ -217,8 +247,10 @@ def figures(halves, temp, nf_bench_db, gs=GS):
         "f_pair_plain": plain_terms["f_pair"],
         "plain_scale": _mean([each["scale"] for each in stage]),
         "gin_ms": _mean([each["gin"] for each in stage]) * 1e3,
-        "zl_ohm": _mean([each["load"] for each in stage]),
-        "gds_zl": _mean([half.gds * each["load"] for half, each in zip(halves, stage)]),
+        "zl_ohm": _mean([complex(each["load"]).real for each in stage]),
+        "gds_zl": _mean([half.gds * complex(each["load"]).real for half, each in zip(halves, stage)]),
+        "tank_real_ohm": _mean([complex(tank(half)).real for half in halves]),
+        "tank_imag_ohm": _mean([complex(tank(half)).imag for half in halves]),
         "share_ratio_no_gds": max(no_gds),
         "a_coupling": means["coupling"],
         "gm_ms": means["gm"] * 1e3,
@@ -259,7 +291,7 @@ def calculate(corner):
     devices = netlist.find_devices(text, corner.netlist.name)
     inductors = netlist.coils(top, coil)
 
-    voltages, coupling = netlist.operating_point(corner, netlist.bias_nets(devices))
+    voltages, coupling, z_tank = netlist.operating_point(corner, netlist.bias_nets(devices))
     nf_bench = netlist.bench_noise_figure(corner)
     measured = {}
     for role, device in devices.items():
@@ -280,7 +312,7 @@ def calculate(corner):
             gp=parallel_loss(*inductors[roles["output"]]),
             gps=parallel_loss(*inductors[roles["source"]]),
             gm_c=cascode["gm"], gmb_c=cascode["gmb"], gds_c=cascode["gds"],
-            rs=measured.get(roles["rs"], 0.0)))
+            rs=measured.get(roles["rs"], 0.0), z_tank=z_tank))
     results = figures(halves, corner.temp + 273.15, nf_bench)
 
     # the same pair part from .noise, as built and as the plain stage re-matched

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import MeasurementError, rf, run, spectrum
+from meas.band import BAND
 from meas.wrdata import read
 
 F0 = rf.F0
@@ -42,13 +43,19 @@ WINDOW = (30e-9, 130e-9)
 FIT_STEP = "10p"
 IM3_FREQUENCIES = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 
+# The fixture's default tune code, at which every other part of the fit runs. Each bit's
+# capacitance comes from the peaks of the codes with that bit alone against code 0.
+TUNE_DEFAULT = 7
+TUNE_BITS = 4
+TUNE_CODES = range(2 ** TUNE_BITS)
+
 # limit voltage of the runs that find each tanh's own IM3, and of a tanh left out
 TRIAL_LIMIT = 0.3
 LINEAR_LIMIT = 1e3
 
 WRAPPER = """\
-.subckt pirqtank vdd vss in_p in_n out_p out_n iref d2 d1 d0
-nmodel in_p in_n out_p out_n d2 d1 d0 vdd vss pirqtank_fit
+.subckt pirqtank vdd vss in_p in_n out_p out_n iref d2 d1 d0 t3 t2 t1 t0
+nmodel in_p in_n out_p out_n d2 d1 d0 t3 t2 t1 t0 vdd vss pirqtank_fit
 * the reference pin sinks its current near the bias diode's voltage
 riref iref vss 25k
 .ends pirqtank
@@ -70,6 +77,11 @@ class Parameters:
     vx4: float
     sv: float = 0.0
     si: float = 0.0
+    ct0: float = 0.0
+    ct1: float = 0.0
+    ct2: float = 0.0
+    ct3: float = 0.0
+    tdefault: int = TUNE_DEFAULT
 
     def card(self):
         values = " ".join(f"{field.name}={getattr(self, field.name):.6g}" for field in fields(self))
@@ -141,6 +153,25 @@ def q_cell_growth(gx4, gx7):
     return min(max(math.log(gx7 / gx4) / math.log(GROWTH_CODE / REFERENCE_CODE), 0.0), 2.0)
 
 
+def tune_capacitances(peaks, inductance):
+    """Capacitance a side that each tune bit adds, from the peak frequencies of code 0 and the
+    single-bit codes with the tank inductance."""
+    def capacitance(code):
+        if code not in peaks:
+            raise MeasurementError(f"no peak at tune code {code}")
+        return 1 / ((2 * math.pi * peaks[code]) ** 2 * inductance)
+
+    steps = [capacitance(1 << bit) - capacitance(0) for bit in range(TUNE_BITS)]
+    if min(steps) <= 0:
+        raise MeasurementError(f"a tune bit adds no capacitance ({', '.join(f'{c:.3g}' for c in steps)} F)")
+    return steps
+
+
+def best_gains(curves, frequencies):
+    """Largest gain in dB over the tune codes at each frequency; curves maps code to (freq, gain)."""
+    return [max(float(np.interp(f, freq, gain)) for freq, gain in curves.values()) for f in frequencies]
+
+
 def fit_noise(excess, series_excess, shunt_excess, reference=50):
     """Series and shunt noise densities that give the transistors' excess noise factor.
 
@@ -203,6 +234,21 @@ def _linear(corner, folder, amplifier=None):
             "output": 2 / output["vout"],
         }
     return results, log
+
+
+def _tune(corner, folder, amplifier=None):
+    """Gain curve in dB and its peak at every tune code."""
+    deck = run.bench_deck("bench/model/tune.sp", corner, amplifier=amplifier)
+    run.simulate(deck, folder, "tune")
+    curves, peaks = {}, {}
+    for code in TUNE_CODES:
+        data = read(folder / f"tune{code}.txt", ("frequency",), ("vin", "vout"))
+        found = rf.peak(data["frequency"], data["vout"], data["vin"])
+        if found is None:
+            raise MeasurementError(f"tune code {code}: the gain is largest at an end of the sweep")
+        peaks[code] = found[0]
+        curves[code] = (data["frequency"], 20 * np.log10(np.abs(data["vout"] / data["vin"])))
+    return curves, peaks
 
 
 def _mixer_load(corner, folder, vout):
@@ -351,11 +397,14 @@ def main():
         if not np.array_equal(load_freq, linear[code]["frequency"]):
             raise MeasurementError("the mixer load and the amplifier sweeps differ")
     noise = {r: _noise_factor(corner, transistors, REFERENCE_CODE, r) for r in SOURCE_RESISTANCES}
+    tune_curves, tune_peaks = _tune(corner, transistors)
 
     # linear fit, and the model's small-signal figures, which its limits do not touch
     fitting = _workdir(folder, "fit", [OSDI])
     model = _workdir(folder, "model", [OSDI])
     parameters = _fit_noise(corner, fitting, _fit_linear(linear, load), noise)
+    parameters = replace(parameters, **dict(zip(("ct0", "ct1", "ct2", "ct3"),
+                                                tune_capacitances(tune_peaks, parameters.lp))))
     model_linear, _ = _linear(corner, model, parameters.amplifier())
     figures = []
     for code in FIT_CODES:
@@ -368,6 +417,15 @@ def main():
             (f"transistor_gain_db{suffix}", transistor_gain),
             (f"model_nf_db{suffix}", 10 * math.log10(model_noise)),
         ]
+
+    # each band point with its best tune code, model against transistors
+    model_curves, _ = _tune(corner, model, parameters.amplifier())
+    model_band = best_gains(model_curves, BAND)
+    transistor_band = best_gains(tune_curves, BAND)
+    figures += [("band_error_db", max(abs(m - t) for m, t in zip(model_band, transistor_band)))]
+    figures += [(f"model_band_gain_db_{f / 1e6:.0f}", gain) for f, gain in zip(BAND, model_band)]
+    figures += [(f"transistor_band_gain_db_{f / 1e6:.0f}", gain)
+                for f, gain in zip(BAND, transistor_band)]
 
     # the held-out code, through the tran bench's tone since the linear bench runs the fit codes
     model_gain = _tone_gain_db(corner, model, HELD_OUT_CODE, parameters.amplifier())
@@ -386,13 +444,18 @@ def main():
         parameters = _fit_limits(corner, fitting, parameters, iip3)
         for code in FIT_CODES:
             suffix = "" if code == REFERENCE_CODE else f"_code{code}"
-            model_iip3 = _two_tone(corner, model, code, parameters.amplifier())[0]
-            figures += [
-                (f"model_iip3_dbm{suffix}", model_iip3),
-                (f"transistor_iip3_dbm{suffix}", iip3[code][0]),
-                (f"transistor_im3_slope{suffix}", iip3[code][1]),
-                (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0]),
-            ]
+            # The fitted model can be so linear at a code that its own IM3 sits in the floor;
+            # the fit read the transistors there, so only this comparison is left out.
+            figures += [(f"transistor_iip3_dbm{suffix}", iip3[code][0]),
+                        (f"transistor_im3_slope{suffix}", iip3[code][1])]
+            try:
+                model_iip3 = _two_tone(corner, model, code, parameters.amplifier())[0]
+            except Unreadable as error:
+                print(f"model: no IIP3 comparison at code {code}, the model's run is unreadable: "
+                      f"{error}", file=sys.stderr)
+                continue
+            figures += [(f"model_iip3_dbm{suffix}", model_iip3),
+                        (f"iip3_difference_db{suffix}", model_iip3 - iip3[code][0])]
         figures.insert(0, ("model_limits_fitted", 1))
     except Unreadable as error:
         print(f"model: limits not fitted, two-tone run unreadable at {error}", file=sys.stderr)

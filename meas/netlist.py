@@ -468,20 +468,37 @@ def _on_core(corner, text, name):
 
 
 def operating_point(corner, nets):
-    """Node voltages of these core nets and the coupling gain of each side at F0."""
+    """Node voltages of these core nets, the coupling gain of each side and the tank, at F0.
+
+    The tank is half the differential impedance on the outputs with the port terminated, so it
+    holds whatever hangs on them, off its peak where the corner detunes it.
+    """
     nets = sorted(set(nets) - {"vss", "0"})
     names = [f"op_{index}" for index in range(len(nets))]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    control = ["itank out_n out_p dc 0 ac 0",
+               ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     control += [f"let {name} = v({probe(net)})" for name, net in zip(names, nets)]
     control += [f"print {name}" for name in names]
     control += ["ac lin 121 1.5e9 2.4e9",
                 f"let coupling = v({probe('gate_p')}) / v({probe('in_n')})",
                 f"let coupling_n = v({probe('gate_n')}) / v({probe('in_p')})",
-                "wrdata ac.txt coupling coupling_n",
+                "wrdata ac.txt coupling coupling_n"]
+
+    # tank, driven from the outputs alone
+    control += ["alter vport ac = 0", "alter itank ac = 1",
+                f"ac lin 1 {_format(F0)} {_format(F0)}",
+                "let tank_re = real(v(out_p, out_n)) / 2",
+                "let tank_im = imag(v(out_p, out_n)) / 2",
+                "print tank_re tank_im",
                 ".endc"]
     log = run.simulate(bench_with_control("bench/ac.sp", corner, control), corner.folder, "ac")
     voltages = dict(zip(nets, run.printed(log, names).values()))
     voltages["vss"] = 0.0
+    parts = run.printed(log, ["tank_re", "tank_im"])
+    tank = complex(parts["tank_re"], parts["tank_im"])
+    if not tank.real > 0:
+        raise MeasurementError(f"the outputs read {tank:.4g} ohm at {F0:g} Hz, "
+                               "no loss left in the tank")
 
     data = read(corner.folder / "ac.txt", ("frequency",), ("coupling", "coupling_n"))
     freq, vectors = sweep(data["frequency"], {name: data[name] for name in ("coupling", "coupling_n")})
@@ -489,7 +506,7 @@ def operating_point(corner, nets):
         raise MeasurementError(f"ac.txt does not reach {F0:g} Hz")
     coupling = {name: float(abs(interpolate(freq, values, F0)))
                 for name, values in zip(("coupling", "coupling_n"), vectors)}
-    return voltages, coupling
+    return voltages, coupling, tank
 
 
 def bench_noise_figure(corner):

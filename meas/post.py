@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import MeasurementError, envelope, rf, settle, spectrum, twoport, wake
+from meas import MeasurementError, band, envelope, rf, settle, spectrum, twoport, wake
 from meas.wrdata import read
 
 
@@ -58,6 +58,60 @@ def _iip3(data, options):
     return [("iip3_dbm", None if slope.reason else intercepts[0], f"iip3_dbm, {slope.reason}"),
             ("iip3_low_dbm", intercepts[1], ""),
             ("im3_slope", slope.db_per_db, "")]
+
+
+TUNE_CODES = range(16)
+
+
+def _peak_or_fail(freq, vout, vin, what):
+    found = rf.peak(freq, vout, vin)
+    if found is None:
+        raise MeasurementError(f"{what}: the gain is largest at an end of the sweep")
+    return found
+
+
+def _band(data, options):
+    folder = options.folder
+    curves, peaks, levels, matches, noises = {}, {}, {}, {}, {}
+    results = []
+    for code in TUNE_CODES:
+        ac = read(folder / f"band_ac{code}.txt", ("frequency",), ("vin", "vout", "zin"))
+        noise = read(folder / f"band_noise{code}.txt", ("frequency", "inoise"))
+        curves[code] = band.gain_curve(ac["frequency"], ac["vout"], ac["vin"])
+        matches[code] = (ac["frequency"], rf.s11_db(ac["frequency"], ac["zin"]))
+        noises[code] = (noise["frequency"], noise["inoise"])
+        peaks[code], levels[code] = _peak_or_fail(ac["frequency"], ac["vout"], ac["vin"],
+                                                  f"tune code {code}")
+
+        # the cell's cancellation at Q code 7 against the cell off
+        ends = [read(folder / f"band_q{qcode}_{code}.txt", ("frequency",), ("vin", "vout"))
+                for qcode in (0, 7)]
+        off, on = (_peak_or_fail(end["frequency"], end["vout"], end["vin"],
+                                 f"tune code {code}, Q code {qcode}")[1]
+                   for end, qcode in zip(ends, (0, 7)))
+        results += [(f"peak_ghz_t{code}", peaks[code] / 1e9, ""),
+                    (f"peak_gain_db_t{code}", levels[code], ""),
+                    (f"cancellation_t{code}", band.cancellation(off, on), "")]
+        freq, inoise = noises[code]
+        if freq[0] <= peaks[code] <= freq[-1]:
+            results.append((f"nf_peak_db_t{code}", rf.nf_db(freq, inoise, peaks[code]), ""))
+
+    # each band point with its best code
+    gains, figures, losses = [], [], []
+    for f in band.BAND:
+        code, gain = band.best(curves, f)
+        gains.append(gain)
+        figures.append(rf.nf_db(*noises[code], f))
+        losses.append(float(np.interp(f, *matches[code])))
+    gain_196 = band.best(curves, rf.F0)[1]
+    cancellations = [value for name, value, _ in results if name.startswith("cancellation_t")]
+    return results + [("band_gain_min_db", min(gains), ""),
+                      ("band_gain_196_db", gain_196, ""),
+                      ("band_nf_max_db", max(figures), ""),
+                      ("band_s11_max_db", max(losses), ""),
+                      ("tune_falls", band.falls(peaks), ""),
+                      ("tune_step_db", band.worst_step_db(curves, levels), ""),
+                      ("cancellation_max", max(cancellations), "")]
 
 
 P1DB_RECORD = re.compile(r"^p1db_(.*)\.txt$")
@@ -124,6 +178,27 @@ def _sparam(data, options):
     return results
 
 
+STABILITY_RUN = re.compile(r"^mu_t(\d+)_q(\d+)_m([01])\.txt$")
+
+
+def _stability(data, options):
+    # one record a tune code, Q code and mixer load
+    found = []
+    for path in sorted(options.folder.glob("mu_t*_q*_m*.txt")):
+        match = STABILITY_RUN.match(path.name)
+        if not match:
+            raise MeasurementError(f"{path.name}: not a record of the stability bench")
+        run = read(path, ("frequency",), S_NAMES)
+        least, where = twoport.least_mu(run["frequency"], *(run[name] for name in S_NAMES),
+                                        options.f_lo, options.f_hi)
+        found.append((least, where, *map(int, match.groups())))
+    if len(found) != options.runs:
+        raise MeasurementError(f"{len(found)} records (mu_t*_q*_m*.txt), the bench makes {options.runs}")
+    least, where, tune, qcode, load = min(found)
+    return [("mu_min", least, ""), ("mu_min_ghz", where / 1e9, ""), ("mu_min_tune_code", tune, ""),
+            ("mu_min_code", qcode, ""), ("mu_min_mixer", load, "")]
+
+
 def _wake(data, options):
     time, enable, idd = data["time"], data["enable"], data["idd"]
     standby = wake.standby_current(time, enable, idd)
@@ -138,6 +213,7 @@ BENCHES = {
     "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling", "degeneration_p",
                                   "degeneration_n")),
     "noise": (_noise, ("frequency", "inoise"), ()),
+    "band": (_band, None, None),
     "iip3": (_iip3, ("time", "vout"), ()),
     "p1db": (_p1db, None, None),
     "kick": (_kick, ("time", "vout"), ()),
@@ -145,6 +221,7 @@ BENCHES = {
     "startup": (_startup, ("time", "vdd", "idd"), ()),
     "sparam": (_sparam, ("frequency",), S_NAMES),
     "wake": (_wake, ("time", "enable", "idd"), ()),
+    "stability": (_stability, None, None),
 }
 
 
@@ -155,6 +232,7 @@ def _parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
     benches.add_parser("ac")
     benches.add_parser("noise")
+    benches.add_parser("band")
 
     iip3 = benches.add_parser("iip3")
     iip3.add_argument("--f1", type=float, default=1.95e9, help="lower tone in Hz")
@@ -191,6 +269,12 @@ def _parser():
                         help="differential reference at the pins in ohm, the port's through its balun")
     sparam.add_argument("--f-lo", type=float, required=True, help="lowest frequency for mu in Hz")
     sparam.add_argument("--f-hi", type=float, required=True, help="highest frequency for mu in Hz")
+
+    stability = benches.add_parser("stability")
+    stability.add_argument("--f-lo", type=float, required=True, help="lowest frequency for mu in Hz")
+    stability.add_argument("--f-hi", type=float, required=True, help="highest frequency for mu in Hz")
+    stability.add_argument("--runs", type=int, required=True,
+                           help="number of records, one a tune code, Q code and mixer load")
 
     wake_up = benches.add_parser("wake")
     wake_up.add_argument("--min-current", type=float, required=True,

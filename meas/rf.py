@@ -81,8 +81,8 @@ def nf_db(freq, inoise, f0=F0, r_source=50, t0=290):
     return float(10 * np.log10(factor))
 
 
-def peak_frequency(freq, vout, vin):
-    """Frequency of the largest |vout/vin|, or None when it lies at the sweep edge."""
+def peak(freq, vout, vin):
+    """Frequency and level in dB of the largest |vout/vin|, or None when it lies at the sweep edge."""
     freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin}, minimum=3)
     magnitude = np.abs(_ratio(vout, vin))
     if np.any(magnitude == 0):
@@ -95,8 +95,14 @@ def peak_frequency(freq, vout, vin):
     # parabola through the top three points
     unit = freq[index + 1] - freq[index]
     x = (freq[index - 1:index + 2] - freq[index]) / unit
-    a, b, _ = np.polyfit(x, level[index - 1:index + 2], 2)
+    a, b, c = np.polyfit(x, level[index - 1:index + 2], 2)
     if a >= 0:
-        return float(freq[index])
+        return float(freq[index]), float(level[index])
     offset = np.clip(-b / (2 * a), x[0], x[2])
-    return float(freq[index] + offset * unit)
+    return float(freq[index] + offset * unit), float(a * offset**2 + b * offset + c)
+
+
+def peak_frequency(freq, vout, vin):
+    """Frequency of the largest |vout/vin|, or None when it lies at the sweep edge."""
+    found = peak(freq, vout, vin)
+    return None if found is None else found[0]

@@ -31,8 +31,9 @@ def typical_half(**changes):
 
 def loaded_half(**changes):
     """gds Z_L of 0.25 at match: gm 12 mS, gmb and gds 0.5 mS, A = 1, a 500 ohm tank."""
-    return typical_half(coupling=1.0, gm=12e-3, gmb=0.5e-3, gds=0.5e-3, sid=4 * K * T0 * 12e-3,
-                        gp=2.5e-3, gm_x=0.5e-3, gds_x=0, **changes)
+    values = dict(coupling=1.0, gm=12e-3, gmb=0.5e-3, gds=0.5e-3, sid=4 * K * T0 * 12e-3,
+                  gp=2.5e-3, gm_x=0.5e-3, gds_x=0, gps=0)
+    return typical_half(**{**values, **changes})
 
 
 # terms
@@ -127,7 +128,7 @@ def test_without_degeneration_the_q_cell_terms_are_undegenerated():
     assert half.rs == 0
     terms = calc.stage_terms(half, 300)
     g = calc.conductance(half.gm, half.gmb, half.gds, half.coupling)
-    assert terms["f_qcell"] == calc.output_term(half.sid_x, g)
+    assert terms["f_qcell"] == calc.output_term(half.sid_x, g, GS, half.gps)
     assert terms["f_rs"] == 0
     load, _ = calc.loads(half)
     assert load == 1 / (half.gp - half.gm_x + half.gds_x)
@@ -140,9 +141,10 @@ def test_degenerated_q_cell_terms():
     half = typical_half(gm_x=1e-3, gmb_x=0.15e-3, gds_x=0.05e-3, sid_x=4 * K * 300 * 1e-3, rs=1e3)
     terms = calc.stage_terms(half, 300)
     g = calc.conductance(half.gm, half.gmb, half.gds, half.coupling)
-    assert terms["f_qcell"] == pytest.approx(calc.output_term(4 * K * 300 * 1e-3, g) / 4.84, rel=1e-12)
-    assert terms["f_rs"] == pytest.approx(calc.output_term(4 * K * 300 / 1e3, g) * 1.44 / 4.84,
-                                          rel=1e-12)
+    assert terms["f_qcell"] == pytest.approx(
+        calc.output_term(4 * K * 300 * 1e-3, g, GS, half.gps) / 4.84, rel=1e-12)
+    assert terms["f_rs"] == pytest.approx(
+        calc.output_term(4 * K * 300 / 1e3, g, GS, half.gps) * 1.44 / 4.84, rel=1e-12)
     results = calc.figures([half, half], 300, 2.5)
     assert results["qcell_n"] == pytest.approx(2.2, rel=1e-12)
     assert results["rs_kohm"] == pytest.approx(1, rel=1e-12)
@@ -168,7 +170,7 @@ def test_degeneration_divides_the_q_cell_conductance_on_the_tank():
                          ids=["tank", "cascode"])
 def test_share_without_gds_at_match_is_one_plus_chi_over_one_plus_a_plus_chi(cascode):
     # A = 0.85, chi = 0.15 and gm (1 + A + chi) = 20 mS
-    half = typical_half(coupling=0.85, gm=10e-3, gmb=1.5e-3, gds=0, **cascode)
+    half = typical_half(coupling=0.85, gm=10e-3, gmb=1.5e-3, gds=0, gps=0, **cascode)
     results = calc.figures([half, half], 300, 2.5)
     assert results["share_ratio"] == pytest.approx(1.15 / 2.0, rel=1e-12)
     assert results["share_ratio_no_gds"] == pytest.approx(1.15 / 2.0, rel=1e-12)
@@ -207,11 +209,78 @@ def test_plain_stage_leaves_out_the_bias_resistors():
 def test_plain_stage_beyond_its_load_fails():
     with pytest.raises(MeasurementError, match="no plain common-gate stage"):
         calc.plain_scale(10e-3, 1e-3, 2e-3, 1e3)
+    with pytest.raises(MeasurementError, match="no plain common-gate stage"):
+        calc.plain_scale(10e-3, 1e-3, 0.5e-3, 50, GS, gps=GS)
+
+
+# the source coil beside the source
+
+def test_source_coil_takes_its_part_of_the_match_and_of_each_division():
+    # gps = 1 mS beside gs = 20 mS, so a plain stage of 19 mS matches, and its channel noise
+    # divides against 21 mS: the pair term is 1.3 x 21^2 / (20 x 19) = 1.509
+    half = replace(plain_stage(1.3), gm=19e-3, sid=4 * K * T0 * 1.3 * 19e-3, gps=1e-3)
+    assert calc.plain_scale(19e-3, 0, 0, 100.0, GS, 1e-3) == pytest.approx(1, rel=1e-12)
+    terms = calc.stage_terms(half, T0)
+    assert terms["f_pair"] == pytest.approx(1.3 * 21**2 / (20 * 19), rel=1e-12)
+    assert terms["f_coil"] == pytest.approx(0.05, rel=1e-12)
+    assert terms["f_tank"] == pytest.approx(1e-6 * 40e-3**2 / (GS * 19e-3**2), rel=1e-12)
+    results = calc.figures([half, half], T0, 3.0)
+    assert results["plain_scale"] == pytest.approx(1, rel=1e-12)
+    assert results["share_ratio"] == pytest.approx(1, rel=1e-12)
+
+
+def test_share_without_gds_beside_the_source_coil():
+    # built at gm (1 + A + chi) = 19 mS with 1 mS of coil: still (1 + chi) / (1 + A + chi)
+    half = typical_half(coupling=0.85, gm=9.5e-3, gmb=1.425e-3, gds=0, gps=1e-3)
+    results = calc.figures([half, half], 300, 2.5)
+    assert results["share_ratio"] == pytest.approx(1.15 / 2.0, rel=1e-12)
+    assert results["plain_scale"] == pytest.approx(19 / 10.925, rel=1e-12)
+
+
+# the tank off its peak
+
+@pytest.mark.parametrize("load", [70 - 20j, 60 + 25j, 400 - 300j], ids=["above", "below", "far"])
+def test_plain_stage_meets_its_conductance_off_the_tank_peak(load):
+    gm, gmb, gds, gps = 10e-3, 1.2e-3, 0.7e-3, 0.67e-3
+    scale = calc.plain_scale(gm, gmb, gds, load, GS, gps)
+    g = scale * (gm + gmb + gds)
+    assert (g / (1 + scale * gds * load)).real == pytest.approx(GS - gps, rel=1e-12)
+
+    # the width that grows from zero: no narrower stage reaches the conductance
+    narrower = [fraction * scale for fraction in (0.25, 0.5, 0.75, 0.99)]
+    assert all((each * (gm + gmb + gds) / (1 + each * gds * load)).real < GS - gps
+               for each in narrower)
+
+
+def test_plain_width_at_the_tank_peak_is_the_closed_form():
+    gm, gmb, gds, gps, load = 10e-3, 1.2e-3, 0.7e-3, 0.67e-3, 80.0
+    target = GS - gps
+    assert calc.plain_scale(gm, gmb, gds, load, GS, gps) == pytest.approx(
+        target / (gm + gmb + gds - target * gds * load), rel=1e-12)
+    assert calc.plain_scale(gm, gmb, gds, complex(load), GS, gps) == pytest.approx(
+        calc.plain_scale(gm, gmb, gds, load, GS, gps), rel=1e-12)
+
+
+def test_simulated_tank_moves_only_the_plain_width():
+    z_tank = complex(280, -290)
+    half = typical_half(gm_c=17e-3, gmb_c=1.4e-3, gds_c=1.25e-3, z_tank=z_tank)
+    load, _ = calc.loads(half)
+    assert load == calc.drain_load(z_tank, 17e-3, 1.4e-3, 1.25e-3)
+    assert calc.stage_terms(half, 300) == calc.stage_terms(replace(half, z_tank=None), 300)
+
+    results = calc.figures([half, half], 300, 2.5)
+    at_peak = calc.figures([replace(half, z_tank=None)] * 2, 300, 2.5)
+    assert results["tank_real_ohm"] == 280 and results["tank_imag_ohm"] == -290
+    assert results["zl_ohm"] == pytest.approx(load.real, rel=1e-12)
+    g = calc.conductance(half.gm, half.gmb, half.gds, half.coupling)
+    assert results["gin_ms"] == pytest.approx(1e3 * (g / (1 + half.gds * load)).real, rel=1e-12)
+    assert results["plain_scale"] != pytest.approx(at_peak["plain_scale"], rel=1e-3)
+    assert results["f_pair"] == at_peak["f_pair"]
 
 
 @pytest.mark.parametrize("worse_first", [True, False], ids=["p_worse", "n_worse"])
 def test_worst_half_is_printed(worse_first):
-    worse, better = typical_half(coupling=0.7, gds=0), typical_half(coupling=0.9, gds=0)
+    worse, better = typical_half(coupling=0.7, gds=0, gps=0), typical_half(coupling=0.9, gds=0, gps=0)
     halves = [worse, better] if worse_first else [better, worse]
     results = calc.figures(halves, 300, 2.5)
     # without gds the ratio is gs (gm + gmb) / G'^2
@@ -234,8 +303,9 @@ def test_q_cell_cancelling_the_tank_fails():
         calc.figures([half, half], 300, 2.5)
 
 
-@pytest.mark.parametrize("changes", [{"gm": math.nan}, {"gds": -1e-3}, {"sid": 0.0}, {"rb": "7k"}],
-                         ids=["nan", "negative", "silent", "text"])
+@pytest.mark.parametrize("changes", [{"gm": math.nan}, {"gds": -1e-3}, {"sid": 0.0}, {"rb": "7k"},
+                                     {"z_tank": complex(-5, 300)}, {"z_tank": "600"}],
+                         ids=["nan", "negative", "silent", "text", "tank_without_loss", "tank_text"])
 def test_garbled_device_values_fail(changes):
     half = typical_half(**changes)
     with pytest.raises(MeasurementError):

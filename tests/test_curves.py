@@ -14,7 +14,7 @@ from test_meas_post import write_wrdata  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "meas"
 BOLTZMANN = 1.380649e-23
-PICTURES = ("gain_s11.png", "nf.png", "gain_code.png", "im3.png")
+PICTURES = ("gain_s11.png", "nf.png", "gain_code.png", "im3.png", "tune.png")
 EXTRACTED = "* The cells of bench {bench}\n* pirqtank_core, extracted by Magic\n"
 
 # two tones through a1 x + a3 x^3, 10 mV a tone at -40 dBm
@@ -78,6 +78,15 @@ def write_run(run, tones, layout="run", iip3_in_table=None):
         folder = corner_folder(run, "noise", corner, layout)
         write_wrdata(folder / "noise.txt", {"frequency": noise_freq, "inoise": inoise})
 
+    folder = corner_folder(run, "band", "tt", layout)
+    band_freq = np.arange(1.6e9, 2.5e9 + 1, 10e6)
+    band_vin = np.full(band_freq.size, 0.1 + 0j)
+    for code in curves.TUNE_CODES:
+        centre = 2.3e9 - code * 38e6
+        vout = 10 * band_vin / (1 + 3j * (band_freq / centre - centre / band_freq))
+        write_wrdata(folder / f"band_ac{code}.txt",
+                     {"frequency": band_freq, "vin": band_vin, "vout": vout, "zin": np.full(band_freq.size, 50 + 0j)})
+
     folder = corner_folder(run, "iip3", "tt", layout)
     time = adaptive_grid(tones.t_stop, 10e-12, seed=3)
     for pin, name in ((tones.pin_dbm, "iip3.txt"), (tones.pin_low_dbm, "iip3_low.txt")):
@@ -137,7 +146,7 @@ def test_two_tone_intercept(run, tones):
 # the whole script
 
 @pytest.mark.parametrize("layout", ["run", "sim"])
-def test_draws_four_small_pictures(tmp_path, tones, capsys, layout):
+def test_draws_five_small_pictures(tmp_path, tones, capsys, layout):
     run = write_run(tmp_path / "signoff" / "pirqtank", tones, layout)
 
     # A mismatch sample beside a corner is never read.

@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import shutil
 import subprocess
@@ -233,3 +234,35 @@ def test_model_pair_intercept(compiled, tmp_path):
     im3 = abs(spectrum.tone(data["time"], data["vout"], 1.93e9, 30e-9, 130e-9))
     assert 20 * math.log10(im3 / fundamental) == pytest.approx(20 * math.log10((0.01 / 0.5) ** 2),
                                                                abs=0.1)
+
+
+# tune bank
+
+def test_tune_default_is_the_fixture_default():
+    text = (ROOT / "bench/fixture.spice").read_text()
+    assert re.search(r"^\.param tune_code=(\d+)$", text, re.M).group(1) == str(model.TUNE_DEFAULT)
+
+
+def test_tune_capacitances_from_peaks():
+    inductance = 4e-9
+    steps = [20e-15, 40e-15, 80e-15, 160e-15]
+    base = 1.2e-12
+
+    def peak(code):
+        extra = sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+        return 1 / (2 * math.pi * math.sqrt(inductance * (base + extra)))
+
+    found = model.tune_capacitances({code: peak(code) for code in range(16)}, inductance)
+    assert found == pytest.approx(steps, rel=1e-9)
+
+
+def test_tune_capacitances_refuse_a_dead_bit():
+    peaks = {0: 2.3e9, 1: 2.25e9, 2: 2.3e9, 4: 2.1e9, 8: 1.9e9}
+    with pytest.raises(MeasurementError, match="adds no capacitance"):
+        model.tune_capacitances(peaks, 4e-9)
+
+
+def test_best_gains_take_the_largest_code():
+    freq = np.array([1.8e9, 2.0e9, 2.2e9])
+    curves = {0: (freq, np.array([10.0, 15.0, 20.0])), 1: (freq, np.array([20.0, 15.0, 10.0]))}
+    assert model.best_gains(curves, [1.8e9, 1.9e9, 2.2e9]) == pytest.approx([20.0, 17.5, 20.0])

@@ -123,6 +123,21 @@ def test_broken_q_cell_fails(changes, reason):
         netlist.find_devices(text, "degenerated.spice")
 
 
+def test_tune_bank_on_the_outputs_is_no_part_of_the_amplifier():
+    without = netlist.find_devices(read("degenerated.spice"))
+    devices = netlist.find_devices(read("tune_bank.spice"))
+    assert devices.keys() == without.keys()
+    for role, device in without.items():
+        names = [instance.name for instance in device.instances]
+        assert [instance.name for instance in devices[role].instances] == names
+
+    # the bank is carried into the plain stage untouched
+    _, leaves = netlist.core(netlist.plain_core(read("tune_bank.spice"), 2, 1.5))
+    by_name = {leaf.name: leaf for leaf in leaves}
+    assert by_name["x24"].nets == ("xtune_a0", "xtune_on0", "xtune_b0", "vss")
+    assert by_name["x34"].params == {"l": "14.2u", "w": "14.2u"}
+
+
 @pytest.mark.parametrize("case, reason", [
     ("no_m1.spice", "no M1"),
     ("mixed_l.spice", "fingers of M1 differ in l"),
@@ -213,6 +228,43 @@ def test_plain_core_without_shunt_caps_fails():
 def test_plain_core_without_a_coupling_cap_fails():
     with pytest.raises(MeasurementError, match="no CC1"):
         netlist.plain_core(read("cascode.spice").replace("X0 gate_p in_n", "X0 gate_p in_p"), 2, 1.0)
+
+
+# operating point and tank
+
+def fake_ac(decks, tank_re):
+    def simulate(deck, folder, name):
+        decks.append(deck)
+        (folder / "ac.txt").write_text("frequency coupling coupling coupling_n coupling_n\n"
+                                       "1.9e9 0.88 0.01 0.87 0.01\n2.0e9 0.88 0.01 0.87 0.01\n")
+        return f"op_0 = 0.69\nop_1 = 1.07\ntank_re = {tank_re}\ntank_im = -291.0\n"
+    return simulate
+
+
+def test_tank_is_read_from_the_outputs_after_the_coupling(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(netlist.run, "simulate", fake_ac(decks, 280.5))
+    corner = netlist.run.Corner("ss_hot", tmp_path, tmp_path / "ss_hot.spice", tmp_path / "core.spice",
+                                105, 1.08)
+    voltages, coupling, tank = netlist.operating_point(corner, {"out_p", "gate_p", "vss"})
+    assert voltages == {"gate_p": 0.69, "out_p": 1.07, "vss": 0.0}
+    assert coupling["coupling_n"] == pytest.approx(abs(complex(0.87, 0.01)), rel=1e-9)
+    assert tank == complex(280.5, -291.0)
+
+    # the coupling is written before the port's drive gives way to the source on the outputs
+    lines = decks[0].splitlines()
+    assert "itank out_n out_p dc 0 ac 0" in lines[:lines.index(".control")]
+    order = ["wrdata ac.txt coupling coupling_n", "alter vport ac = 0", "alter itank ac = 1",
+             "print tank_re tank_im"]
+    assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
+
+
+def test_tank_without_loss_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist.run, "simulate", fake_ac([], -12.0))
+    corner = netlist.run.Corner("ff_cold", tmp_path, tmp_path / "ff_cold.spice", tmp_path / "core.spice",
+                                -40, 1.32)
+    with pytest.raises(MeasurementError, match="no loss left in the tank"):
+        netlist.operating_point(corner, {"out_p", "gate_p"})
 
 
 # the pair's part from the noise analysis

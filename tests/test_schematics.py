@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["cg_pair", "qcell", "dac", "bias"]
+LEAVES = ["cg_pair", "qcell", "dac", "bias", "tune"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rsil", "cap_cmim"}
 
 # a size note counts as beside its device within this many xschem units, about three symbol heights

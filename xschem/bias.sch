@@ -23,11 +23,12 @@ T {copy of MBN, feeds
 the PMOS mirror} 410 40 0 0 0.2 0.2 {}
 T {L of 2 um holds the ratio against vdd,
 0.2 V saturation voltage at 1.08 V} 340 -270 0 1 0.2 0.2 {}
-T {31 fingers, 3.9 times MPD, about 83 uA,
-which sets 10.7 mS in the pair} 690 -250 0 0 0.2 0.2 {}
+T {36 fingers, 4.5 times MPD, about 97 uA,
+which sets 11.8 mS in the pair, past
+the match for a lower noise figure} 690 -250 0 0 0.2 0.2 {}
 T {one finger of M1, so the pair
 carries 16 times its current} 690 40 0 0 0.2 0.2 {}
-T {236 ohm, 16 times the
+T {472 ohm, 16 times the
 source coil resistance} 585 115 0 1 0.2 0.2 {}
 T {two fingers of MC1, so the replica's drain follows the
 pair's. Only 0.12 V across it, still within 2% in current} 700 -195 0 0 0.2 0.2 {}
@@ -120,12 +121,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 460 -80 0 0 {name=MSU l=4u w=1u ng=1 m=1 model=sg
 C {lab_pin.sym} 500 -80 0 1 {name=l8 lab=vss}
 C {lab_wire.sym} 380 -40 0 0 {name=l7 lab=mirror_drain}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 1 {name=MPD l=2u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=2u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 580 -200 0 0 {name=MPR l=2u w=180u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 1 {name=MCR l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 -100 0 0 {name=l4 lab=vss}
 C {lab_wire.sym} 600 -50 0 0 {name=l5 lab=rep_drain}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 0 0 0 {name=MR l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=33.4u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 600 100 0 0 {name=RR w=1u l=66.8u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 880 -60 0 0 {name=CB model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
 C {lab_wire.sym} 600 50 0 0 {name=l1 lab=rep_source}
 C {lab_pin.sym} 660 0 0 1 {name=l2 lab=vss}

@@ -21,8 +21,8 @@ T {as CC1} 300 120 0 0 0.22 0.22 {}
 T {7.5 kohm, over 50 times
 the gate node reactance} -250 -50 0 0 0.22 0.22 {}
 T {as RB1} 110 -50 0 0 0.22 0.22 {}
-T {330 fF input shunt, so the
-12 nH source coil resonates
+T {56 fF input shunt, so the
+24 nH source coil resonates
 the input} -330 345 0 0 0.22 0.22 {}
 T {as CS1} 330 345 0 1 0.22 0.22 {}
 T {200 ohm, no DC current} 20 -240 0 0 0.22 0.22 {}
@@ -103,8 +103,8 @@ C {sg13g2_pr/cap_cmim.sym} -280 90 0 0 {name=CC1 model=cap_cmim w=28.6u l=28.6u 
 C {sg13g2_pr/cap_cmim.sym} 280 90 0 1 {name=CC2 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} -180 0 3 1 {name=RB1 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
 C {sg13g2_pr/rsil.sym} 180 0 1 0 {name=RB2 w=0.5u l=27.1u model=rsil body=vss spiceprefix=X b=19 m=1}
-C {sg13g2_pr/cap_cmim.sym} -440 370 0 0 {name=CS1 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 440 370 0 1 {name=CS2 model=cap_cmim w=14.8u l=14.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -440 370 0 0 {name=CS1 model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 440 370 0 1 {name=CS2 model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 0 -200 0 0 {name=RCAS w=1u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -150 -120 0 0 {name=CCAS1 model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 150 -120 0 1 {name=CCAS2 model=cap_cmim w=27u l=27u m=1 spiceprefix=X}

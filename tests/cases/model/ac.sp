@@ -1,12 +1,17 @@
 model alone: differential gain and input-referred noise from an ideal source
 .model pirqtank_fit pirqtank gin=20m cin=0.5p lin=13.2n gm=20m vp=0.25 rp=500 cp=1.6p lp=4.12n gx4=0.8m nx=0.5 vx4=0.2 sv=4e-18 si=0
 vdd vdd 0 1.2
+* tune pins at the default code, 7
+rt3 t3 0 1k
+vtune t2 0 1.2
+rt1 t1 t2 1k
+rt0 t0 t2 1k
 vcode d2 0 1.2
 rd1 d1 0 1k
 rd0 d0 0 1k
 vinp in_p 0 dc 0 ac 0.5
 vinn in_n 0 dc 0 ac -0.5
-nmodel in_p in_n out_p out_n d2 d1 d0 vdd 0 pirqtank_fit
+nmodel in_p in_n out_p out_n d2 d1 d0 t3 t2 t1 t0 vdd 0 pirqtank_fit
 
 .control
 set wr_singlescale

@@ -235,3 +235,40 @@ growing with the square root of its current. With the degenerated cell the trans
 rises from -7.32 dBm at code 4 to -6.20 dBm at code 7 at tt, and the model reads -7.33 dBm at
 code 7. The code-7 IIP3 is a comparison, not a row, so the law was kept and the model's notes
 say where it falls short.
+
+## The bank's range shrank on extraction
+The first bank was sized on the schematic (4 nH, 4 um fingers, about 274 um of switch per pF of
+MIM) and spanned 2.34 to 1.75 GHz at tt with the fixed MIM at 9 um. Extracted, it spanned only
+2.10 to 1.74 GHz. The extraction puts the interleaved drain and source metal of each switch
+between its two nodes, 143 fF on bit 3's 364 um switch, about 0.39 fF per um of width. With the
+outputs swinging in opposition that coupling counts twice into the node's capacitance to the
+virtual ground, so an off branch kept about as much capacitance as it switches. The branches were
+scaled up by 1.35 with the switches, the fixed MIM went down to almost nothing, and a copy of the
+schematic bank with 0.39 fF per um between the switch nodes was used to size it. The extracted
+bank spans 2.298 to 1.727 GHz at tt.
+
+## A leaf device took another's layout
+The layout script names each drawn device after the leaf netlist's instance, and keeps sizes and
+boxes by that name. The bank's first bias resistors RB0 to RB3 overwrote the pair's RB1 (the pair
+was drawn with the bank's 60 um meander and the core grew 30 um), and the damping caps CD1 and
+CD2 took the places of the cascode dummies CD1 and CD2, which shorted vcas to vss in LVS. The
+bank's devices are now RTA, RTB, CTA, CTB and MW, the damping parts RDP, RDN, CDP and CDN.
+
+## A deck parameter named after the leaf
+The benches' tune code was first a parameter `tune`, and ngspice then read `tune` inside the
+fixture's subcircuit as undefined (the leaf's subcircuit has that name). It is `tune_code`.
+
+## Negative output resistance above the band
+An S-parameter run with 50 ohm ports through ideal baluns found mu of 0.989 at 4.6 GHz at
+ff_cold and Q code 7, and a negative output resistance above 6 GHz even at code 0. Two
+conductances do not fall with frequency while the coil model's loss does: the Q-cell's (-0.33 mS
+at ff_cold, code 7) and, at code 0, the cascodes'. The extraction puts 44 fF across each cascode
+from its drain to the pair's drain node, and with that node capacitive the coupling and the
+cascode's gm give a conductance of w^2 Cs (gds Ct - Cds gm) / (gm^2 + w^2 Ct^2), negative once
+Cds/Ct exceeds gds/gm. Removing those two capacitors from the extracted netlist made the output
+resistance positive everywhere, and 44 fF added to the schematic reproduced it. The same
+coupling left the outputs' common mode near 6.9 GHz with a negative resistance at code 0: a
+common-mode kick grew from 38 to 300 mV in 36 ns at ss_cold. A series RC of 300 ohm and 64 fF
+from each output to vss, whose loss grows as f^2 up to 8.3 GHz, holds mu above 1 at every corner,
+Q code and tune code, and damps the common mode. It costs about 0.9 dB at 1.96 GHz, won back
+with MX of 8 um and the pair's larger current (Attempts, Noise figure with the tune bank).

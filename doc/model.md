@@ -2,7 +2,7 @@
 
 `model/pirqtank.va` stands in for the amplifier with its four coils, between the bench's
 balun and the mixer load. It is continuous-time Verilog-A for OpenVAF, and `make model`
-compiles it to `build/pirqtank.osdi`. Its pins are the RF pins, the code pins, vdd and vss.
+compiles it to `build/pirqtank.osdi`. Its pins are the RF pins, the code pins, the tune pins, vdd and vss.
 
 ## Equations
 
@@ -13,7 +13,9 @@ voltages.
 |---|---|---|
 | input, each side to vss | i = gin v + cin dv/dt + (coil of lin) | gin, cin, lin |
 | pair | i(out_n to out_p) = gm vp tanh((v(in_p, in_n) + vn) / vp) / 2 | gm, vp |
-| tank, each side to vdd | i = v / rp + cp dv/dt + (coil of lp) | rp, cp, lp |
+| tank, each side to vdd | i = ct dv/dt + (coil of lp in series with rs) | rp, cp, lp, fref |
+| tank loss | rs = (2 pi fref lp)^2 / rp, the series form of rp at fref | |
+| tune bank | ct = cp + sum over bits k of ctk (tk - dk), with dk the bits of tdefault | ct0 to ct3, tdefault |
 | Q-cell | i(out_p to out_n) = -gx vx tanh(v(out_p, out_n) / vx) / 2 | gx4, nx, vx4 |
 | code | gx = gx4 (code/4)^nx, vx = vx4 (code/4)^(1-nx) | |
 | noise | vn, a series voltage of density sv; a shunt current of density si between the inputs | sv, si |
@@ -23,6 +25,12 @@ The Q-cell's conductance grows as code^nx, and its limit voltage as code^(1-nx).
 strong inversion has nx near 0.5 and a limit that grows as the square root of its current; one
 in weak inversion has nx near 1 and a fixed limit. Each tanh has a cubic term of 1/3 v^3/limit^2,
 so the IIP3 of either part alone sits at an input swing of twice its limit.
+
+The tank's loss is held in series with its coil, as the bench's coil holds its own, so the
+tank's parallel loss falls as the frequency squared and the gain at the ends of the tune range
+follows the transistors'. The tune code is read from the t3 to t0 pins against half the supply,
+and each bit adds or takes away its own capacitance against the default code 7, at which cp is
+fitted.
 
 Each coil is written with its current on an internal node, and carries a DC resistance of
 1 milliohm so that a loop through the balun's secondary stays solvable.
@@ -39,6 +47,14 @@ by none of them:
 | 4 | the input gin, cin and lin, the tank's cp and lp, gm, the Q-cell's conductance gx4 and limit vx4, and both noise sources |
 | 7 | the Q-cell's growth nx against code, from the conductance it takes away |
 | 1 | nothing; the model's gain is compared with the transistors' there |
+
+Every part of the fit runs at the default tune code 7. `bench/model/tune.sp` then runs the
+transistors at Q code 4 and every tune code, and each bit's capacitance ct0 to ct3 is the
+difference between the capacitance a side, 1/((2 pi f)^2 lp), at the peak of the code with that
+bit alone and at the peak of code 0. The same deck on the model gives the best code's gain at
+the six band points (1.805, 1.88, 1.96, 2.11, 2.17 and 2.2 GHz), and `band_error_db` is the
+largest difference from the transistors' there. It is recorded, not judged, since the model keeps
+one loss for every code while the bank's switches add their own.
 
 The steps are:
 
