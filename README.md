@@ -9,17 +9,21 @@ about the same factor. A cascode keeps the pair's drain off the tank. An LC tank
 cascodes, and a cross-coupled NMOS cell whose tail is a 3-bit current DAC trims its Q. Each of
 that cell's sources reaches the tail through its own resistor, which degenerates the cell by
 about 1.5 and raises its intercept. A bias generator with a cascoded replica of the input device
-holds the pair's gm, and with it the match.
+holds the pair's gm, and with it the match. A 4-bit bank of switched MIM capacitors across the
+outputs tunes the tank over the receive band from static pins, and a small RC on each output
+keeps the amplifier stable above the band.
 
 ```
           vdd                                   vdd
            |                                     |
          [Ld] 4 nH, off-core                   [Ld]
            |                                     |
- out_p <---+------ MX1 drain     MX2 drain ------+---> out_n     (mixer-quad gates)
+ out_p <---+------ tune bank (t3 t2 t1 t0) ------+---> out_n     (mixer-quad gates)
+           |--[RDP]--[CDP]--vss   vss--[CDN]--[RDN]--|   damping RC, 300 ohm and 58 fF
+           +------ MX1 drain     MX2 drain ------+
            |        gate = out_n  gate = out_p   |
            |        source_p      source_n       |
-           |         [RS1]          [RS2]        |   0.85 kohm rsil each
+           |         [RS1]          [RS2]        |   0.79 kohm rsil each
            |              tail <---------------- dac (d2 d1 d0, vbn)
            |                                     |
           MC1 drain                           MC2 drain         cascodes, gates on vcas
@@ -31,7 +35,7 @@ holds the pair's gm, and with it the match.
            |                                     |
  in_p >----+                                     +----< in_n
            |                                     |
-         [Ls] 12 nH, off-core                  [Ls]
+         [Ls] 24 nH, off-core                  [Ls]
            |                                     |
           vss                                   vss
 ```
