@@ -168,7 +168,7 @@ def test_coils_of_the_top_level():
     root = Path(__file__).resolve().parents[1] / "netlist"
     found = netlist.coils((root / "pirqtank.spice").read_text(), (root / "coil.spice").read_text())
     assert found["out_p"] == pytest.approx((4e-9, 10))
-    assert found["in_n"] == pytest.approx((12e-9, 10))
+    assert found["in_n"] == pytest.approx((24e-9, 10))
 
 
 # the core rewritten

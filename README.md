@@ -46,70 +46,124 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-commit ec0af46. The runs on commits 59e8ce6 and 2866048, which add documents, the pending list,
-two refactors of the measurement code and the integration target, printed the same figures. Every locked
-row is simulated on the core extracted from its layout by Magic (capacitance only, the coils and
-the bench fixture around it). Code 4 unless stated. The model's rows compare the Verilog-A model,
-fitted at each corner, with the same extracted core.
+commit CI_COMMIT. Every locked row is simulated on the core extracted from its layout by Magic
+(capacitance only, the coils and the bench fixture around it). Q code 4 and tune code 7 unless
+stated. The model's rows compare the Verilog-A model, fitted at each corner, with the same
+extracted core.
 
 | row | limit | worst | where | least to greatest |
 |---|---|---|---|---|
-| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 22.30 dB | tt | |
-| gain | at least 10 dB | 17.87 dB | ss_hot | 17.87 to 22.30 dB |
-| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.73 dB | ss_hot | 2.42 to 3.73 dB |
-| nf_typ_stretch (stretch) | at most 3.5 dB | 3.00 dB | tt | |
-| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -19.8 dB | ff_cold | -27.3 to -19.8 dB |
-| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -7.47 dBm | tt | |
-| iip3_stretch (stretch) | at least -8 dBm | -7.47 dBm | tt | |
-| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.76 ns | ff_cold, code 7 | 1.14 to 1.76 ns |
-| power at 1.2 V and 27 C | at most 10 mW | 3.51 mW | tt | |
-| function_typ, transient gain | at least 14 dB | 22.16 dB | tt | |
-| function, transient gain | at least 10 dB | 17.35 dB | ss_hot | 17.35 to 22.16 dB |
-| startup, settling after a 100 ns supply ramp | at most 2 us | 0.254 us | ss_cold | 0.087 to 0.254 us |
-| gain_mismatch, 20 samples | at least 14 dB | 21.79 dB | tt | 21.79 to 22.79 dB |
-| s11_mismatch, 20 samples | at most -8 dB | -20.3 dB | tt | -25.0 to -20.3 dB |
-| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.49 ns | tt | 1.49 to 1.49 ns |
-| model_gain, model against transistors | at most 1 dB | 0.32 dB | ss_cold | 0.006 to 0.32 dB |
-| noise_share, pair's share over a plain common-gate stage, calculated | 0.45 to 0.65 | 0.632 | ss_hot | 0.522 to 0.632 |
-| noise_calc, calculated noise factor against .noise | at most 10% | 7.0% | ss_hot | 4.8 to 7.0% |
+| gain_typ, voltage gain at 1.96 GHz | at least 14 dB | 21.94 dB | tt | |
+| gain | at least 10 dB | 18.67 dB | ss_hot | 18.67 to 21.94 dB |
+| nf, noise figure at 1.96 GHz | at most 5.0 dB | 3.62 dB | ss_hot | 2.32 to 3.62 dB |
+| nf_typ_stretch (stretch) | at most 3.5 dB | 2.85 dB | tt | |
+| s11, worst from 1.8 to 2.1 GHz | at most -8 dB | -18.9 dB | ff_cold | -24.4 to -18.9 dB |
+| iip3, two tones of -40 dBm 20 MHz apart | at least -12 dBm | -7.33 dBm | tt | |
+| iip3_stretch (stretch) | at least -8 dBm | -7.33 dBm | tt | |
+| stability, envelope halving after a kick, codes 0 to 7 | at most 5 ns | 1.57 ns | ff_cold, code 7 | 0.96 to 1.57 ns |
+| power at 1.2 V and 27 C | at most 10 mW | 4.06 mW | tt | |
+| function_typ, transient gain | at least 14 dB | 21.88 dB | tt | |
+| function, transient gain | at least 10 dB | 18.28 dB | ss_hot | 18.28 to 21.88 dB |
+| startup, settling after a 100 ns supply ramp | at most 2 us | 0.243 us | ss_cold | 0.087 to 0.243 us |
+| gain_mismatch, 20 samples | at least 14 dB | 21.50 dB | tt | 21.50 to 22.26 dB |
+| s11_mismatch, 20 samples | at most -8 dB | -18.8 dB | tt | -22.5 to -18.8 dB |
+| stability_mismatch, code 7, 20 samples | at most 5 ns | 1.30 ns | tt | 1.29 to 1.30 ns |
+| model_gain, model against transistors | at most 1 dB | 0.88 dB | ff_cold | 0.04 to 0.88 dB |
+| noise_share, pair's share over a plain common-gate stage, calculated | 0.45 to 0.65 | 0.476 | ff_cold | 0.476 to 0.549 |
+| noise_calc, calculated noise factor against .noise | at most 10% | 8.4% | ss_hot | 4.2 to 8.4% |
 
 Our own rows, from the same runs. The bias and DAC rows come from the benches of those two leaves,
-which simulate their schematics (extraction adds only capacitance, which these DC and start-up
-figures barely see, and it draws RS 5% shorter, so the DAC's tail sits a little higher on the core
-than in its bench). The model rows are the fitted model's own figures at each corner. The others
-come from the extracted core.
+which simulate their schematics.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| share_simulated, pair's part from .noise over the plain stage re-matched | 0.45 to 0.65 | 0.492 | ff_cold | extracted, 0.492 to 0.582 |
-| share_agreement, calculated share against simulated | at most 10% | 8.6% | ss_hot | extracted |
-| cascode_pole, the pair's drain node | at least 12 GHz | 13.8 GHz | ss_hot | extracted |
-| gain_span, gain at code 7 less code 0 | at least 2 dB | 2.30 dB | tt | extracted |
-| qcell_degeneration, the Q-cell's N at 1.96 GHz | 1.4 to 1.6 | 1.481 | tt | extracted |
-| kick_amplitude | at most 20 mV | 8.3 mV | ff_cold | extracted |
-| bias_gm_temp, pair gm against its own 27 C run, -40 to 105 C at tt | at most 10% | 5.8% | tt, 105 C | schematic |
-| bias_gm, pair gm against typical | at most 20% | 9.3% | ss_hot | schematic |
-| bias_current | at most 0.4 mA | 0.105 mA | ff_cold | schematic |
-| bias_start_forced, from forced-off gates | at most 2 us | 0.236 us | ss_cold | schematic |
+| band_gain_typ, least gain at 1.805, 1.88, 1.96, 2.11, 2.17 and 2.2 GHz, best tune code each | at least 20 dB | 20.41 dB | tt | extracted |
+| band_gain, the same | at least 16 dB | 18.78 dB | ss_hot | extracted, 18.78 to 21.63 dB |
+| band_gain_centre, gain at 1.96 GHz with the best tune code | at least 20 dB | 20.02 dB | ss_hot | extracted, 20.02 to 23.31 dB |
+| band_nf_typ, largest noise figure at the band points | at most 3.5 dB | 2.99 dB | tt | extracted |
+| band_nf, the same | at most 5 dB | 3.77 dB | ss_hot | extracted, 2.44 to 3.77 dB |
+| band_s11, worst S11 at the band points | at most -10 dB | -19.7 dB | ff_cold | extracted |
+| tune_falls, the peak falls at every step of the tune code | 1 | 1 | every corner | extracted |
+| tune_step, best code's gain below its own peak over the band | at most 1 dB | 0.59 dB | ff_cold | extracted |
+| qcell_cancellation, x at Q code 7, largest over the tune codes | at most 0.55 | 0.416 | ff_cold | extracted |
+| kick_tuned, halving at tune codes 0, 7 and 15, Q codes 0 and 7 | at most 3 ns | 1.76 ns | ff_cold, Q 7, tune 0 | extracted |
+| mu_unconditional, least mu from 0.1 to 10 GHz, every tune and Q code | at least 1 | 1.0036 | ff_cold | extracted |
+| nf_tuned_typ, noise figure at the default codes | at most 2.96 dB | 2.85 dB | tt | extracted |
+| share_simulated, pair's part from .noise over the plain stage re-matched | 0.45 to 0.65 | 0.472 | ff_cold | extracted, 0.472 to 0.549 |
+| share_agreement, calculated share against simulated | at most 10% | 2.6% | tt | extracted |
+| cascode_pole, the pair's drain node | at least 12 GHz | 15.7 GHz | ss_hot | extracted |
+| gain_span, gain at Q code 7 less code 0 | at least 2 dB | 2.20 dB | tt | extracted |
+| qcell_degeneration, the Q-cell's N at 1.96 GHz | 1.4 to 1.6 | 1.475 | tt | extracted |
+| kick_amplitude | at most 20 mV | 7.9 mV | ff_cold | extracted |
+| bias_gm_temp, pair gm against its own 27 C run, -40 to 105 C at tt | at most 10% | 4.8% | tt, 105 C | schematic |
+| bias_gm, pair gm against typical | at most 20% | 8.5% | ss_hot | schematic |
+| bias_current | at most 0.4 mA | 0.120 mA | ff_cold | schematic |
+| bias_start_forced, from forced-off gates | at most 2 us | 0.229 us | ss_cold | schematic |
 | bias_start_slow, after a 1 ms ramp | at most 2 us | 0 us | every corner | schematic |
-| dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 159 mV | ss_hot | schematic |
+| dac_headroom, sink drain above saturation at code 7 | at least 50 mV | 183 mV | ss_hot | schematic |
 | dac_monotonic | 1 | 1 | every corner | schematic |
-| dac_step, worst deviation from the best-fit line | at most 10% of a step | 8.9% | ss_hot | schematic |
-| model_gain_level, the model's own gain | at least 10 dB | 17.57 dB | ss_hot | model |
-| model_nf_level, the model's own noise figure | at most 5 dB | 3.73 dB | ss_hot | model |
+| dac_step, worst deviation from the best-fit line | at most 10% of a step | 7.9% | ss_hot | schematic |
+| model_gain_level, the model's own gain | at least 10 dB | 18.04 dB | ss_hot | model |
+| model_nf_level, the model's own noise figure | at most 5 dB | 3.62 dB | ss_hot | model |
 | model_limits_fitted, limits fitted from readable two-tone runs | 1 | 1 | every corner | model |
-| core_area, drawn core without coils | at most 60000 um2 | 35997 um2 | | layout |
-| core_balance, common mode over differential output | at most -40 dB | -77.9 dB | ff_cold | extracted |
+| core_area, drawn core without coils | at most 60000 um2 | 55126 um2 | | layout |
+| core_balance, common mode over differential output | at most -40 dB | -62.4 dB | ss_hot | extracted |
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -40 C) and ss_cold
 (1.08 V, -40 C), with the rsil and MIM corners that go with them. At tt the extracted gain peaks
-at 1.961 GHz, the coupling gain A is 0.88 (0.87 to 0.90 over the corners), and the input
-conductance is 21.0 mS (19.2 to 22.5 mS). The pair carries 1.33 mA a side. The Q-cell's N is
-1.42 to 1.52 over the corners, and its trim span, 2.30 dB at tt, falls to 0.49 dB at ss_hot,
-where the tank peaks at 1.887 GHz and a higher Q only narrows a peak that is already off 1.96
-GHz. The crossings of the ranges (fast and hot at low supply, passives against transistors) are
-recorded in `doc/crossings.md`, run on this core with no binding row missed. What is still open
-is listed in `signoff/pending`.
+at 1.966 GHz at the default tune code. The tightest margins are the gain at 1.96 GHz at ss_hot
+(0.02 dB over 20 dB), the least mu at ff_cold (0.0036 over 1), and the pair's noise share at
+ff_cold (0.022 over 0.45), where the pair's current, raised for the noise figure, is furthest past
+the match. The crossings of the ranges were recorded on the core before the tune bank
+(`doc/crossings.md`) and have not been run again. What is still open is listed in
+`signoff/pending`.
+
+## The tuned tank
+
+A 4-bit bank (leaf `tune`, pins t3 to t0, static like the Q code) switches binary-weighted pairs
+of MIM capacitors across the outputs. Each branch is a MIM, an sg13_lv switch and a MIM in series
+from out_p to out_n, so the switch sits at the virtual ground. Both switch nodes reach the
+complement of the switch's gate through 20 kohm of rsil, so an off branch sits at vdd and its
+switch stays off on large swings. A local inverter pair drives each gate. The branches were sized
+from extracted ac runs: the interleaved drain and source metal of each switch adds about 0.39 fF
+per um of width between its nodes, so an off branch keeps almost as much capacitance as it
+switches, and the bank was made 1.35 times larger than the schematic suggested (design notes).
+The extracted tank peaks from 2.297 GHz (code 0) to 1.726 GHz (code 15) at tt, and the default
+code 7 puts it at 1.966 GHz. `bench/band.sp` runs every tune code and every corner, and
+`signoff/pirqtank.toml` holds the band rows above.
+
+| code | peak, tt (GHz) | gain at the peak, tt (dB) | NF at the peak, tt (dB) | peak, ss_hot (GHz) | gain at the peak, ss_hot (dB) | NF at the peak, ss_hot (dB) |
+|---|---|---|---|---|---|---|
+| 0 | 2.297 | 24.82 | 2.65 | 2.261 | 22.51 | 3.39 |
+| 1 | 2.239 | 24.35 | 2.68 | 2.197 | 22.01 | 3.43 |
+| 2 | 2.186 | 23.91 | 2.70 | 2.140 | 21.58 | 3.47 |
+| 3 | 2.136 | 23.49 | 2.73 | 2.085 | 21.15 | 3.51 |
+| 4 | 2.090 | 23.06 | 2.76 | 2.038 | 20.77 | 3.54 |
+| 5 | 2.046 | 22.68 | 2.79 | 1.990 | 20.38 | 3.58 |
+| 6 | 2.005 | 22.32 | 2.82 | 1.948 | 20.03 | 3.62 |
+| 7 | 1.966 | 21.98 | 2.84 | 1.906 | 19.68 | 3.66 |
+| 8 | 1.937 | 21.64 | 2.87 | 1.878 | 19.40 | 3.69 |
+| 9 | 1.902 | 21.32 | 2.90 | 1.841 | 19.08 | 3.73 |
+| 10 | 1.869 | 21.02 | 2.93 | 1.807 | 18.78 | 3.77 |
+| 11 | 1.838 | 20.72 | 2.96 | 1.774 | 18.48 | 3.81 |
+| 12 | 1.808 | 20.41 | 2.99 | 1.744 | 18.20 | 3.85 |
+| 13 | 1.779 | 20.14 | 3.02 | 1.714 | 17.92 | 3.89 |
+| 14 | 1.752 | 19.87 | 3.05 | 1.687 | 17.66 | 3.93 |
+| 15 | 1.726 | 19.62 | 3.08 | 1.660 | 17.40 | 3.96 |
+
+The load coil stays at 4 nH: a sweep of 4, 5, 6 and 8 nH at the shipped cancellation found that
+only 4 nH keeps the IIP3 at -7.5 dBm (Attempts, Load coil sweep). The noise figure at tt (2.85 dB
+with the 4 nH coil) was brought below the cascoded core's 2.96 dB with 24 nH source coils and a
+pair current raised to 36 fingers of the replica mirror (Attempts, Noise figure with the tune
+bank).
+
+Above the band the output had a negative resistance: the Q-cell's conductance stays while the
+coil model's loss falls, and at code 0 the 44 fF that the extraction puts across each cascode gives
+a conductance that grows as f^2 and also drove the outputs' common mode near 6.9 GHz into
+oscillation. A series RC of 300 ohm and 58 fF from each output to vss damps both, and mu is at
+least 1.0036 from 0.1 to 10 GHz at every corner, tune code and Q code, with and without the mixer
+load (`bench/stability.sp`). It costs about 0.8 dB at 1.96 GHz, won back with MX of 8 um and the
+larger pair current.
 
 ## The drawn core
 
@@ -128,6 +182,15 @@ the code pins on Metal3 at an edge, and vdd and vss run as 5 um Metal4 straps wi
 the edge. Every stack that carries DC has a via array sized from the kit's current-density table
 for the largest corner current with half again as margin. The bias and the DAC sit to the right,
 well clear of CS2.
+
+The tune bank sits in a band along the top. Its eight MIMs lie in one row mirrored about the
+centre line, so each branch's pair is centred on it and all four branches share one centroid,
+and the two output risers pass up between them to the pins at the top edge. The switches sit
+above the row on the centre line, one row a branch with its own body tie, and their nodes run on
+Metal3 to the bias resistors on the right, whose pairs meet in the middle on their inverter's
+output. The inverters sit by the code pins, and the tune pins leave the top edge beside d2 to d0.
+The damping RCs sit above the Q-cell beside the output risers, mirrored, their caps' bottom
+plates on the tie ring.
 
 `signoff run signoff/pirqtank_core.toml` runs the kit's DRC and LVS on it. `layout/rules.py`
 measures on the same GDS the two rules that the specification names (LU.b and the wide-line
@@ -159,29 +222,29 @@ to vss, 25 pF on each gate, pair fingers added and the input shunt caps retuned 
 -30 dB) and takes the pair's part of each noise factor from the noise analysis's per-device
 contributions, which gives `share_sim`.
 
-| corner | A | Gin (mS) | pair | tank | Q-cell | RS | RB | source coils | F calculated | F from .noise | error | pair, plain stage | share_ratio | share_sim |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.881 | 21.0 | 0.383 | 0.388 | 0.041 | 0.036 | 0.003 | 0.035 | 1.885 | 1.996 | 5.6% | 0.677 | 0.567 | 0.541 |
-| ss_hot | 0.898 | 19.2 | 0.539 | 0.533 | 0.041 | 0.040 | 0.002 | 0.044 | 2.198 | 2.363 | 7.0% | 0.854 | 0.632 | 0.582 |
-| ff_cold | 0.874 | 22.5 | 0.276 | 0.284 | 0.041 | 0.031 | 0.004 | 0.027 | 1.663 | 1.747 | 4.8% | 0.529 | 0.522 | 0.492 |
-| ss_cold | 0.896 | 21.0 | 0.285 | 0.302 | 0.035 | 0.031 | 0.002 | 0.027 | 1.682 | 1.773 | 5.1% | 0.511 | 0.558 | 0.520 |
+The calculation takes the pair's source as the node where the source, the source coil and the
+pair meet. A noise current through the pair divides between the pair's own conductance and gs +
+gps, gps being the source coil's parallel loss, so each term that reaches the output through the
+pair is scaled by (gs + gps)^2 against 4kT0 gs, and the plain stage is re-matched with gs - gps of
+its own conductance. The tank behind the cascode is taken at 1.96 GHz from an ac run that drives
+the outputs (`tank_real_ohm`, `tank_imag_ohm`), so whatever hangs on them, the bank and the damping
+RC included, is in the drain load. Before these two terms the calculation read the plain stage's
+pair part 9 to 13% below .noise. A run with lossless source coils and nothing else changed took
+that gap to 0.7% at tt, which showed the source coil as most of the cause, and the rest was the
+tank read at its peak where 1.96 GHz lies on its skirt. The candidates that moved the plain
+stage's pair part by less than 1% were the gate network (an ideal 1 uF on each gate, -0.25%), the
+added fingers (each one's noise equals a drawn finger's), and the operating point's shift as
+fingers are added (+0.7%).
 
-The plain stage reached S11 of -44 to -53 dB in the bench's search. With gds left out, both
-stages matched give (1 + chi)/(1 + A + chi) with chi = gmb/gm, printed as `share_ratio_no_gds`
-(0.555 to 0.562). The shares move over the corners with the input match, which the bias holds
-to within 9% of 21 mS. The calculation reads the plain stage's pair part 9 to 13% below the
-simulation (0.677 against 0.743 at tt) and the cross-coupled one about 5% below, which is why
-`share_agreement` reaches 8.6% at ss_hot. The cause of the plain stage's larger gap is not
-known. Its operating point shifts when fingers are added on the same cascode, which the
-calculation, scaling the pair at the built point, does not follow.
+| corner | noise_share (calculated) | share_sim | share_agreement | noise_calc |
+|---|---|---|---|---|
+| tt | 0.503 | 0.490 | 2.6% | 5.6% |
+| ss_hot | 0.549 | 0.549 | 0.03% | 8.4% |
+| ff_cold | 0.476 | 0.472 | 1.0% | 4.2% |
+| ss_cold | 0.500 | 0.502 | 0.4% | 5.5% |
 
-The Q-cell's two terms are low-frequency forms, and N in them (1.53 to 1.69) is larger than the
-N that the ac bench reads at 1.96 GHz (1.42 to 1.52). On the schematic at tt the noise
-analysis's per-device contributions gave 0.051 for MX1 and MX2 and 0.046 for RS1 and RS2,
-against 0.039 and 0.036 calculated, so these terms account for about 0.02 of the calculation's
-shortfall. The likely cause is that MX runs at about 0.4 of its transit frequency (gm/2 pi Cgg
-near 5.2 GHz at tt), where its capacitances change the division that the low-frequency form
-assumes.
+The calculated noise factor stays 4 to 8% below .noise. The Q-cell's terms are low-frequency forms
+and account for about 0.02 of that, and the rest has not been traced.
 
 ## Building and checking
 
@@ -217,8 +280,8 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | patch | slip | caught by |
 |---|---|---|
 | `coupling_same_side.patch` | the coupling caps taken from the same-side input, in the schematic and the layout | `s11` |
-| `trim_cap_ten_times.patch` | the tank trim caps drawn 152.5 um long where 15.25 um was meant | `model_gain_level`, the model's own gain |
-| `degeneration_tenth.patch` | the Q-cell's degeneration resistors drawn 1.46 um a leg where 14.6 um was meant | `qcell_degeneration` |
+| `tune_bit_quarter.patch` | the tune bank's bit-1 caps drawn 7.5 um long where 30 um was meant | `tune_falls` |
+| `degeneration_tenth.patch` | the Q-cell's degeneration resistors drawn 1.36 um a leg where 13.6 um was meant | `qcell_degeneration` |
 | `pair_ties_left_out.patch` | the tie ring and tie rows around the input pair left out of the layout | `make rules` (LU.b) |
 | `pin_stack_one_cut.patch` | the out_p pin stack drawn with one cut per via level | `make rules` (pin cuts) |
 
@@ -226,7 +289,7 @@ applies to a copy of the project before it rebuilds and runs the row named below
 
 | path | contents |
 |---|---|
-| `xschem/*.sch` | the four leaf schematics, drawn in their topology with the reason for each size |
+| `xschem/*.sch` | the five leaf schematics, drawn in their topology with the reason for each size |
 | `netlist/` | the core, the top level with its coils, and the coil model |
 | `model/` | the Verilog-A model of the amplifier |
 | `layout/` | the core's layout script, the rule script and the picture script |
@@ -240,28 +303,31 @@ applies to a copy of the project before it rebuilds and runs the row named below
 
 ## Known misses
 
-The plan's IIP3 budget for the degenerated Q-cell (-7 dBm at tt) is missed at -7.47 dBm, while
+The plan's IIP3 budget for the degenerated Q-cell (-7 dBm at tt) is missed at -7.33 dBm, while
 the specification's stretch row (-8 dBm) is met. Trials of the cell at a higher overdrive reached
 -6.3 to -6.7 dBm on the schematic, but each compressed the DAC's steps by more than 10% of a step
-at ss_hot, because the arms' drop adds to the tail's swing over the codes and the unit sinks sit
-in soft saturation at 105 C (design notes, "DAC steps compressed by the arms' drop"). The trials
-are recorded in `doc/attempts/iip3_stretch.md`.
+at ss_hot (design notes, "DAC steps compressed by the arms' drop", and Attempts, IIP3 stretch).
 
 The plan's noise-figure budget for the cascoded pair (2.5 dB at tt, 3.3 dB at ss_hot) is missed at
-3.00 dB and 3.73 dB. The locked limit (5.0 dB) and the stretch row (3.5 dB at tt) are met. At the
-match the coil's loss sets most of the rest, and a larger coil costs IIP3. The three attempts are
-in `doc/attempts/nf_cascoded.md`. The degenerated Q-cell added 0.04 dB at tt, since its resistors
-add their own noise while the device's falls.
+2.85 dB and 3.62 dB. The locked limit (5.0 dB), the stretch row (3.5 dB at tt) and our own row on
+the cascoded core's 2.96 dB are met.
 
-As a two-port with 50 ohm differential ports the amplifier is not unconditionally stable above the
-band: mu falls to 0.989 near 4.6 GHz at ff_cold and code 7 (`doc/integration.md`). The coil model
-holds its series resistance at the 1.96 GHz value, so above the band the tank loses less than a
-real coil would while the Q-cell's negative conductance stays. This is not yet repaired, and no
-row holds it.
+The planted fault on the tank trim caps went with the caps: CT1 and CT2 are gone, since the
+damping RC's capacitors now hold the tank's fixed capacitance, and the model's gain row has no
+planted fault of its own. The bank's fault (`tune_bit_quarter.patch`) takes its place.
 
-The model's IIP3 at code 7 is 1.13 dB below the transistors' at tt, because the law that carries
-the Q-cell's limit from code 4 to the other codes is an undegenerated cell's (`doc/model.md`).
-The datasheet takes the IIP3 against code from the transistors.
+The model's IIP3 at code 7 is below the transistors' at tt, because the law that carries the
+Q-cell's limit from code 4 to the other codes is an undegenerated cell's (`doc/model.md`). Its
+gain at the band points with the best tune code is up to 0.66 dB from the transistors' at tt
+(`band_error_db`), because it keeps one tank loss for every tune code. Neither is a row. The model
+bench leaves out the model's own IIP3 comparison at a code where the fitted model's IM3 falls into
+the two-tone floor, which happened at code 0 at tt.
+
+The pages made outside CI (`doc/integration.md`, `doc/figures.md`, `doc/crossings.md`,
+`doc/model_sweeps.md`) and the datasheet's trim-code and integration tables were made on the core
+before the tune bank and have not been run again, so each names the commit it came from. The
+stability above the band that they report as missed is repaired on this core and held by
+`mu_unconditional`.
 
 The noise-figure test on a hot pad keeps one case that fails as expected: a resistor given
 `temp=16.85` makes its noise at 317 K in ngspice 45, not 290 K. The noise bench avoids this with a
