@@ -46,7 +46,7 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-commit CI_COMMIT. Every locked row is simulated on the core extracted from its layout by Magic
+commit db5cd31. Every locked row is simulated on the core extracted from its layout by Magic
 (capacitance only, the coils and the bench fixture around it). Q code 4 and tune code 7 unless
 stated. The model's rows compare the Verilog-A model, fitted at each corner, with the same
 extracted core.
@@ -269,8 +269,9 @@ extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction
 its own.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
-an empty HOME it took 17 minutes on 8 cores (52 minutes of user CPU time) on 2026-12-24 (commit
-2866048), both configurations ending in `SIGNOFF PASS`.
+an empty HOME it took 20 minutes on 8 cores (108 minutes of user CPU time) on 2026-12-24 (commit
+db5cd31), both configurations ending in `SIGNOFF PASS`, with 420 tests passed and one expected
+failure.
 
 ## Planted faults
 

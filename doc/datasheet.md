@@ -106,9 +106,8 @@ are taken over the four corners: tt, ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -4
 (1.08 V, -40 C), each with its rsil and MIM corner. The source column says what was simulated:
 E is the core extracted from its layout by Magic (capacitance only) with the coils and fixture
 around it, S is the leaf schematics, M is the fitted Verilog-A model. Every figure comes from the
-sign-off run `signoff run signoff/pirqtank.toml` (signoff 1.6c) of 2026-12-24 on commit ce6c80f,
-whose circuit the CI run named in the README also ran, and the mismatch lines from its 20
-fixed-seed samples at tt.
+sign-off run `signoff run signoff/pirqtank.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run`
+in a fresh clone of commit db5cd31, and the mismatch lines from its 20 fixed-seed samples at tt.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
