@@ -1,6 +1,8 @@
 # pirqtank build and checks
 
-LEAVES := cg_pair qcell dac bias tune
+CORE_LEAVES := cg_pair qcell dac bias tune
+WIDEBAND_LEAVES := wb_pair wb_qcell dac bias
+LEAVES := $(sort $(CORE_LEAVES) $(WIDEBAND_LEAVES))
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
@@ -24,9 +26,12 @@ $(VENV)/.ready: requirements.txt
 	@touch $@
 
 # leaf netlists, and the core built from them for LVS and extraction
-netlists: $(LEAVES:%=build/%.spice) build/pirqtank_core.spice
+netlists: $(LEAVES:%=build/%.spice) build/pirqtank_core.spice build/pirqtank_wb_core.spice
 
-build/pirqtank_core.spice: $(LEAVES:%=build/%.spice) netlist/pirqtank_core.spice
+build/pirqtank_core.spice: $(CORE_LEAVES:%=build/%.spice) netlist/pirqtank_core.spice
+	cat $^ > $@
+
+build/pirqtank_wb_core.spice: $(WIDEBAND_LEAVES:%=build/%.spice) netlist/pirqtank_wb_core.spice
 	cat $^ > $@
 
 # The kit's xschemrc finds no IHP symbol unless PDK names the kit, and xschem still exits 0, so the

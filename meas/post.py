@@ -44,6 +44,46 @@ def _noise(data, options):
     return [("nf_db", rf.nf_db(data["frequency"], data["inoise"]), "")]
 
 
+# the wideband variant's band
+WIDE_LO = 0.8e9
+WIDE_HI = 6e9
+WIDE_TRIM_AT = 2e9
+
+
+def _wide_ac(data, options):
+    freq, vin, vout, zin = (data[name] for name in ("frequency", "vin", "vout", "zin"))
+    coupling = np.abs(data["coupling"][(freq >= WIDE_LO) & (freq <= WIDE_HI)])
+    if coupling.size == 0:
+        raise MeasurementError("no sweep point in the band for the coupling gain")
+    pads = read(options.folder / "ac_pads.txt", ("frequency",), ("zin",))
+    results = [
+        ("gain_min_db", rf.gain_min_db(freq, vout, vin, WIDE_LO, WIDE_HI), ""),
+        ("gain_2g_db", rf.gain_db(freq, vout, vin, 2e9), ""),
+        ("gain_6g_db", rf.gain_db(freq, vout, vin, 6e9), ""),
+        ("s11_max_db", rf.s11_max_db(freq, zin, WIDE_LO, WIDE_HI), ""),
+        ("s11_pads_max_db", rf.s11_max_db(pads["frequency"], pads["zin"], WIDE_LO, WIDE_HI), ""),
+        ("coupling_min", float(np.min(coupling)), ""),
+    ]
+
+    # the trim at the ends of the code range
+    end_gains = []
+    for code in (0, 7):
+        ends = read(options.folder / f"ac_code{code}.txt", ("frequency",), ("vin", "vout", "zin"))
+        end_gains.append(rf.gain_db(ends["frequency"], ends["vout"], ends["vin"], WIDE_TRIM_AT))
+        results.append((f"gain_min_db_code{code}",
+                        rf.gain_min_db(ends["frequency"], ends["vout"], ends["vin"], WIDE_LO, WIDE_HI), ""))
+        results.append((f"s11_max_db_code{code}",
+                        rf.s11_max_db(ends["frequency"], ends["zin"], WIDE_LO, WIDE_HI), ""))
+    results.append(("gain_span_db", end_gains[1] - end_gains[0], ""))
+    return results
+
+
+def _wide_noise(data, options):
+    freq, inoise = data["frequency"], data["inoise"]
+    return [("nf_max_db", rf.nf_max_db(freq, inoise, WIDE_LO, WIDE_HI), ""),
+            ("nf_2g_db", rf.nf_db(freq, inoise, 2e9), "")]
+
+
 def _iip3(data, options):
     if not options.pin_low_dbm < options.pin_dbm:
         raise MeasurementError(f"--pin-low-dbm {options.pin_low_dbm:g} must be below "
@@ -213,6 +253,8 @@ BENCHES = {
     "ac": (_ac, ("frequency",), ("vin", "vout", "zin", "coupling", "degeneration_p",
                                   "degeneration_n")),
     "noise": (_noise, ("frequency", "inoise"), ()),
+    "wide_ac": (_wide_ac, ("frequency",), ("vin", "vout", "zin", "coupling")),
+    "wide_noise": (_wide_noise, ("frequency", "inoise"), ()),
     "band": (_band, None, None),
     "iip3": (_iip3, ("time", "vout"), ()),
     "p1db": (_p1db, None, None),
@@ -232,6 +274,8 @@ def _parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
     benches.add_parser("ac")
     benches.add_parser("noise")
+    benches.add_parser("wide_ac")
+    benches.add_parser("wide_noise")
     benches.add_parser("band")
 
     iip3 = benches.add_parser("iip3")

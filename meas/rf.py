@@ -106,3 +106,38 @@ def peak_frequency(freq, vout, vin):
     """Frequency of the largest |vout/vin|, or None when it lies at the sweep edge."""
     found = peak(freq, vout, vin)
     return None if found is None else found[0]
+
+
+def _band_points(freq, values, f_lo, f_hi):
+    """Values at the sweep points inside the band and at both edges."""
+    if f_hi <= f_lo:
+        raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
+    require_inside(freq, f_lo, "band edge")
+    require_inside(freq, f_hi, "band edge")
+    inside = (freq > f_lo) & (freq < f_hi)
+    edges = interpolate(freq, values, np.array([f_lo, f_hi]))
+    return np.concatenate([values[inside], edges])
+
+
+def gain_min_db(freq, vout, vin, f_lo, f_hi):
+    """Lowest |vout/vin| in dB over the band."""
+    freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin})
+    magnitude = _band_points(freq, np.abs(_ratio(vout, vin)), f_lo, f_hi)
+    if np.any(magnitude == 0):
+        raise MeasurementError("vout is zero in the band")
+    return float(20 * np.log10(np.min(magnitude)))
+
+
+def nf_max_db(freq, inoise, f_lo, f_hi, r_source=50, t0=290):
+    """Highest noise figure over the band, from the input-referred density at the port EMF."""
+    freq, (inoise,) = sweep(freq, {"inoise": inoise})
+    if np.iscomplexobj(inoise):
+        raise MeasurementError("inoise must be real")
+    if np.any(inoise <= 0):
+        raise MeasurementError("inoise must be positive")
+    factor = _band_points(freq, inoise**2, f_lo, f_hi) / (4 * BOLTZMANN * t0 * r_source)
+    if np.min(factor) < 0.999:
+        raise MeasurementError(
+            f"noise factor {np.min(factor):.4f} is below 1 (source resistor noise missing, "
+            f"or the source colder than {t0:g} K)")
+    return float(10 * np.log10(np.max(factor)))
