@@ -8,7 +8,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ["cg_pair", "qcell", "dac", "bias", "tune"]
+# each leaf and the core netlist that instantiates it
+CORES = {"cg_pair": "pirqtank_core", "qcell": "pirqtank_core", "dac": "pirqtank_core",
+         "bias": "pirqtank_core", "tune": "pirqtank_core", "wb_pair": "pirqtank_wb_core",
+         "wb_qcell": "pirqtank_wb_core"}
+LEAVES = list(CORES)
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rsil", "cap_cmim"}
 
 # a size note counts as beside its device within this many xschem units, about three symbol heights
@@ -37,9 +41,9 @@ def netlists(tmp_path_factory):
     return found
 
 
-def core_instances():
+def core_instances(core="pirqtank_core"):
     found = {}
-    for line in (ROOT / "netlist/pirqtank_core.spice").read_text().splitlines():
+    for line in (ROOT / f"netlist/{core}.spice").read_text().splitlines():
         words = line.split()
         if words and words[0][0] in "Xx":
             found[words[-1]] = words[1:-1]
@@ -55,7 +59,7 @@ def test_schematic_finds_every_symbol(leaf, netlists):
 def test_ports_in_core_instance_order(leaf, netlists):
     ports = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", netlists[leaf], re.M | re.I)
     assert ports.group(1) == leaf
-    assert ports.group(2).split() == core_instances()[leaf]
+    assert ports.group(2).split() == core_instances(CORES[leaf])[leaf]
 
 
 @pytest.mark.parametrize("leaf", LEAVES)

@@ -12,10 +12,10 @@ T {as M1} 420 40 0 0 0.22 0.22 {}
 T {1.23 pF, A near 0.9
 up to 6 GHz} -120 170 0 1 0.22 0.22 {}
 T {as CC1} 120 170 0 0 0.22 0.22 {}
-T {PMOS in triode as a bias resistor
-of some Mohm. The 7.5 kohm rsil it
-replaces put 25 fF on the gate} -130 -210 0 1 0.22 0.22 {}
-T {as MB1} 130 -150 0 0 0.22 0.22 {}
+T {triode PMOS, some Mohm,
+where 7.5 kohm of rsil
+put 25 fF on the gate} -30 -250 0 0 0.22 0.22 {}
+T {as MB1} 60 -185 0 0 0.22 0.22 {}
 T {285 ohm with RLT1. Gain and the
 load's noise term 200 ohm/RL set
 it, the drop at ss_hot caps it} -250 -130 0 1 0.22 0.22 {}
@@ -60,8 +60,8 @@ N -100 -120 0 -120 {lab=vb}
 N 0 -120 100 -120 {lab=vb}
 N 100 -120 100 -90 {lab=vb}
 N 0 -120 0 -160 {lab=vb}
-N -100 -60 -40 -60 {lab=vdd}
-N 100 -60 40 -60 {lab=vdd}
+N -100 -60 -50 -60 {lab=vdd}
+N 100 -60 50 -60 {lab=vdd}
 N -140 -60 -160 -60 {lab=vss}
 N 140 -60 160 -60 {lab=vss}
 C {iopin.sym} -320 150 0 1 {name=p1 lab=in_p}
@@ -73,10 +73,10 @@ C {iopin.sym} 320 -175 0 0 {name=p6 lab=tap_n}
 C {iopin.sym} -320 -280 0 1 {name=p7 lab=peak_p}
 C {iopin.sym} 320 -280 0 0 {name=p8 lab=peak_n}
 C {iopin.sym} 0 -160 3 0 {name=p9 lab=vb}
-C {iopin.sym} -40 -60 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -50 -60 1 0 {name=p10 lab=vdd}
 C {iopin.sym} -320 0 0 1 {name=p11 lab=vss}
 C {lab_pin.sym} 260 0 0 1 {name=l1 lab=vss}
-C {lab_pin.sym} 40 -60 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 50 -60 1 0 {name=l2 lab=vdd}
 C {lab_pin.sym} -160 -60 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 160 -60 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} -140 0 0 0 {name=l5 lab=gate_p}
