@@ -326,6 +326,41 @@ before the cell was built.
      - N of 1.5, the DAC unchanged, and the trim caps CT1 and CT2 made smaller for the larger MX.
      - ``gain_span``; the ac bench's ``peak_ghz``
 
+Review of the wideband variant
+------------------------------
+
+The plan for the wideband variant was reviewed before its first cut, with the narrowband's
+devices, bias and mixer load at the variant's operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR43
+     - With the Q-cell's gates on the outputs, its tail has no headroom. With 1.5 mA a side into
+       303 ohm at tt and 428 ohm at ss_hot, the outputs sit at 0.72 V and 0.44 to 0.53 V, and MX
+       needs 0.62 V of Vgs at 100 uA, so the tail is at 0.10 V at tt and below ground at ss_hot.
+     - high
+     - The gates are driven from the opposite outputs through MIMs (CX1, CX2) and biased from the
+       mean of two taps on the loads, which tracks the outputs' level 0.25 V above them. The cell
+       has no DC loop, so it cannot latch on its loads.
+     - ``tail_headroom`` at every corner (the dc bench at code 7) and ``gain_span`` at tt
+   * - DR47
+     - The peaking misses 14 dB at 6 GHz on the plan's own load. With RL of 303 ohm, CL of
+       0.16 pF and m of 0.4, the gain falls 3.5 dB at 6 GHz, to 12.1 dB at code 0.
+     - medium
+     - CL held to 0.13 pF a side with the mixer at its largest gate load, and Lp sized for m near
+       0.6. On the first cut CL is 127 fF a side at tt (mixer quad 46 fF, the opposite MX's gate
+       through CX 34 fF, the pair's drain 22 fF, MX's drain 18 fF, wiring estimate 10 fF, rsil
+       9 fF), and Lp is 6 nH on 285 ohm.
+     - ``gain_typ`` and ``gain``, whose band minimum includes 6 GHz (the ac bench's
+       ``gain_6g_db`` prints it alone)
+
 Review of the tuned tank
 ------------------------
 

@@ -272,3 +272,29 @@ common-mode kick grew from 38 to 300 mV in 36 ns at ss_cold. A series RC of 300 
 from each output to vss, whose loss grows as f^2 up to 8.3 GHz, holds mu above 1 at every corner,
 Q code and tune code, and damps the common mode. It costs about 0.9 dB at 1.96 GHz, won back
 with MX of 8 um and the pair's larger current (Attempts, Noise figure with the tune bank).
+
+## Wideband input capacitance and the pads
+The first wideband cut used 40 um pair devices at the narrowband's current density. It matched
+at every frequency, but S11 reached -8.5 dB at 6 GHz at tt with 150 fF on each input pin. Each
+input carries about four times the pair's Cgs, because the coupling cap adds CC(1-A), which tends
+to 2 Cgs as CC grows, on top of Cgs(1+A). A 20 um device at a higher current density cut that,
+but the outputs then sat at 0.30 V at ss_hot with 420 ohm of rsil. The device settled at 28 um,
+8 fingers, on the narrowband's bias and reference, with the load at 285 ohm. S11 with the pads
+is -10.6 dB at tt and -10.1 dB at ss_hot, the tightest row of the variant.
+
+## rsil bias resistors load the gates
+With 5 to 20 kohm of rsil from the level to the Q-cell's gates, the gate drive A_x read 0.64 at
+2 GHz, against 0.83 expected from CX and Cgs. A meander that long (0.5 um wide, 24 segments of
+60 um) carries 70 fF or so to the substrate, and at the pair's gates the 7.5 kohm bias resistors
+do the same. Both are now long, narrow PMOS devices in triode with their gates on vss (MB1, MB2,
+MG1, MG2). They give some Mohm with about 1 fF on the gate, carry no DC current, and the gain at
+6 GHz rose by 1.4 dB at tt. The RC of the pair's gates is still only a few microseconds, well
+inside the start-up row.
+
+## Wideband noise at the low edge
+With 200 ohm loads the noise figure was 4.6 dB at 0.8 GHz at tt against 4.0 dB, since the load's
+term alone is about 200 ohm over RL. Per-device .noise at 0.8 GHz showed the loads at 0.74 of the
+source's noise, the pair at 0.51, the Q-cell at 0.19 and the rsil gate resistors at 0.10. RL went
+to 285 ohm, the gate resistors became the PMOS devices above, and the source chokes went from
+22 to 40 nH, whose loss at 0.8 GHz is smaller beside the 50 ohm source. The figure is now 3.8 dB
+at 0.8 GHz, the worst point of the band.
