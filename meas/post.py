@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import MeasurementError, band, envelope, rf, settle, spectrum, twoport, wake
+from meas.arrays import record, window
 from meas.wrdata import read
 
 
@@ -199,6 +200,37 @@ def _startup(data, options):
     return [("settle_us", result.settle_us, f"settle_us, {result.reason}")]
 
 
+def _latch(data, options):
+    if options.codes < 1:
+        raise MeasurementError(f"--codes {options.codes} must be at least 1")
+
+    # one record a Q code, from the forced split through its release
+    names = sorted(path.name for path in options.folder.glob("latch_code*.txt"))
+    expected = sorted(f"latch_code{code}.txt" for code in range(options.codes))
+    if names != expected:
+        raise MeasurementError(f"records {', '.join(names) or 'none'} where the bench makes "
+                               f"latch_code0.txt to latch_code{options.codes - 1}.txt")
+    results = []
+    for code in range(options.codes):
+        name = f"latch_code{code}.txt"
+        run = read(options.folder / name, ("time", "vout"))
+        time, (vout,) = record(run["time"], {"vout": run["vout"]})
+        window(time, options.t_start, time[-1])
+
+        # A split that never took would pass as balanced.
+        forced = float(np.max(np.abs(vout[time < options.t_start])))
+        if forced < options.split_mv / 2e3:
+            raise MeasurementError(f"{name}: the outputs reach only {forced * 1e3:.3g} mV apart "
+                                   f"before {options.t_start:g} s, under half the forced "
+                                   f"{options.split_mv:g} mV")
+        final = vout[time >= options.t_start]
+        if final.size < 2:
+            raise MeasurementError(f"{name}: fewer than 2 points after {options.t_start:g} s")
+        results.append((f"latch_mv_code{code}", float(np.max(np.abs(final))) * 1e3, ""))
+    largest, worst = max((value, code) for code, (_, value, _) in enumerate(results))
+    return results + [("latch_mv", largest, ""), ("latch_code", worst, "")]
+
+
 S_NAMES = ("s11", "s12", "s21", "s22")
 
 
@@ -261,6 +293,7 @@ BENCHES = {
     "kick": (_kick, ("time", "vout"), ()),
     "tran": (_tran, ("time", "vin", "vout", "vdd", "idd"), ()),
     "startup": (_startup, ("time", "vdd", "idd"), ()),
+    "latch": (_latch, None, None),
     "sparam": (_sparam, ("frequency",), S_NAMES),
     "wake": (_wake, ("time", "enable", "idd"), ()),
     "stability": (_stability, None, None),
@@ -306,6 +339,14 @@ def _parser():
     startup = benches.add_parser("startup")
     startup.add_argument("--min-current", type=float, required=True,
                          help="final supply current in A below which the circuit is dead")
+
+    latch = benches.add_parser("latch")
+    latch.add_argument("--codes", type=int, required=True,
+                       help="number of Q codes, each in latch_codeCODE.txt from code 0")
+    latch.add_argument("--t-start", type=float, required=True,
+                       help="start in s of the final window, after the release has settled")
+    latch.add_argument("--split-mv", type=float, required=True,
+                       help="forced split of the outputs in mV, which each record must show")
 
     sparam = benches.add_parser("sparam")
     sparam.add_argument("--f0", type=float, default=rf.F0, help="frequency of the S-parameters in Hz")

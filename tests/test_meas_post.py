@@ -312,6 +312,87 @@ def test_startup(run_dir, capsys, current):
         assert output.startswith("startup: no figure: settle_us, final supply current")
 
 
+# latch
+
+def write_latch(folder, offsets, split=0.3, codes=None):
+    """One record a code, split forced to 1.3 ns, then decaying at 0.5 ns onto an offset."""
+    time = adaptive_grid(20e-9, 10e-12, seed=7)
+    released = np.clip(time - 1.3e-9, 0, None)
+    for code, offset in enumerate(offsets):
+        if codes is None or code in codes:
+            vout = offset + (split - offset) * np.exp(-released / 0.5e-9)
+            write_wrdata(folder / f"latch_code{code}.txt", {"time": time, "vout": vout})
+
+
+def latch_arguments(codes=8):
+    return ["latch", "--codes", str(codes), "--t-start", "15e-9", "--split-mv", "300"]
+
+
+def test_latch(run_dir, capsys):
+    offsets = [1e-3, -2e-3, 0, 0.5e-3, 1e-3, -4e-3, 3e-3, 0]
+    write_latch(run_dir, offsets)
+    assert post.main(latch_arguments()) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["latch_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert values["latch_code"] == 5
+    for code, offset in enumerate(offsets):
+        assert values[f"latch_mv_code{code}"] == pytest.approx(abs(offset) * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_latch_picks_worst_in_either_order(run_dir, capsys, worst):
+    offsets = [2e-3] * 8
+    offsets[worst] = -6e-3
+    offsets[7 - worst] = 5e-3
+    write_latch(run_dir, offsets)
+    assert post.main(latch_arguments()) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["latch_mv"] == pytest.approx(6.0, abs=1e-6)
+    assert values["latch_code"] == worst
+
+
+def test_latch_held_split(run_dir, capsys):
+    write_latch(run_dir, [0] * 7 + [0.3])
+    assert post.main(latch_arguments()) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["latch_mv"] == pytest.approx(300, abs=1e-6)
+    assert values["latch_code"] == 7
+
+
+def test_latch_missing_code_fails(run_dir, capsys):
+    write_latch(run_dir, [0] * 8, codes=set(range(8)) - {3})
+    assert post.main(latch_arguments()) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "where the bench makes latch_code0.txt to latch_code7.txt" in captured.err
+
+
+def test_latch_garbled_record_fails(run_dir, capsys):
+    write_latch(run_dir, [0] * 8)
+    shutil.copy(CASES / "short_row.txt", run_dir / "latch_code2.txt")
+    assert post.main(latch_arguments()) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "latch_code2.txt" in captured.err
+
+
+def test_latch_without_split_fails(run_dir, capsys):
+    write_latch(run_dir, [0] * 8, split=0.1)
+    assert post.main(latch_arguments()) == 1
+    assert "under half the forced 300 mV" in capsys.readouterr().err
+
+
+def test_latch_window_past_record_fails(run_dir, capsys):
+    write_latch(run_dir, [0] * 8)
+    assert post.main(["latch", "--codes", "8", "--t-start", "25e-9", "--split-mv", "300"]) == 1
+    assert "is not after its start 2.5e-08 s" in capsys.readouterr().err
+
+
+def test_latch_without_records_fails(run_dir, capsys):
+    assert post.main(latch_arguments()) == 1
+    assert "records none" in capsys.readouterr().err
+
+
 # errors
 
 def test_missing_signoff_dir(monkeypatch, capsys):
