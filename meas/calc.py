@@ -1,5 +1,6 @@
 """Matched noise factor of the amplifier from its simulated devices, against the noise bench."""
 
+import argparse
 import math
 import sys
 from dataclasses import dataclass, fields
@@ -17,9 +18,9 @@ GS = 1 / 50
 # role: the half it belongs to, by the output it drives
 HALVES = {
     "p": {"input": "m1", "cascode": "mc1", "qcell": "mx1", "rs": "rs1", "rb": "rb1", "cc": "cc1",
-          "cn": "cn1", "coupling": "coupling", "output": "out_p", "source": "in_p"},
+          "cn": "cn1", "rlb": "rlb1", "rlt": "rlt1", "rm": "rm1", "coupling": "coupling"},
     "n": {"input": "m2", "cascode": "mc2", "qcell": "mx2", "rs": "rs2", "rb": "rb2", "cc": "cc2",
-          "cn": "cn2", "coupling": "coupling_n", "output": "out_n", "source": "in_n"},
+          "cn": "cn2", "rlb": "rlb2", "rlt": "rlt2", "rm": "rm2", "coupling": "coupling_n"},
 }
 
 
@@ -92,11 +93,28 @@ def source_coil_term(gps, temp, gs=GS):
     return temp / T0 * gps / gs
 
 
-def parallel_loss(inductance, q, f0=F0):
-    """Parallel loss conductance of a coil whose series resistance gives q at f0."""
-    reactance = 2 * math.pi * f0 * inductance
-    resistance = reactance / q
-    return resistance / (resistance**2 + reactance**2)
+def coil_impedance(inductance, q, f0=F0, f_q=None):
+    """Impedance at f0 of a coil whose series resistance gives q at f_q (f0 unless given)."""
+    resistance = 2 * math.pi * (f0 if f_q is None else f_q) * inductance / q
+    return complex(resistance, 2 * math.pi * f0 * inductance)
+
+
+def parallel_loss(inductance, q, f0=F0, f_q=None):
+    """Parallel loss conductance at f0 of a coil whose series resistance gives q at f_q."""
+    return (1 / coil_impedance(inductance, q, f0, f_q)).real
+
+
+def resistive_load(rlb, rlt, rm, coil):
+    """Admittance of the resistor load from its output, with the coil's impedance given.
+
+    RLB runs to the tap, where RM goes to the level net (AC ground for the difference) and RLT
+    goes on through the coil to vdd. Every part is at the same temperature, so the load's
+    short-circuit noise is 4kT times the real part.
+    """
+    if not (rlb > 0 and rlt > 0 and rm > 0):
+        raise MeasurementError(f"the load reads RLB {rlb:g}, RLT {rlt:g} and RM {rm:g} ohm")
+    tap = 1 / rm + 1 / (rlt + coil)
+    return 1 / (rlb + 1 / tap)
 
 
 def gamma_alpha(sid, gm, temp):
@@ -130,8 +148,9 @@ class Half:
 
     gm_c, gmb_c and gds_c are the cascode's, all zero where the pair's drain is the output.
     rs is the Q-cell's degeneration resistor, zero where its source is on the tail.
-    z_tank is the output's impedance at F0 as simulated; without it the tank is the load
-    coil's loss and the Q-cell at resonance.
+    gp is the load's conductance on the output, whose noise is 4kT gp. z_tank is the output's
+    impedance at the frequency as simulated; without it the tank is gp and the Q-cell at
+    resonance. rb is the gate bias resistor, or the resistance of the triode device in its place.
     """
 
     coupling: float
@@ -154,6 +173,7 @@ class Half:
     gds_c: float = 0.0
     rs: float = 0.0
     z_tank: complex | None = None
+    frequency: float = F0
 
 
 def check(half):
@@ -168,6 +188,8 @@ def check(half):
             raise MeasurementError(f"{field.name} = {value!r} is no value for the calculation")
     if half.gm == 0 or half.sid == 0 or half.rb == 0:
         raise MeasurementError("the pair has no gm, no drain noise or no bias resistor")
+    if half.frequency == 0:
+        raise MeasurementError("the calculation has no frequency")
 
 
 def tank(half):
@@ -192,7 +214,7 @@ def stage_terms(half, temp, scale=1.0, plain=False, gs=GS):
     _, shorted = loads(half)
     g_short = input_conductance(g, scale * half.gds, shorted)
     rb = 0.0 if plain else bias_resistor_term(half.gm, half.rb, half.cc + half.cn + half.cgg,
-                                              temp, g, gs, half.gps)
+                                              temp, g, gs, half.gps, 2 * math.pi * half.frequency)
     channel, resistor = qcell_noise(half.sid_x, half.gm_x, half.gmb_x, half.gds_x, half.rs, temp)
     return {
         "f_pair": pair_term(scale * half.sid, g, gs, half.gps),
@@ -280,28 +302,43 @@ def simulated_share(share_ratio, pair_built, pair_plain, s11_db):
 
 # Simulation
 
-def calculate(corner):
+def load_conductance(cell, side, measured, inductors, f_q):
+    """The load's conductance on one output at the cell's frequency, by the cell's load model."""
+    f0 = cell.frequency
+    roles = HALVES[side]
+    coil = inductors[cell.sides[side]["load_coil"]]
+    if cell.load == "tank":
+        return parallel_loss(*coil, f0, f_q)
+    if cell.load == "resistor":
+        return resistive_load(measured[roles["rlb"]], measured[roles["rlt"]], measured[roles["rm"]],
+                              coil_impedance(*coil, f0, f_q)).real
+    raise MeasurementError(f"{cell.name}: no load model {cell.load!r}")
+
+
+def calculate(corner, cell=netlist.NARROWBAND):
     run.spiceinit(corner.folder)
     try:
         text = corner.netlist.read_text()
-        top = (run.ROOT / "netlist/pirqtank.spice").read_text()
+        top = (run.ROOT / cell.top).read_text()
         coil = (run.ROOT / "netlist/coil.spice").read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read a netlist: {error}") from None
-    devices = netlist.find_devices(text, corner.netlist.name)
-    inductors = netlist.coils(top, coil)
+    f0 = cell.frequency
+    devices = netlist.find_devices(text, corner.netlist.name, cell)
+    inductors = netlist.coils(top, coil, cell.top, cell)
+    f_q = netlist.coil_q_frequency(coil)
 
-    voltages, coupling, z_tank = netlist.operating_point(corner, netlist.bias_nets(devices))
-    nf_bench = netlist.bench_noise_figure(corner)
+    voltages, coupling, z_tank = netlist.operating_point(corner, netlist.bias_nets(devices), cell)
+    nf_bench = netlist.bench_noise_figure(corner, cell)
     measured = {}
     for role, device in devices.items():
         if isinstance(device, netlist.Transistor):
-            measured[role] = netlist.transistor(role, device, voltages, corner)
+            measured[role] = netlist.transistor(role, device, voltages, corner, f0)
         else:
-            measured[role] = netlist.passive(role, device, voltages, corner)
+            measured[role] = netlist.passive(role, device, voltages, corner, f0)
 
     halves = []
-    for roles in HALVES.values():
+    for side, roles in HALVES.items():
         inner, qcell = measured[roles["input"]], measured[roles["qcell"]]
         cascode = measured.get(roles["cascode"], {"gm": 0.0, "gmb": 0.0, "gds": 0.0})
         halves.append(Half(
@@ -309,28 +346,30 @@ def calculate(corner):
             gm=inner["gm"], gmb=inner["gmb"], gds=inner["gds"], cgg=inner["cgg"], sid=inner["sid"],
             gm_x=qcell["gm"], gmb_x=qcell["gmb"], gds_x=qcell["gds"], sid_x=qcell["sid"],
             rb=measured[roles["rb"]], cc=measured[roles["cc"]], cn=measured.get(roles["cn"], 0.0),
-            gp=parallel_loss(*inductors[roles["output"]]),
-            gps=parallel_loss(*inductors[roles["source"]]),
+            gp=load_conductance(cell, side, measured, inductors, f_q),
+            gps=parallel_loss(*inductors[cell.sides[side]["input"]], f0, f_q),
             gm_c=cascode["gm"], gmb_c=cascode["gmb"], gds_c=cascode["gds"],
-            rs=measured.get(roles["rs"], 0.0), z_tank=z_tank))
+            rs=measured.get(roles["rs"], 0.0), z_tank=z_tank, frequency=f0))
     results = figures(halves, corner.temp + 273.15, nf_bench)
 
     # the same pair part from .noise, as built and as the plain stage re-matched
     source = corner.netlist.name
-    built = netlist.pair_part(corner, netlist.flat_core(text, source), "built")
+    built = netlist.pair_part(corner, netlist.flat_core(text, source, cell), "built", cell)
     fingers = devices["m1"].fingers
 
     steps = ["copies shunt_scale zin_re zin_im s11_db"]
 
     def impedance(copies, scale):
-        value = netlist.port_impedance(corner, netlist.plain_core(text, copies, scale, source), "plain")
+        value = netlist.port_impedance(
+            corner, netlist.plain_core(text, copies, scale, source, cell), "plain", cell)
         steps.append(f"{copies} {scale:.6g} {value.real:.6g} {value.imag:.6g} "
                      f"{netlist.reflection_db(value):.2f}")
         return value
 
     copies, scale, s11_db = netlist.retune(impedance, fingers)
     (corner.folder / "plain_search.txt").write_text("\n".join(steps) + "\n")
-    plain = netlist.pair_part(corner, netlist.plain_core(text, copies, scale, source), "plain")
+    plain = netlist.pair_part(corner, netlist.plain_core(text, copies, scale, source, cell), "plain",
+                              cell)
     results.update(simulated_share(results["share_ratio"], built, plain, s11_db))
     results.update(plain_scale_sim=(fingers + copies) / fingers, plain_shunt_scale=scale)
     if "share_sim" not in results:
@@ -339,9 +378,13 @@ def calculate(corner):
     return results
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="calc", description=__doc__)
+    parser.add_argument("--cell", choices=sorted(netlist.CELLS), default=netlist.CELL,
+                        help="core to calculate (default %(default)s)")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        results = calculate(run.corner())
+        results = calculate(run.corner(), netlist.CELLS[options.cell])
     except (MeasurementError, OSError) as error:
         print(f"calc: error: {error}", file=sys.stderr)
         return 1

@@ -9,20 +9,73 @@ from meas.arrays import interpolate, sweep
 from meas.wrdata import read
 
 F0 = rf.F0
-OMEGA = 2 * math.pi * F0
 CELL = "pirqtank_core"
 NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
 
 # nets of each half of the core, by role
 SIDES = {
     "p": {"gate": "gate_p", "input": "in_p", "opposite": "in_n", "output": "out_p",
-          "other_output": "out_n"},
+          "other_output": "out_n", "qcell_gate": "out_n", "load_coil": "out_p"},
     "n": {"gate": "gate_n", "input": "in_n", "opposite": "in_p", "output": "out_n",
-          "other_output": "out_p"},
+          "other_output": "out_p", "qcell_gate": "out_p", "load_coil": "out_n"},
 }
 ROLE_NUMBERS = {"p": 1, "n": 2}
 
-TERMINALS = {NMOS: 4, "rsil": 3, "cap_cmim": 2}
+TERMINALS = {NMOS: 4, PMOS: 4, "rsil": 3, "cap_cmim": 2}
+
+
+@dataclass(frozen=True)
+class Cell:
+    """A core the calculation knows: its nets by role, its top level, its benches and frequency.
+
+    passives maps a role to the model between two nets of a side (a role in sides, or a net
+    name) and whether the core must have it. load is "tank" for an LC tank on the outputs, or
+    "resistor" for the resistor chain RLB, RLT to a coil with RM from the tap. shunt_inductor
+    is None where the plain stage scales the core's own input shunt caps, or the inductance
+    that it adds on each input and scales in admittance.
+    """
+
+    name: str
+    top: str
+    top_cell: str
+    ac: str
+    noise: str
+    noise_file: str
+    frequency: float
+    sides: dict
+    passives: dict
+    load: str = "tank"
+    shunt_inductor: float | None = None
+
+
+NARROWBAND = Cell(
+    name=CELL, top="netlist/pirqtank.spice", top_cell="pirqtank", ac="bench/ac.sp",
+    noise="bench/noise.sp", noise_file="noise.txt", frequency=F0, sides=SIDES,
+    passives={"rb": ("rsil", "gate", "vb", True), "cc": ("cap_cmim", "gate", "opposite", True),
+              "cn": ("cap_cmim", "gate", "other_output", False)})
+
+# The pair's gates and the Q-cell's gates sit inside their leaves, so they keep the leaf's
+# instance name in front.
+WIDEBAND = Cell(
+    name="pirqtank_wb_core", top="netlist/pirqtank_wb.spice", top_cell="pirqtank_wb",
+    ac="bench/wb/ac.sp", noise="bench/wb/noise.sp", noise_file="wide_noise.txt",
+    frequency=2e9,
+    sides={
+        "p": {"gate": "xpair.gate_p", "input": "in_p", "opposite": "in_n", "output": "out_p",
+              "other_output": "out_n", "qcell_gate": "xqcell.gx_p", "load_coil": "peak_p",
+              "tap": "tap_p", "peak": "peak_p", "level": "xqcell.lev"},
+        "n": {"gate": "xpair.gate_n", "input": "in_n", "opposite": "in_p", "output": "out_n",
+              "other_output": "out_p", "qcell_gate": "xqcell.gx_n", "load_coil": "peak_n",
+              "tap": "tap_n", "peak": "peak_n", "level": "xqcell.lev"},
+    },
+    passives={"rb": (PMOS, "gate", "vb", True), "cc": ("cap_cmim", "gate", "opposite", True),
+              "rlb": ("rsil", "output", "tap", True), "rlt": ("rsil", "tap", "peak", True),
+              "rm": ("rsil", "tap", "level", True)},
+    load="resistor", shunt_inductor=40e-9)
+
+CELLS = {cell.name: cell for cell in (NARROWBAND, WIDEBAND)}
+
 OPERATING_POINT = ("gm", "gmb", "gds", "cgg")
 
 # Three 75 um squares make about 25 pF, so each pair gate sits at AC ground in the plain stage.
@@ -37,6 +90,9 @@ SHUNT_RANGE = (0.02, 50.0)
 SHUNT_SETTLED = 1e-3
 MATCH_TARGET_DB = -30.0
 MATCH_ENOUGH_DB = -45.0
+
+# DC block under a shunt inductor of the plain stage, so the pair's sources keep their bias
+SHUNT_BLOCK = "100p"
 
 
 # Parsing
@@ -177,12 +233,12 @@ def flatten(subcircuits, name, nets=None, prefix="", depth=0):
     return leaves
 
 
-def core(text, source="netlist", cell=CELL):
+def core(text, source="netlist", cell=NARROWBAND):
     """Ports and leaf instances of the core."""
     subcircuits = parse(text, source)
-    if cell not in subcircuits:
-        raise MeasurementError(f"{source}: no subcircuit {cell}")
-    return subcircuits[cell].ports, flatten(subcircuits, cell)
+    if cell.name not in subcircuits:
+        raise MeasurementError(f"{source}: no subcircuit {cell.name}")
+    return subcircuits[cell.name].ports, flatten(subcircuits, cell.name)
 
 
 # Devices by their nets
@@ -224,9 +280,22 @@ def _transistor(role, fingers, drain, gate, source_net, where):
     return Transistor(NMOS, drain, gate, source_net, width, lengths[0], round(count), fingers)
 
 
+def _same(net, other):
+    """Whether two nets are one, a hierarchical name matching its flat form."""
+    return _flat_name(net) == _flat_name(other)
+
+
+def _ends(leaf):
+    """The two ends of a two-terminal device, or the channel of a MOS."""
+    if leaf.model in (NMOS, PMOS):
+        return leaf.nets[0], leaf.nets[2]
+    return leaf.nets[0], leaf.nets[1]
+
+
 def _between(leaves, model, first, second):
+    wanted = sorted([_flat_name(first), _flat_name(second)])
     return [leaf for leaf in leaves if leaf.model == model and leaf.kind == "x"
-            and {leaf.nets[0], leaf.nets[1]} == {first, second}]
+            and sorted(_flat_name(net) for net in _ends(leaf)) == wanted]
 
 
 def _channel(leaf):
@@ -236,7 +305,7 @@ def _channel(leaf):
 def _fingers(leaves, gate, end, terminal, name, where):
     """Fingers of an NMOS with its gate on gate and one channel end on end, and their other end."""
     fingers = [leaf for leaf in leaves if leaf.model == NMOS and leaf.kind == "x"
-               and leaf.nets[1] == gate and end in _channel(leaf) and len(_channel(leaf)) == 2]
+               and _same(leaf.nets[1], gate) and end in _channel(leaf) and len(_channel(leaf)) == 2]
     if not fingers:
         raise MeasurementError(f"{where}: no {name}, an {NMOS} with its gate on {gate} and its "
                                f"{terminal} on {end}")
@@ -246,20 +315,20 @@ def _fingers(leaves, gate, end, terminal, name, where):
     return fingers, others.pop()
 
 
-def pair_fingers(leaves, side, where="netlist"):
+def pair_fingers(leaves, side, where="netlist", cell=NARROWBAND):
     """Fingers of one side's input device and the net its drain ends on."""
-    nets = SIDES[side]
+    nets = cell.sides[side]
     return _fingers(leaves, nets["gate"], nets["input"], "source", f"M{ROLE_NUMBERS[side]}", where)
 
 
-def qcell_fingers(leaves, side, where="netlist"):
+def qcell_fingers(leaves, side, where="netlist", cell=NARROWBAND):
     """Fingers of one side's Q-cell device, the net its source is on, and the rsil under it.
 
     The source is either tail itself, with no resistor, or a net that an rsil joins to tail.
     """
-    nets = SIDES[side]
+    nets = cell.sides[side]
     number = ROLE_NUMBERS[side]
-    fingers, source_net = _fingers(leaves, nets["other_output"], nets["output"], "drain",
+    fingers, source_net = _fingers(leaves, nets["qcell_gate"], nets["output"], "drain",
                                    f"MX{number}", where)
     if source_net == "tail":
         return fingers, source_net, []
@@ -273,24 +342,29 @@ def qcell_fingers(leaves, side, where="netlist"):
 
 def bias_nets(devices):
     """Nets whose node voltages bias the copies of these devices."""
-    return {net for device in devices.values()
-            for net in ((device.drain, device.gate, device.source)
-                        if isinstance(device, Transistor) else device.ends)}
+    nets = set()
+    for device in devices.values():
+        if isinstance(device, Transistor):
+            nets |= {device.drain, device.gate, device.source}
+        else:
+            nets |= set(device.ends)
+            nets |= {net for instance in device.instances for net in instance.nets}
+    return nets
 
 
-def find_devices(text, source="netlist", cell=CELL):
+def find_devices(text, source="netlist", cell=NARROWBAND):
     """The amplifier's devices in a netlist, found by their nets, fingers summed.
 
     The pair's drain is whatever net its fingers end on. Where that is not the output, a
     cascode (MC1, MC2) must join it to the output. The Q-cell's sources are on tail, or each
-    on its own net with a degeneration resistor (RS1, RS2) to tail. CN1 and CN2 are taken where
-    they are drawn.
+    on its own net with a degeneration resistor (RS1, RS2) to tail. The cell's passives are
+    found between their nets, and an optional one is taken where it is drawn.
     """
     _, leaves = core(text, source, cell)
     devices = {}
-    for side, nets in SIDES.items():
+    for side, nets in cell.sides.items():
         number = ROLE_NUMBERS[side]
-        fingers, drain = pair_fingers(leaves, side, source)
+        fingers, drain = pair_fingers(leaves, side, source, cell)
         devices[f"m{number}"] = _transistor(f"m{number}", fingers, drain, nets["gate"],
                                             nets["input"], source)
 
@@ -307,32 +381,31 @@ def find_devices(text, source="netlist", cell=CELL):
             devices[f"mc{number}"] = _transistor(f"mc{number}", fingers, nets["output"],
                                                  gates.pop(), drain, source)
 
-        fingers, source_net, resistors = qcell_fingers(leaves, side, source)
+        fingers, source_net, resistors = qcell_fingers(leaves, side, source, cell)
         devices[f"mx{number}"] = _transistor(f"mx{number}", fingers, nets["output"],
-                                             nets["other_output"], source_net, source)
+                                             nets["qcell_gate"], source_net, source)
         if resistors:
             devices[f"rs{number}"] = Passive("rsil", (source_net, "tail"), resistors)
 
-        wanted = {"rb": ("rsil", "vb", True), "cc": ("cap_cmim", nets["opposite"], True),
-                  "cn": ("cap_cmim", nets["other_output"], False)}
-        for role, (model, other, required) in wanted.items():
-            found = _between(leaves, model, nets["gate"], other)
+        for role, (model, first, second, required) in cell.passives.items():
+            first, second = nets.get(first, first), nets.get(second, second)
+            found = _between(leaves, model, first, second)
             if found:
-                devices[f"{role}{number}"] = Passive(model, (nets["gate"], other), found)
+                devices[f"{role}{number}"] = Passive(model, (first, second), found)
             elif required:
                 raise MeasurementError(f"{source}: no {role.upper()}{number}, a {model} from "
-                                       f"{nets['gate']} to {other}")
+                                       f"{first} to {second}")
     return devices
 
 
-def coils(top_text, coil_text, source="pirqtank.spice"):
+def coils(top_text, coil_text, source="pirqtank.spice", cell=NARROWBAND):
     """Inductance and q of the load and source coils, by the net each one ends on."""
     defaults = parse(coil_text, "coil.spice").get("coil")
     if defaults is None:
         raise MeasurementError("coil.spice: no subcircuit coil")
-    top = parse(top_text, source).get("pirqtank")
+    top = parse(top_text, source).get(cell.top_cell)
     if top is None:
-        raise MeasurementError(f"{source}: no subcircuit pirqtank")
+        raise MeasurementError(f"{source}: no subcircuit {cell.top_cell}")
 
     found = {}
     for instance in top.instances:
@@ -346,14 +419,34 @@ def coils(top_text, coil_text, source="pirqtank.spice"):
             values.append(spice_number(text))
         found[frozenset(instance.nets)] = tuple(values)
 
-    wanted = {"out_p": {"vdd", "out_p"}, "out_n": {"vdd", "out_n"},
-              "in_p": {"in_p", "vss"}, "in_n": {"in_n", "vss"}}
+    wanted = {}
+    for nets in cell.sides.values():
+        wanted[nets["load_coil"]] = {"vdd", nets["load_coil"]}
+        wanted[nets["input"]] = {nets["input"], "vss"}
     result = {}
     for net, ends in wanted.items():
         if frozenset(ends) not in found:
             raise MeasurementError(f"{source}: no coil from {' to '.join(sorted(ends))}")
         result[net] = found[frozenset(ends)]
     return result
+
+
+COIL_LOSS = re.compile(r"^\{\s*6\.283185307\s*\*\s*([0-9.]+(?:e[-+]?\d+)?)\s*\*\s*l\s*/\s*q\s*\}$", re.I)
+
+
+def coil_q_frequency(coil_text):
+    """Frequency at which the coil's series resistor gives its q."""
+    defaults = parse(coil_text, "coil.spice").get("coil")
+    if defaults is None:
+        raise MeasurementError("coil.spice: no subcircuit coil")
+    resistors = [instance for instance in defaults.instances if instance.kind == "r"]
+    if len(resistors) != 1:
+        raise MeasurementError(f"coil.spice: {len(resistors)} resistors in coil, where one is its loss")
+    match = COIL_LOSS.match(resistors[0].model)
+    if not match:
+        raise MeasurementError(f"coil.spice: cannot read the loss {resistors[0].model!r} "
+                               "as 2 pi f l / q")
+    return float(match.group(1))
 
 
 # The core rewritten flat, as built or as the plain stage
@@ -370,16 +463,16 @@ def _line(instance):
     return " ".join(fields)
 
 
-def _subcircuit(ports, leaves, cell=CELL):
-    lines = [f".subckt {cell} {' '.join(ports)}"] + [_line(leaf) for leaf in leaves]
-    return "\n".join(lines + [f".ends {cell}"]) + "\n"
+def _subcircuit(ports, leaves, cell=NARROWBAND):
+    lines = [f".subckt {cell.name} {' '.join(ports)}"] + [_line(leaf) for leaf in leaves]
+    return "\n".join(lines + [f".ends {cell.name}"]) + "\n"
 
 
 def _number(value):
     return f"{value:.6g}"
 
 
-def flat_core(text, source="netlist", cell=CELL):
+def flat_core(text, source="netlist", cell=NARROWBAND):
     """The core as one flat subcircuit, instance names without dots."""
     ports, leaves = core(text, source, cell)
     return _subcircuit(ports, leaves, cell)
@@ -398,27 +491,37 @@ def _finger_copy(finger, name):
     return Instance("x", name, finger.nets, finger.model, params)
 
 
-def plain_core(text, copies, shunt_scale, source="netlist", cell=CELL):
+def plain_core(text, copies, shunt_scale, source="netlist", cell=NARROWBAND):
     """The core as the plain common-gate stage, as one flat subcircuit.
 
     The far end of each Cc moves to vss and a large cap holds each gate at AC ground, each
     side gets copies more fingers like its own, and the input shunt caps are scaled in area.
+    A cell without shunt caps of its own gets an ideal inductor on each input instead, its
+    admittance scaled.
     """
     if copies < 0 or not shunt_scale > 0:
         raise MeasurementError(f"no plain stage with {copies} copies and shunt scale {shunt_scale:g}")
     ports, leaves = core(text, source, cell)
     leaves = list(leaves)
     added = []
-    for side, nets in SIDES.items():
+    for side, nets in cell.sides.items():
         number = ROLE_NUMBERS[side]
         couplings = _between(leaves, "cap_cmim", nets["gate"], nets["opposite"])
         if not couplings:
             raise MeasurementError(f"{source}: no CC{number}, a cap_cmim from {nets['gate']} "
                                    f"to {nets['opposite']}")
         shunts = _between(leaves, "cap_cmim", nets["input"], "vss")
-        if not shunts:
+        if cell.shunt_inductor is not None:
+            if shunts:
+                raise MeasurementError(f"{source}: a cap_cmim from {nets['input']} to vss, where "
+                                       f"{cell.name} has no input shunt cap of its own")
+            block = f"plain_block{number}"
+            added += [Instance("l", f"lplain_shunt{number}", (nets["input"], block),
+                               _number(cell.shunt_inductor / shunt_scale), {}),
+                      Instance("c", f"cplain_block{number}", (block, "vss"), SHUNT_BLOCK, {})]
+        elif not shunts:
             raise MeasurementError(f"{source}: no CS{number}, a cap_cmim from {nets['input']} to vss")
-        fingers, _ = pair_fingers(leaves, side, source)
+        fingers, _ = pair_fingers(leaves, side, source, cell)
 
         for cap in couplings:
             index = leaves.index(cap)
@@ -445,6 +548,9 @@ def probe(net):
         return f"xfix.{net}"
     if net in ("out_p", "out_n", "vdd"):
         return net
+    # the wideband core's peaking nodes are its ports, so the top level names them
+    if net in ("peak_p", "peak_n"):
+        return f"xfix.xdut.{net}"
     return f"xfix.xdut.xcore.{net}"
 
 
@@ -467,11 +573,12 @@ def _on_core(corner, text, name):
     return replace(corner, netlist=path)
 
 
-def operating_point(corner, nets):
-    """Node voltages of these core nets, the coupling gain of each side and the tank, at F0.
+def operating_point(corner, nets, cell=NARROWBAND):
+    """Node voltages of these core nets, and the coupling gain of each side and the tank.
 
-    The tank is half the differential impedance on the outputs with the port terminated, so it
-    holds whatever hangs on them, off its peak where the corner detunes it.
+    Both are taken at the cell's frequency. The tank is half the differential impedance on the
+    outputs with the port terminated, so it holds whatever hangs on them, off its peak where the
+    corner detunes it.
     """
     nets = sorted(set(nets) - {"vss", "0"})
     names = [f"op_{index}" for index in range(len(nets))]
@@ -479,44 +586,46 @@ def operating_point(corner, nets):
                ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     control += [f"let {name} = v({probe(net)})" for name, net in zip(names, nets)]
     control += [f"print {name}" for name in names]
+    gates = {side: probe(each["gate"]) for side, each in cell.sides.items()}
     control += ["ac lin 121 1.5e9 2.4e9",
-                f"let coupling = v({probe('gate_p')}) / v({probe('in_n')})",
-                f"let coupling_n = v({probe('gate_n')}) / v({probe('in_p')})",
+                f"let coupling = v({gates['p']}) / v({probe('in_n')})",
+                f"let coupling_n = v({gates['n']}) / v({probe('in_p')})",
                 "wrdata ac.txt coupling coupling_n"]
 
     # tank, driven from the outputs alone
+    f0 = cell.frequency
     control += ["alter vport ac = 0", "alter itank ac = 1",
-                f"ac lin 1 {_format(F0)} {_format(F0)}",
+                f"ac lin 1 {_format(f0)} {_format(f0)}",
                 "let tank_re = real(v(out_p, out_n)) / 2",
                 "let tank_im = imag(v(out_p, out_n)) / 2",
                 "print tank_re tank_im",
                 ".endc"]
-    log = run.simulate(bench_with_control("bench/ac.sp", corner, control), corner.folder, "ac")
+    log = run.simulate(bench_with_control(cell.ac, corner, control), corner.folder, "ac")
     voltages = dict(zip(nets, run.printed(log, names).values()))
     voltages["vss"] = 0.0
     parts = run.printed(log, ["tank_re", "tank_im"])
     tank = complex(parts["tank_re"], parts["tank_im"])
     if not tank.real > 0:
-        raise MeasurementError(f"the outputs read {tank:.4g} ohm at {F0:g} Hz, "
+        raise MeasurementError(f"the outputs read {tank:.4g} ohm at {f0:g} Hz, "
                                "no loss left in the tank")
 
     data = read(corner.folder / "ac.txt", ("frequency",), ("coupling", "coupling_n"))
     freq, vectors = sweep(data["frequency"], {name: data[name] for name in ("coupling", "coupling_n")})
-    if not freq[0] <= F0 <= freq[-1]:
-        raise MeasurementError(f"ac.txt does not reach {F0:g} Hz")
-    coupling = {name: float(abs(interpolate(freq, values, F0)))
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasurementError(f"ac.txt does not reach {f0:g} Hz")
+    coupling = {name: float(abs(interpolate(freq, values, f0)))
                 for name, values in zip(("coupling", "coupling_n"), vectors)}
     return voltages, coupling, tank
 
 
-def bench_noise_figure(corner):
-    run.simulate(run.bench_deck("bench/noise.sp", corner), corner.folder, "noise")
-    data = read(corner.folder / "noise.txt", ("frequency", "inoise"))
-    return rf.nf_db(data["frequency"], data["inoise"], f0=F0)
+def bench_noise_figure(corner, cell=NARROWBAND):
+    run.simulate(run.bench_deck(cell.noise, corner), corner.folder, "noise")
+    data = read(corner.folder / cell.noise_file, ("frequency", "inoise"))
+    return rf.nf_db(data["frequency"], data["inoise"], f0=cell.frequency)
 
 
-def transistor(role, device, voltages, corner):
-    """gm, gmb, gds, cgg and the drain noise density at F0 of one copy alone."""
+def transistor(role, device, voltages, corner, f0=F0):
+    """gm, gmb, gds, cgg and the drain noise density at f0 of one copy alone."""
     vectors = [f"dev_{name}" for name in OPERATING_POINT]
     lines = [f"calc {role}: {role.upper()} alone at the amplifier's operating point",
              f".include {corner.header}",
@@ -531,7 +640,7 @@ def transistor(role, device, voltages, corner):
              ".control", "set wr_singlescale", "set wr_vecnames", "op"]
     lines += [f"let dev_{name} = @n.x{role}.n{device.model}[{name}]" for name in OPERATING_POINT]
     lines += [f"print {' '.join(vectors)}",
-              f"noise v(current) vgate lin 3 {_format(F0 - 10e6)} {_format(F0 + 10e6)}",
+              f"noise v(current) vgate lin 3 {_format(f0 - 10e6)} {_format(f0 + 10e6)}",
               "setplot noise1",
               f"wrdata {role}_noise.txt onoise_spectrum",
               ".endc", ".end"]
@@ -540,33 +649,46 @@ def transistor(role, device, voltages, corner):
 
     data = read(corner.folder / f"{role}_noise.txt", ("frequency", "onoise_spectrum"))
     freq, (density,) = sweep(data["frequency"], {"onoise_spectrum": data["onoise_spectrum"]})
-    values["sid"] = float(interpolate(freq, density**2, F0))
+    values["sid"] = float(interpolate(freq, density**2, f0))
     if values["gm"] <= 0 or values["sid"] <= 0:
         raise MeasurementError(f"{role.upper()} has no gm or no drain noise at its operating point")
     return values
 
 
-def passive(role, device, voltages, corner):
-    """Resistance by DC, or capacitance by AC at F0, of a copy alone."""
+def passive(role, device, voltages, corner, f0=F0):
+    """Resistance by DC, or capacitance by AC at f0, of a copy alone.
+
+    A MOS in triode counts as a resistor between its channel's ends; its gate and body are
+    held at their own voltages.
+    """
     first, second = device.ends
-    nodes = {first: "first", second: "second"}
+    nodes = {first: "first", second: "second", "vss": "0", "0": "0"}
     lines = [f"calc {role}: {role.upper()} alone at the amplifier's operating point",
              f".include {corner.header}",
              f"vfirst first 0 dc {_format(voltages[first])} ac 1",
              f"vsecond second 0 {_format(voltages[second])}"]
+    held = sorted({net for instance in device.instances for net in instance.nets} - set(nodes))
+    for index, net in enumerate(held):
+        if net not in voltages:
+            raise MeasurementError(f"{role.upper()}: no operating point for {net}")
+        nodes[net] = f"held{index}"
+        lines.append(f"vheld{index} held{index} 0 {_format(voltages[net])}")
     for index, instance in enumerate(device.instances):
-        nets = " ".join(nodes.get(net, "0") for net in instance.nets)
+        nets = " ".join(nodes[net] for net in instance.nets)
         params = " ".join(f"{name}={value}" for name, value in instance.params.items())
         lines.append(f"x{role}_{index} {nets} {device.model} {params}")
 
     lines += [".control"]
-    if device.model == "rsil":
+    if device.model != "cap_cmim":
+        # The ends are rounded to ten digits, which can leave the span a hair short of 10 mV
+        # and drop the last point, so the sweep steps by half of it and uses its ends.
         low, high = voltages[first] - 5e-3, voltages[first] + 5e-3
-        lines += [f"dc vfirst {_format(low)} {_format(high)} 10m",
-                  "let value = (v(first)[1] - v(first)[0]) / (i(vfirst)[0] - i(vfirst)[1])"]
+        lines += [f"dc vfirst {_format(low)} {_format(high)} 5m",
+                  "let last = length(v(first)) - 1",
+                  "let value = (v(first)[last] - v(first)[0]) / (i(vfirst)[0] - i(vfirst)[last])"]
     else:
-        lines += [f"ac lin 1 {_format(F0)} {_format(F0)}",
-                  f"let value = -imag(i(vfirst)) / {_format(OMEGA)}"]
+        lines += [f"ac lin 1 {_format(f0)} {_format(f0)}",
+                  f"let value = -imag(i(vfirst)) / {_format(2 * math.pi * f0)}"]
     lines += ["print value", ".endc", ".end"]
     log = run.simulate("\n".join(lines) + "\n", corner.folder, role)
     value = run.printed(log, ["value"])["value"]
@@ -577,12 +699,12 @@ def passive(role, device, voltages, corner):
 
 # The pair's part of the noise factor, from the noise analysis's per-device contributions
 
-def finger_vectors(text, source="netlist", cell=CELL):
+def finger_vectors(text, source="netlist", cell=NARROWBAND):
     """Names of the onoise vectors of every pair finger in a flat core, found by their nets."""
     _, leaves = core(text, source, cell)
     names = []
-    for side in SIDES:
-        fingers, _ = pair_fingers(leaves, side, source)
+    for side in cell.sides:
+        fingers, _ = pair_fingers(leaves, side, source, cell)
         names += [f"onoise_n.xfix.xdut.xcore.{finger.name}.n{finger.model}" for finger in fingers]
     return names
 
@@ -596,23 +718,25 @@ def pair_part_from(log, fingers):
     return sum((value / port) ** 2 for value in values.values())
 
 
-def pair_part(corner, text, name):
-    """The pair's part of the noise factor at F0 with this flat core in the noise bench."""
-    fingers = finger_vectors(text, name)
-    control = [".control", "op", f"noise v(out_p, out_n) vport lin 1 {_format(F0)} {_format(F0)} 1",
+def pair_part(corner, text, name, cell=NARROWBAND):
+    """The pair's part of the noise factor at the cell's frequency with this flat core in the noise bench."""
+    f0 = _format(cell.frequency)
+    fingers = finger_vectors(text, name, cell)
+    control = [".control", "op", f"noise v(out_p, out_n) vport lin 1 {f0} {f0} 1",
                "setplot noise1", "print onoise_rport"]
     control += [f"print {vector}" for vector in fingers]
     control += [".endc"]
-    deck = bench_with_control("bench/noise.sp", _on_core(corner, text, name), control)
+    deck = bench_with_control(cell.noise, _on_core(corner, text, name), control)
     return pair_part_from(run.simulate(deck, corner.folder, name), fingers)
 
 
-def port_impedance(corner, text, name):
-    """Impedance at the balun's port at F0 with this flat core in the ac bench."""
-    control = [".control", "op", f"ac lin 1 {_format(F0)} {_format(F0)}",
+def port_impedance(corner, text, name, cell=NARROWBAND):
+    """Impedance at the balun's port at the cell's frequency with this flat core in the ac bench."""
+    f0 = _format(cell.frequency)
+    control = [".control", "op", f"ac lin 1 {f0} {f0}",
                "let zin = v(port) / (-i(vport))", "let zin_re = real(zin)",
                "let zin_im = imag(zin)", "print zin_re zin_im", ".endc"]
-    deck = bench_with_control("bench/ac.sp", _on_core(corner, text, name), control)
+    deck = bench_with_control(cell.ac, _on_core(corner, text, name), control)
     values = run.printed(run.simulate(deck, corner.folder, name), ["zin_re", "zin_im"])
     return complex(values["zin_re"], values["zin_im"])
 

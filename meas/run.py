@@ -10,7 +10,7 @@ from meas import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-CORE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/netlist/pirqtank_core\.spice\s*$", re.I)
+CORE_INCLUDE = re.compile(r"^\.include\s+\$ROOT/netlist/pirqtank(?:_wb)?_core\.spice\s*$", re.I)
 TOP_INCLUDE = re.compile(r"^\.include\s+\$ROOT/netlist/pirqtank\.spice\s*$", re.I)
 FAILED = re.compile(r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small", re.I | re.M)
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w.()#,\[\]]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)

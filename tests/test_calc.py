@@ -7,8 +7,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import MeasurementError, calc  # noqa: E402
+from meas import MeasurementError, calc, netlist  # noqa: E402
 
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "calc"
 K = calc.BOLTZMANN
 T0 = calc.T0
 GS = calc.GS
@@ -333,6 +335,132 @@ def test_silent_pair_gives_no_share():
         calc.simulated_share(0.6, 0.3, 0.0, -42.0)
 
 
+# the wideband core's resistor load and bias devices
+
+def test_resistive_load_by_hand():
+    # 100 ohm to the tap, where 200 ohm meets 100 ohm: 100 + 66.7 ohm, so 6 mS
+    assert calc.resistive_load(100, 100, 200, 0) == pytest.approx(6e-3, rel=1e-12)
+    # a coil of j100 ohm behind RLT: the tap sees 1/200 + 1/(100 + j100) = 0.01 - j0.005 S
+    tap = 1 / complex(0.01, -0.005)
+    assert calc.resistive_load(100, 100, 200, 100j) == pytest.approx(1 / (100 + tap), rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(0, 50, 8e3), (230, math.nan, 8e3), (230, 50, -1.0)],
+                         ids=["no_rlb", "nan_rlt", "negative_rm"])
+def test_resistive_load_without_a_resistor_fails(values):
+    with pytest.raises(MeasurementError, match="the load reads"):
+        calc.resistive_load(*values, 7 + 75j)
+
+
+def test_coil_loss_is_set_where_its_q_holds():
+    # coil.spice gives 6 nH its q of 10 at 1.96 GHz, so at 2 GHz R stays 7.389 ohm
+    z = calc.coil_impedance(6e-9, 10, 2e9, 1.96e9)
+    assert z.real == pytest.approx(2 * math.pi * 1.96e9 * 6e-9 / 10, rel=1e-12)
+    assert z.imag == pytest.approx(2 * math.pi * 2e9 * 6e-9, rel=1e-12)
+    assert calc.parallel_loss(4e-9, 10, calc.F0, calc.F0) == calc.parallel_loss(4e-9, 10)
+    assert netlist.coil_q_frequency((ROOT / "netlist/coil.spice").read_text()) == 1.96e9
+
+
+def test_coil_loss_in_another_form_fails():
+    text = (ROOT / "netlist/coil.spice").read_text().replace("{6.283185307*1.96e9*l/q}", "7.4")
+    with pytest.raises(MeasurementError, match="cannot read the loss"):
+        netlist.coil_q_frequency(text)
+
+
+def test_load_conductance_of_the_wideband_half():
+    # the coil is 7.389 + j75.398 ohm at 2 GHz, so RLT and coil beside RM make 57.676 + j74.322
+    # ohm at the tap, 287.676 + j74.322 ohm with RLB, and 3.2586 mS of real part
+    measured = {"rlb1": 230.0, "rlt1": 50.0, "rm1": 8e3}
+    coil = (6e-9, 10.0)
+    gp = calc.load_conductance(netlist.WIDEBAND, "p", measured, {"peak_p": coil}, 1.96e9)
+    assert gp == pytest.approx(3.2586e-3, rel=1e-4)
+
+
+def test_bias_device_term_goes_with_the_frequency():
+    # the gate node's impedance falls as 1/f, so the term as 1/f^2
+    half = typical_half(rb=800e3)
+    at_two = calc.stage_terms(replace(half, frequency=2 * calc.F0), 300)
+    assert at_two["f_rb"] == pytest.approx(calc.stage_terms(half, 300)["f_rb"] / 4, rel=1e-12)
+    with pytest.raises(MeasurementError, match="no frequency"):
+        calc.figures([replace(half, frequency=0.0)] * 2, 300, 2.5)
+
+
+def test_wideband_roles_are_found_by_their_nets():
+    text = (CASES / "wideband.spice").read_text()
+    devices = netlist.find_devices(text, "wideband.spice", netlist.WIDEBAND)
+    assert not {"mc1", "mc2", "rs1", "rs2", "cn1", "cn2"} & devices.keys()
+    m1, mx2 = devices["m1"], devices["mx2"]
+    assert (m1.drain, m1.gate, m1.source, m1.fingers) == ("out_p", "xpair.gate_p", "in_p", 8)
+    assert (mx2.drain, mx2.gate, mx2.source) == ("out_n", "xqcell.gx_n", "tail")
+    assert (devices["rb1"].model, devices["rb1"].ends) == ("sg13_lv_pmos", ("xpair.gate_p", "vb"))
+    assert [each.name for each in devices["rb2"].instances] == ["xpair.xmb2"]
+    assert devices["rlb2"].ends == ("out_n", "tap_n")
+    assert devices["rlt1"].ends == ("tap_p", "peak_p")
+    assert devices["rm1"].ends == ("tap_p", "xqcell.lev")
+    assert {"vdd", "peak_p", "xqcell.lev", "xqcell.gx_p"} <= netlist.bias_nets(devices)
+
+    # the plain stage: its fingers found again on the flat text, an inductor on each input
+    plain = netlist.plain_core(text, 3, 0.5, "wideband.spice", netlist.WIDEBAND)
+    assert "lplain_shunt1 in_p plain_block1 8e-08" in plain.splitlines()
+    assert "xpair_xcc1 xpair_gate_p vss cap_cmim w=28.6u l=28.6u m=1" in plain.splitlines()
+    vectors = netlist.finger_vectors(plain, "plain", netlist.WIDEBAND)
+    assert len(vectors) == 8 and "onoise_n.xfix.xdut.xcore.xplain_m2_2.nsg13_lv_nmos" in vectors
+
+
+@pytest.mark.parametrize("old, new, reason", [
+    ("XRM2 tap_n lev vss rsil", "XRM2 tap_n vss vss rsil", "no RM2, a rsil from tap_n to xqcell.lev"),
+    ("XMB1 gate_p vss vb vdd sg13_lv_pmos", "XMB1 gate_p vb vss rsil",
+     "no RB1, a sg13_lv_pmos from xpair.gate_p to vb"),
+    ("XMX1 out_p gx_p tail", "XMX1 out_p out_n tail", "no MX1"),
+    ("XRLT1 peak_p tap_p vss rsil w=2u", "XRLT1 peak_p tap_p vss rsil w=2u=", "cannot parse"),
+], ids=["no_rm2", "rsil_bias", "q_cell_gate_on_the_output", "garbled"])
+def test_broken_wideband_netlist_fails(old, new, reason):
+    text = (CASES / "wideband.spice").read_text()
+    assert old in text
+    with pytest.raises(MeasurementError, match=reason):
+        netlist.find_devices(text.replace(old, new), "wideband.spice", netlist.WIDEBAND)
+
+
+def test_plain_stage_with_a_shunt_cap_of_its_own_fails():
+    text = (CASES / "wideband.spice").read_text().replace(
+        "XMSINK", "XCS1 in_p vss cap_cmim w=6u l=6u m=1\nXMSINK")
+    with pytest.raises(MeasurementError, match="no input shunt cap of its own"):
+        netlist.plain_core(text, 2, 1.0, "wideband.spice", netlist.WIDEBAND)
+
+
+def test_wideband_coils_by_their_nets():
+    found = netlist.coils((ROOT / "netlist/pirqtank_wb.spice").read_text(),
+                          (ROOT / "netlist/coil.spice").read_text(), "pirqtank_wb.spice",
+                          netlist.WIDEBAND)
+    assert found["peak_n"] == pytest.approx((6e-9, 10))
+    assert found["in_p"] == pytest.approx((40e-9, 10))
+    with pytest.raises(MeasurementError, match="no subcircuit pirqtank_wb"):
+        netlist.coils((ROOT / "netlist/pirqtank.spice").read_text(),
+                      (ROOT / "netlist/coil.spice").read_text(), "pirqtank.spice", netlist.WIDEBAND)
+
+
+def test_bias_device_copy_holds_its_body(tmp_path, monkeypatch):
+    devices = netlist.find_devices((CASES / "wideband.spice").read_text(), "wideband.spice",
+                                   netlist.WIDEBAND)
+    decks = []
+
+    def simulate(deck, folder, name):
+        decks.append(deck)
+        return "value = 8.4e+05\n"
+
+    monkeypatch.setattr(netlist.run, "simulate", simulate)
+    corner = netlist.run.Corner("tt", tmp_path, tmp_path / "tt.spice", tmp_path / "core.spice", 27, 1.2)
+    voltages = {"xpair.gate_p": 0.742, "vb": 0.742, "vdd": 1.2}
+    assert netlist.passive("rb1", devices["rb1"], voltages, corner, 2e9) == 8.4e5
+    lines = decks[0].splitlines()
+    assert "vheld0 held0 0 1.2" in lines
+    assert "xrb1_0 first 0 second held0 sg13_lv_pmos w=0.15u l=5u ng=1 m=1" in lines
+    assert any(line.startswith("dc vfirst") for line in lines)
+
+    with pytest.raises(MeasurementError, match="no operating point for vdd"):
+        netlist.passive("rb1", devices["rb1"], {"xpair.gate_p": 0.742, "vb": 0.742}, corner, 2e9)
+
+
 # command
 
 NAMES = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
@@ -342,7 +470,7 @@ NAMES = ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "
 def test_missing_variables_fail(monkeypatch, capsys):
     for name in NAMES:
         monkeypatch.delenv(name, raising=False)
-    assert calc.main() != 0
+    assert calc.main([]) != 0
     error = capsys.readouterr().err
     assert "not set" in error and len(error.strip().splitlines()) == 1
 
@@ -355,6 +483,20 @@ def test_missing_netlist_fails(monkeypatch, capsys, tmp_path):
                 "SIGNOFF_VDD": "1.2"}
     for name, value in settings.items():
         monkeypatch.setenv(name, value)
-    assert calc.main() != 0
+    assert calc.main([]) != 0
     error = capsys.readouterr().err
     assert "cells.spice" in error and len(error.strip().splitlines()) == 1
+
+
+def test_unknown_cell_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        calc.main(["--cell", "pirqtank_wb"])
+    assert stop.value.code != 0
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_wideband_cell_without_its_variables_fails(monkeypatch, capsys):
+    for name in NAMES:
+        monkeypatch.delenv(name, raising=False)
+    assert calc.main(["--cell", "pirqtank_wb_core"]) != 0
+    assert "not set" in capsys.readouterr().err
