@@ -101,3 +101,42 @@ def _half_cycle_peaks(time, values):
         peak_times.append(peak_time)
         levels.append(level)
     return np.array(peak_times), np.array(levels)
+
+
+# kick on a broadband output, where the response may not ring at all
+
+QUARTER = 0.25
+
+
+@dataclass
+class Fall:
+    halving_ns: float | None
+    reason: str
+    largest: float
+
+
+def fall(t, v, t_start):
+    """Time in ns from the largest excursion after t_start until every later one is below half.
+
+    Works on ringing and on an overdamped return alike, since it follows the largest excursion
+    still to come rather than the peaks of half cycles. The record must show the response
+    falling to a quarter, so that a held or growing response gives no figure.
+    """
+    time, (values,) = record(t, {"v": v})
+    after = time >= t_start
+    if np.count_nonzero(after) < 4:
+        raise MeasurementError(f"record has fewer than 4 points after t_start = {t_start:g} s")
+    time, values = time[after], values[after]
+
+    excursion = np.abs(values - tail_mean(time, values, SETTLED_SHARE))
+    largest = float(excursion.max())
+    if largest == 0:
+        raise MeasurementError("no response after t_start")
+    to_come = np.maximum.accumulate(excursion[::-1])[::-1]
+    last = time >= time[-1] - SETTLED_SHARE * (time[-1] - time[0])
+    if excursion[last].max() > QUARTER * largest:
+        return Fall(None, "the response does not fall to a quarter by the end of the record",
+                    largest)
+    peak = int(np.argmax(excursion))
+    below = peak + int(np.argmax(to_come[peak:] <= 0.5 * largest))
+    return Fall(float((time[below] - time[peak]) * 1e9), "", largest)

@@ -187,6 +187,12 @@ def _kick(data, options):
             ("kick_peak_mv", peak, "kick_peak_mv, no ringing after the kick")]
 
 
+def _decay(data, options):
+    result = envelope.fall(data["time"], data["vout"], options.t_start)
+    return [("halving_ns", result.halving_ns, f"halving_ns, {result.reason}"),
+            ("kick_peak_mv", result.largest * 1e3, "")]
+
+
 def _tran(data, options):
     time = data["time"]
     gain = spectrum.tran_gain_db(time, data["vin"], data["vout"], options.f0,
@@ -291,6 +297,7 @@ BENCHES = {
     "iip3": (_iip3, ("time", "vout"), ()),
     "p1db": (_p1db, None, None),
     "kick": (_kick, ("time", "vout"), ()),
+    "decay": (_decay, ("time", "vout"), ()),
     "tran": (_tran, ("time", "vin", "vout", "vdd", "idd"), ()),
     "startup": (_startup, ("time", "vdd", "idd"), ()),
     "latch": (_latch, None, None),
@@ -330,6 +337,9 @@ def _parser():
 
     kick = benches.add_parser("kick")
     kick.add_argument("--t-start", type=float, required=True, help="end of the kick in s")
+
+    decay = benches.add_parser("decay")
+    decay.add_argument("--t-start", type=float, required=True, help="end of the kick in s")
 
     tran = benches.add_parser("tran")
     tran.add_argument("--f0", type=float, default=rf.F0, help="tone frequency in Hz")

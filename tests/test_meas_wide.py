@@ -121,3 +121,50 @@ def test_wide_noise(run_dir, capsys):
     values = figures(capsys.readouterr().out)
     assert values["nf_max_db"] == pytest.approx(10 * math.log10(3), abs=1e-4)
     assert values["nf_2g_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+
+
+# return after a kick
+
+from meas import envelope  # noqa: E402
+
+TIME = np.linspace(0, 20e-9, 20001)
+
+
+def test_fall_of_an_exponential():
+    # 5 mV falling with a 0.5 ns time constant from 2 ns halves in 0.5 ln 2 ns
+    values = np.where(TIME < 2e-9, 0.0, 5e-3 * np.exp(-(TIME - 2e-9) / 0.5e-9))
+    result = envelope.fall(TIME, values, 2e-9)
+    assert result.halving_ns == pytest.approx(0.5 * math.log(2), abs=2e-3)
+    assert result.largest == pytest.approx(5e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fall_of_ringing_follows_its_envelope(sign):
+    # a 3 GHz ringing whose envelope halves every 1 ns, on a 40 mV settled level
+    values = 0.04 + sign * 2e-3 * np.exp(-TIME * math.log(2) / 1e-9) * np.cos(2 * math.pi * 3e9 * TIME)
+    result = envelope.fall(TIME, values, 0.0)
+    assert result.halving_ns == pytest.approx(1.0, abs=0.2)
+
+
+def test_fall_of_growing_ringing_gives_no_figure():
+    values = 1e-3 * np.exp(TIME / 5e-9) * np.sin(2 * math.pi * 3e9 * TIME)
+    assert envelope.fall(TIME, values, 0.0).halving_ns is None
+
+
+def test_fall_without_response_fails():
+    with pytest.raises(MeasurementError):
+        envelope.fall(TIME, np.zeros(TIME.size), 2e-9)
+
+
+def test_decay_post(run_dir, capsys):
+    values = np.where(TIME < 2e-9, 0.0, 4e-3 * np.exp(-(TIME - 2e-9) / 1e-9))
+    write_wrdata(run_dir / "decay.txt", {"time": TIME, "vout": values})
+    assert post.main(["decay", "--t-start", "2e-9"]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["halving_ns"] == pytest.approx(math.log(2), abs=2e-3)
+    assert values["kick_peak_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_decay_post_garbled_record_fails(run_dir, capsys):
+    (run_dir / "decay.txt").write_text(" time vout\n 1e-9\n")
+    assert post.main(["decay", "--t-start", "2e-9"]) == 1

@@ -12,15 +12,15 @@ T {as M1} 420 40 0 0 0.22 0.22 {}
 T {1.23 pF, A near 0.9
 up to 6 GHz} -120 170 0 1 0.22 0.22 {}
 T {as CC1} 120 170 0 0 0.22 0.22 {}
-T {triode PMOS, some Mohm,
-where 7.5 kohm of rsil
-put 25 fF on the gate} -30 -250 0 0 0.22 0.22 {}
+T {triode PMOS, about 0.15 Mohm
+with 1 fF, where 7.5 kohm of
+rsil put 25 fF on the gate} -30 -250 0 0 0.22 0.22 {}
 T {as MB1} 60 -185 0 0 0.22 0.22 {}
 T {285 ohm with RLT1. Gain and the
 load's noise term 200 ohm/RL set
 it, the drop at ss_hot caps it} -250 -130 0 1 0.22 0.22 {}
 T {as RLB1} 250 -130 0 0 0.22 0.22 {}
-T {upper 18%, its tap biases
+T {upper 24%, its tap biases
 the Q-cell's gates} -250 -235 0 1 0.22 0.22 {}
 T {as RLT1} 250 -235 0 0 0.22 0.22 {}
 N -220 -30 -220 -100 {lab=out_p}
@@ -85,9 +85,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 1 {name=M1 l=0.13u w=28u ng=8 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -100 60 0 0 {name=CC1 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 100 60 0 1 {name=CC2 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -60 0 0 {name=MB1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -60 0 1 {name=MB2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/rsil.sym} -220 -130 0 0 {name=RLB1 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 220 -130 0 1 {name=RLB2 w=2u l=70u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} -220 -220 0 0 {name=RLT1 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 220 -220 0 1 {name=RLT2 w=2u l=15u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -60 0 0 {name=MB1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -60 0 1 {name=MB2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} -220 -130 0 0 {name=RLB1 w=2u l=65u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 -130 0 1 {name=RLB2 w=2u l=65u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} -220 -220 0 0 {name=RLT1 w=2u l=20u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 -220 0 1 {name=RLT2 w=2u l=20u model=rsil body=vss spiceprefix=X b=0 m=1}

@@ -4,11 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {wb_qcell: cross-coupled NMOS gain trim, gates driven through MIMs and biased from the load taps} -360 -420 0 0 0.4 0.4 {}
-T {16 um in 8 fingers: x = gm A RL
-near 0.2 at code 4 and 0.3 at
-code 7, ff_cold} -180 40 0 1 0.22 0.22 {}
+T {wb_qcell: degenerated cross-coupled NMOS gain trim, gates driven through MIMs and biased from the load taps} -360 -420 0 0 0.4 0.4 {}
+T {16 um in 8 fingers on two DACs' tail:
+x = gm A RL / N near 0.15 at code 4
+and 0.25 at code 7, typical} -180 40 0 1 0.22 0.22 {}
 T {as MX1} 180 40 0 0 0.22 0.22 {}
+T {0.48 kohm, N near 1.7 at code 4,
+so the cell keeps the IIP3 above
+-6 dBm. Drops 0.1 V at code 7} -200 190 0 1 0.22 0.22 {}
+T {as RS1} 200 190 0 0 0.22 0.22 {}
 T {216 fF, about 8 times the gate,
 so A_x is near 0.8 at 0.8 GHz} -90 -250 0 1 0.22 0.22 {}
 T {as CX1} 90 -250 0 0 0.22 0.22 {}
@@ -50,10 +54,14 @@ N -380 -90 -380 -120 {lab=tap_p}
 N -380 -30 -380 0 {lab=lev}
 N 380 -90 380 -120 {lab=tap_n}
 N 380 -30 380 0 {lab=lev}
-N -160 30 -160 240 {lab=tail}
+N -160 30 -160 120 {lab=source_p}
+N -160 120 -160 150 {lab=source_p}
+N -160 210 -160 240 {lab=tail}
 N -160 240 0 240 {lab=tail}
 N 0 240 160 240 {lab=tail}
-N 160 240 160 30 {lab=tail}
+N 160 30 160 120 {lab=source_n}
+N 160 120 160 150 {lab=source_n}
+N 160 210 160 240 {lab=tail}
 N 0 240 0 300 {lab=tail}
 N -160 0 -260 0 {lab=vss}
 N 160 0 240 0 {lab=vss}
@@ -74,6 +82,10 @@ C {lab_pin.sym} -80 -15 0 1 {name=l8 lab=gx_p}
 C {lab_pin.sym} 80 -15 0 0 {name=l9 lab=gx_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 0 0 1 {name=MX1 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 0 0 0 {name=MX2 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rsil.sym} -160 180 0 0 {name=RS1 w=0.5u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 160 180 0 1 {name=RS2 w=0.5u l=30u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -160 120 0 1 {name=l10 lab=source_p}
+C {lab_pin.sym} 160 120 0 0 {name=l11 lab=source_n}
 C {sg13g2_pr/cap_cmim.sym} -80 -60 0 0 {name=CX1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 80 -60 0 1 {name=CX2 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -60 60 0 1 {name=MG1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -1,4 +1,4 @@
-pirqtank_wb kick: ringing of the outputs after a small differential current pulse
+pirqtank_wb kick: return of the outputs after a small differential current pulse
 .param code=4
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/coil.spice
@@ -21,6 +21,6 @@ save v(out_p) v(out_n)
 tran 1p 12n 0 2p
 linearize
 let vout = v(out_p) - v(out_n)
-wrdata kick.txt vout
+wrdata decay.txt vout
 .endc
 .end
