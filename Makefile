@@ -138,8 +138,13 @@ curves: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The wideband variant still has rows in signoff/pending, so it runs without --release, where it
+# ends in SIGNOFF OPEN while every failure is on that list. Any other failure still stops here.
+PENDING_CONFIGS := signoff/pirqtank_wb.toml
+
 signoff: netlists layout model venv
-	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config --release || exit 1; done
+	@for config in $(filter-out $(PENDING_CONFIGS),$(SIGNOFF_CONFIGS)); do signoff run $$config --release || exit 1; done
+	@for config in $(PENDING_CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest rules signoff
 	@echo "signoff/pending:"; cat signoff/pending

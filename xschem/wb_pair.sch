@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {wb_pair: common-gate pair with capacitive cross-coupling and rsil loads, 1.2 mA a side at typical} -420 -420 0 0 0.4 0.4 {}
-T {8 fingers of 3.5 um, short for fT:
+T {8 fingers of 3.4 um, short for fT:
 the input carries about 4 Cgs, which
 sets S11 at 6 GHz with the pads} -420 40 0 1 0.22 0.22 {}
 T {as M1} 420 40 0 0 0.22 0.22 {}
-T {1.23 pF, A near 0.9
-up to 6 GHz} -120 170 0 1 0.22 0.22 {}
+T {1.63 pF, A near 0.9 up to
+6 GHz, 10 times the gate} -120 170 0 1 0.22 0.22 {}
 T {as CC1} 120 170 0 0 0.22 0.22 {}
 T {triode PMOS, about 0.15 Mohm
 with 1 fF, where 7.5 kohm of
@@ -81,10 +81,10 @@ C {lab_pin.sym} -160 -60 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 160 -60 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} -140 0 0 0 {name=l5 lab=gate_p}
 C {lab_pin.sym} 140 0 0 1 {name=l6 lab=gate_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 1 {name=M1 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -100 60 0 0 {name=CC1 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 100 60 0 1 {name=CC2 model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 0 0 1 {name=M1 l=0.13u w=27u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M2 l=0.13u w=27u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 60 0 0 {name=CC1 model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 60 0 1 {name=CC2 model=cap_cmim w=33u l=33u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -120 -60 0 0 {name=MB1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -60 0 1 {name=MB2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} -220 -130 0 0 {name=RLB1 w=2u l=65u model=rsil body=vss spiceprefix=X b=0 m=1}
