@@ -348,16 +348,20 @@ devices, bias and mixer load at the variant's operating point.
      - high
      - The gates are driven from the opposite outputs through MIMs (CX1, CX2) and biased from the
        mean of two taps on the loads, which tracks the outputs' level 0.25 V above them. The cell
-       has no DC loop, so it cannot latch on its loads.
-     - ``tail_headroom`` at every corner (the dc bench at code 7) and ``gain_span`` at tt
+       has no DC loop, so it cannot latch on its loads. The cell's degeneration and its second
+       DAC, which the IIP3 row needs, take the headroom back at ss_hot: -31.6 mV there at code 7,
+       pending after three attempts.
+     - ``tail_headroom`` at every corner (the dc bench at code 7), ``gain_span`` at tt and
+       ``latch`` at every code and corner
    * - DR47
      - The peaking misses 14 dB at 6 GHz on the plan's own load. With RL of 303 ohm, CL of
        0.16 pF and m of 0.4, the gain falls 3.5 dB at 6 GHz, to 12.1 dB at code 0.
      - medium
      - CL held to 0.13 pF a side with the mixer at its largest gate load, and Lp sized for m near
-       0.6. On the first cut CL is 127 fF a side at tt (mixer quad 46 fF, the opposite MX's gate
-       through CX 34 fF, the pair's drain 22 fF, MX's drain 18 fF, wiring estimate 10 fF, rsil
-       9 fF), and Lp is 6 nH on 285 ohm.
+       0.6. On the first cut CL is 125 fF a side at tt and 1 GHz (mixer quad 46 fF, the opposite
+       MX's gate through CX 33 fF, the pair's drain 21 fF, MX's drain 18 fF, wiring estimate
+       10 fF, rsil 9 fF, each read by taking it off the output in an ac run), and Lp is 6.5 nH on
+       285 ohm. The gain at 6 GHz is 14.8 dB at tt.
      - ``gain_typ`` and ``gain``, whose band minimum includes 6 GHz (the ac bench's
        ``gain_6g_db`` prints it alone)
 

@@ -432,7 +432,7 @@ def test_wideband_coils_by_their_nets():
     found = netlist.coils((ROOT / "netlist/pirqtank_wb.spice").read_text(),
                           (ROOT / "netlist/coil.spice").read_text(), "pirqtank_wb.spice",
                           netlist.WIDEBAND)
-    assert found["peak_n"] == pytest.approx((6e-9, 10))
+    assert found["peak_n"] == pytest.approx((6.5e-9, 10))
     assert found["in_p"] == pytest.approx((40e-9, 10))
     with pytest.raises(MeasurementError, match="no subcircuit pirqtank_wb"):
         netlist.coils((ROOT / "netlist/pirqtank.spice").read_text(),

@@ -11,7 +11,9 @@ that cell's sources reaches the tail through its own resistor, which degenerates
 about 1.5 and raises its intercept. A bias generator with a cascoded replica of the input device
 holds the pair's gm, and with it the match. A 4-bit bank of switched MIM capacitors across the
 outputs tunes the tank over the receive band from static pins, and a small RC on each output
-keeps the amplifier stable above the band.
+keeps the amplifier stable above the band. A wideband variant for 0.8 to 6 GHz, `pirqtank_wb`,
+is built on the same technique with two leaves of its own and the narrowband's DAC and bias
+(The wideband variant).
 
 ```
           vdd                                   vdd
@@ -246,10 +248,95 @@ fingers are added (+0.7%).
 The calculated noise factor stays 4 to 8% below .noise. The Q-cell's terms are low-frequency forms
 and account for about 0.02 of that, and the rest has not been traced.
 
+## The wideband variant
+
+`pirqtank_wb` covers 0.8 to 6 GHz on the same technique, as a second top in this tree with its
+own configuration (`signoff/pirqtank_wb.toml`). The capacitively cross-coupled common-gate pair
+matches 50 ohm over the whole band, because its input conductance is gm(1+A) wherever the
+coupling caps are large against Cgs. An rsil load of 285 ohm per side with an off-core 6.5 nH
+peaking coil gives the gain, and a degenerated cross-coupled NMOS cell across the outputs trims
+it from the same 3-bit code. The cell's gates are driven from the opposite outputs through MIMs
+and biased from the mean of two taps on the loads, so they sit about 0.3 V above the outputs and
+the cell has no DC loop. Its tail is two instances of the narrowband's DAC in parallel, and the
+narrowband's bias generator holds the pair's gm, its replica's cascode gate tied to vdd. The
+bias resistors of the pair's and the cell's gates are long, narrow PMOS devices in triode, which
+put about 1 fF on a gate where rsil of the same resistance put 25 to 70 fF. The variant is at
+its first cut: its rows are on the schematic with an estimated 10 fF of wiring on each RF pin,
+and it is not drawn yet.
+
+```
+            vdd                                vdd
+             |                                  |
+           [Lp] 6.5 nH, off-core              [Lp]
+             |                                  |
+           [RLT] --- tap_p      tap_n ------- [RLT]        rsil, 285 ohm a side in all
+           [RLB]       \        /             [RLB]
+             |          lev (taps' mean) --[MG]--> gx_p, gx_n   triode PMOS bias
+ out_p <-----+------ MX1 drain   MX2 drain ------+-----> out_n   (mixer-quad gates)
+             |       gate gx_p <-CX- out_n       |
+             |       gate gx_n <-CX- out_p       |
+             |       [RS1]   tail   [RS2] <---- dac + dac (d2 d1 d0)
+         M1 drain                            M2 drain            wb_pair, no cascode
+         M1 gate <--CC-- in_n      in_p --CC--> M2 gate
+         M1 gate <--MB-- vb  <-- bias --> vb --MB--> M2 gate
+         M1 source                           M2 source
+             |                                  |
+ in_p >------+                                  +------< in_n
+             |                                  |
+           [Ls] 40 nH, off-core               [Ls]
+             |                                  |
+            vss                                vss
+```
+
+| leaf | contents |
+|---|---|
+| `wb_pair` | M1, M2 (27 um, 8 fingers), coupling caps CC1, CC2 (1.63 pF), bias devices MB1, MB2, loads RLT and RLB with the tap between |
+| `wb_qcell` | MX1, MX2 (16 um), degeneration RS1, RS2 (0.48 kohm), gate caps CX1, CX2 (216 fF), bias devices MG1, MG2, tap resistors RM1, RM2 |
+| `dac`, `bias` | the narrowband's leaves, unchanged; the DAC twice |
+
+The bench is the narrowband's (`wideband_fixture` in `bench/fixture.spice`): a lossless balun
+from a 50 ohm port, the 20 uA reference, the code pins and the mixer quad's gates. The quad's
+channels follow the outputs' level 0.6 V below it, since that level runs from 0.43 V at ss_hot to
+1.01 V at ff_cold. The benches are in `bench/wb/`.
+
+Results of `signoff run signoff/pirqtank_wb.toml` (signoff 1.6c) of 2026-12-25, made by
+`.ci/run` in a fresh clone of commit WBCOMMIT. Schematic transistors, Q code 4 unless stated.
+
+| row | limit | tt | worst corner |
+|---|---|---|---|
+| gain_typ, gain, least voltage gain from 0.8 to 6 GHz | at least 14 dB at tt, 10 dB at every corner | 14.77 dB | 12.69 dB, ss_hot |
+| nf_typ, nf, largest noise figure from 0.8 to 6 GHz | at most 4.0 dB at tt, 5.0 dB at every corner | 3.90 dB | 4.37 dB, ss_hot |
+| s11, worst from 0.8 to 6 GHz | at most -10 dB | -15.8 dB | -13.4 dB, ss_hot |
+| s11_pads, the same with 150 fF on each input pin | at most -10 dB | -10.9 dB | -10.2 dB, ss_hot |
+| iip3_2g, two tones of -40 dBm 20 MHz apart at 2 GHz | at least -6 dBm at tt | -5.47 dBm | |
+| iip3_5g, the same at 5 GHz | at least -6 dBm at tt | -2.79 dBm | |
+| power at 1.2 V and 27 C | at most 10 mW | 3.50 mW | |
+| tran_gain_2g, a -40 dBm tone at 2 GHz through the whole circuit | at least 14 dB at tt, 10 dB at every corner | 16.94 dB | 15.59 dB, ff_cold |
+| tran_gain_5g, the same at 5 GHz | at least 14 dB at tt, 10 dB at every corner | 15.99 dB | 13.79 dB, ss_hot |
+| gain_span, gain at 2 GHz at code 7 less code 0 | at least 2 dB at tt | 2.19 dB | |
+| stability, halving after a kick, codes 0, 4 and 7 | at most 5 ns | 0.018 ns | 0.102 ns, ff_cold |
+| latch, outputs forced 0.3 V apart and released, every code | at most 10 mV left | 1.38 mV | 1.68 mV, ff_cold |
+| startup, settling after a 100 ns supply ramp | at most 2 us | 1.14 us | 1.33 us, ss_hot |
+| noise_calc, calculated noise factor at 2 GHz against .noise | at most 10% | 1.6% | 1.6%, tt |
+| tail_headroom, DAC sink above saturation at code 7 | at least 50 mV | 199 mV | -31.6 mV, ss_hot (missed) |
+| noise_share, pair's share over a plain stage, calculated | 0.45 to 0.65 | 0.795 (missed) | 1.52, ss_hot (missed) |
+| share_simulated, the same from .noise | 0.45 to 0.65 | 0.840 (missed) | no figure at ss_hot |
+| share_agreement, calculated against simulated | at most 10% | 5.3% | 11.2%, ss_cold; none at ss_hot |
+
+The configuration ends in `SIGNOFF OPEN`: the four missed rows are in `signoff/pending` with
+three recorded attempts each, and so are the parts of the variant not yet built (mismatch, the
+crossings, the drawn core, its model and its datasheet). The pair's share misses because the
+pair has no cascode, so gds times the load (0.17 at tt) cuts the plain stage's match and its
+noise with it (Attempts, Wideband pair's noise share). The tail's headroom misses at ss_hot
+because the degeneration and the second DAC that the IIP3 and the trim need take it (Attempts,
+Wideband Q-cell). At ss_hot the trim is then 1.1 dB. The tightest rows that are met are S11
+with the pads at ss_hot (0.18 dB), the noise figure at tt (0.10 dB) and the trim at tt (0.19 dB).
+
 ## Building and checking
 
 ```
-make            # netlists the leaves, draws the core, writes its picture, prints the typical ac, noise and tran figures
+make            # netlists the leaves, draws the core, writes its picture, prints the typical ac, noise and tran
+                # figures, then the wideband variant's typical ac and noise figures
 make test       # what CI runs: the Python tests, the rule script on the core, then signoff run on each configuration
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 make compression         # the input 1 dB compression point on the extracted core at every corner, outside CI
@@ -266,7 +353,9 @@ machines, which runs the benches at each corner and holds every figure to the sp
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failure is on the pending list. `signoff/pirqtank.toml` holds the amplifier's rows on the
 extracted core, and `signoff/pirqtank_core.toml` the core's DRC, LVS, extraction and two rows of
-its own.
+its own. `signoff/pirqtank_wb.toml` holds the wideband variant's rows on its schematic. Both
+narrowband configurations run with `--release`. The wideband one runs without it, since it has
+rows in `signoff/pending`, and it must end in `SIGNOFF OPEN` or better.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
 an empty HOME it took 20 minutes on 8 cores (108 minutes of user CPU time) on 2026-12-24 (commit
@@ -285,16 +374,17 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | `degeneration_tenth.patch` | the Q-cell's degeneration resistors drawn 1.36 um a leg where 13.6 um was meant | `qcell_degeneration` |
 | `pair_ties_left_out.patch` | the tie ring and tie rows around the input pair left out of the layout | `make rules` (LU.b) |
 | `pin_stack_one_cut.patch` | the out_p pin stack drawn with one cut per via level | `make rules` (pin cuts) |
+| `wb_coupling_same_side.patch` | the wideband pair's coupling caps taken from the same-side input | `s11` of `pirqtank_wb` |
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
-| `xschem/*.sch` | the five leaf schematics, drawn in their topology with the reason for each size |
-| `netlist/` | the core, the top level with its coils, and the coil model |
+| `xschem/*.sch` | the seven leaf schematics, the narrowband's five and the wideband's `wb_pair` and `wb_qcell`, drawn in their topology with the reason for each size |
+| `netlist/` | the cores, the top levels with their coils, and the coil model |
 | `model/` | the Verilog-A model of the amplifier |
 | `layout/` | the core's layout script, the rule script and the picture script |
-| `bench/` | ngspice testbenches and their shared fixture; `bench/model/` holds the model fit's own decks |
+| `bench/` | ngspice testbenches and their shared fixture; `bench/model/` holds the model fit's own decks and `bench/wb/` the wideband variant's |
 | `meas/` | the measurement code that turns bench output into figures, the model fit and the noise calculation |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
@@ -303,6 +393,9 @@ applies to a copy of the project before it rebuilds and runs the row named below
 | `doc/` | the datasheet and its curves, the model's description and sweeps, the recorded figures, the integration figures, the design review, the design notes, the attempts, the crossings, and the layout and schematic pictures |
 
 ## Known misses
+
+The wideband variant's misses (the pair's noise share at every corner but ff_cold, and the DAC's
+headroom at ss_hot) are described in its own section, The wideband variant.
 
 The plan's IIP3 budget for the degenerated Q-cell (-7 dBm at tt) is missed at -7.33 dBm, while
 the specification's stretch row (-8 dBm) is met. Trials of the cell at a higher overdrive reached

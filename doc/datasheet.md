@@ -143,7 +143,9 @@ The 1 dB compression point is not part of the sign-off run. It comes from `make 
 on the extracted core at the four corners (recorded with its run in
 [Recorded figures](figures.md)), with the gain defined as above and the level as the tone's
 available power. The fitted model's own figure (`make model-sweeps`) is the model's and not the
-circuit's, because its tanh forms are fitted at -40 dBm and not up to compression.
+circuit's, because its tanh forms are fitted at -40 dBm and not up to compression. At the default
+tune code the input 1 dB compression point is -15.8 dBm at tt, -11.6 dBm at ss_hot, -17.3 dBm at
+ff_cold and -13.9 dBm at ss_cold (extracted, commit 975f38a).
 
 ## Tune codes
 
@@ -268,5 +270,6 @@ The IIP3 meets the -8 dBm stretch goal at tt (-7.33 dBm) but misses the design's
 -7 dBm for the degenerated cell. The noise figure meets the 5.0 dB limit and the 3.5 dB stretch
 goal but misses the design's own budget of 2.5 dB at tt and 3.3 dB at ss_hot. The gain at 1.96 GHz
 at ss_hot with the best tune code is 20.02 dB against our own 20 dB row, the smallest margin of
-the design. The trim-code and integration tables and the 1 dB compression point are from the core
-before the tune bank and were not run again on this core.
+the design. The trim-code and integration tables are from the core before the tune bank and were
+not run again on this core. The 1 dB compression point was run on it (commit 975f38a) at the
+default tune code and with the bank all off.

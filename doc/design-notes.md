@@ -278,9 +278,10 @@ The first wideband cut used 40 um pair devices at the narrowband's current densi
 at every frequency, but S11 reached -8.5 dB at 6 GHz at tt with 150 fF on each input pin. Each
 input carries about four times the pair's Cgs, because the coupling cap adds CC(1-A), which tends
 to 2 Cgs as CC grows, on top of Cgs(1+A). A 20 um device at a higher current density cut that,
-but the outputs then sat at 0.30 V at ss_hot with 420 ohm of rsil. The device settled at 28 um,
-8 fingers, on the narrowband's bias and reference, with the load at 285 ohm. S11 with the pads
-is -10.6 dB at tt and -10.1 dB at ss_hot, the tightest row of the variant.
+but the outputs then sat at 0.30 V at ss_hot with 420 ohm of rsil. The device settled at 27 um,
+8 fingers, on the narrowband's bias and reference, with the load at 285 ohm and coupling caps of
+1.63 pF. S11 with the pads is -10.9 dB at tt and -10.2 dB at ss_hot, the tightest row of the
+variant that is met.
 
 ## rsil bias resistors load the gates
 With 5 to 20 kohm of rsil from the level to the Q-cell's gates, the gate drive A_x read 0.64 at
@@ -298,3 +299,19 @@ source's noise, the pair at 0.51, the Q-cell at 0.19 and the rsil gate resistors
 to 285 ohm, the gate resistors became the PMOS devices above, and the source chokes went from
 22 to 40 nH, whose loss at 0.8 GHz is smaller beside the 50 ohm source. The figure is now 3.8 dB
 at 0.8 GHz, the worst point of the band.
+
+## The wideband Q-cell makes the IM3
+The first cut's IIP3 was -13.3 dBm at 2 GHz and -10.2 dBm at 5 GHz against -6 dBm. At code 0
+the two-tone products sat near the simulator's floor, so the undegenerated cell, in weak
+inversion at 60 uA a side, made them. Its sources now reach the tail through 0.48 kohm each, and
+a second instance of the DAC in parallel doubles its current so that it still trims 2.2 dB. The
+IIP3 is -5.5 dBm at 2 GHz and -2.8 dBm at 5 GHz. The price is the tail's headroom at ss_hot,
+where the DAC's sinks leave saturation at code 7 (Attempts, Wideband Q-cell).
+
+## The wideband share and the pair's gds
+The noise calculation agrees with .noise within 1.6% on the wideband core, but the pair's share
+over the plain stage is 0.80 at tt, not the 0.56 that A alone gives. The pair's drain works into
+the whole load without a cascode, and gds ZL of 0.17 divides the input conductance. The plain
+stage must then be 2.5 times wider, with its gds growing as it does, so its own pair noise is
+lower. At ss_hot the wider stage's current pulls it out of saturation through RL, and no width
+matches it (Attempts, Wideband pair's noise share).

@@ -68,7 +68,29 @@ gain lies 1 dB or more below it. A sweep that never falls 1 dB prints no figure.
 make compression
 ```
 
-which runs `signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`.
+which runs `signoff sim extras/pirqtank.toml p1db --corner tt,ss_hot,ff_cold,ss_cold --at
+tune_code=0,7 --samples 0 -j 4`, with the tune bank all off (code 0) and at its default code 7.
+
+| corner | tune code | small-signal gain, -40 dBm tone | input 1 dB compression point | largest drop, at 0 dBm |
+|---|---|---|---|---|
+| tt | 7 | 21.88 dB | -15.8 dBm | 9.2 dB |
+| ss_hot | 7 | 18.28 dB | -11.6 dBm | 7.4 dB |
+| ff_cold | 7 | 21.81 dB | -17.3 dBm | 7.6 dB |
+| ss_cold | 7 | 19.73 dB | -13.9 dBm | 8.6 dB |
+| tt | 0 | 12.65 dB | -6.0 dBm | 2.5 dB |
+| ss_hot | 0 | 12.60 dB | -5.3 dBm | 2.9 dB |
+| ff_cold | 0 | 12.18 dB | -7.1 dBm | 2.2 dB |
+| ss_cold | 0 | 13.24 dB | -7.4 dBm | 3.4 dB |
+
+These come from the tuned core of commit 975f38a, run on 2026-12-25, where the eight runs took
+about an hour on four cores while other runs shared the machine. With the bank all off the tank
+peaks near 2.3 GHz, so the 1.96 GHz tone sits 9 dB below the peak's gain and compresses about
+9 dB later. The default code's points lie within 0.1 dB of the untuned core's at tt and 1.9 dB
+below at ss_hot, where the bank centres the tank and the gain is 0.9 dB higher. No switched
+branch shows up as a compression of its own at either code, which is what the pull-up of the
+off switches' nodes is for.
+
+The figures below come from the core before the tune bank, with the degenerated Q-cell.
 
 | corner | small-signal gain, -40 dBm tone | input 1 dB compression point | largest drop, at 0 dBm |
 |---|---|---|---|

@@ -3,8 +3,8 @@
 The wideband pair's share of the matched noise factor at 2 GHz, cross-coupled over the plain
 common-gate stage re-matched in the same circuit, must lie between 0.45 and 0.65 at every corner
 (rows `noise_share`, `share_simulated` and `share_agreement` in `signoff/pirqtank_wb.toml`). On
-the first cut it is 0.67 to 0.79 at tt, ff_cold and ss_cold and 1.52 at ss_hot, and the
-calculation agrees with .noise within 1.6% on the whole noise factor.
+the shipped core it is 0.795 at tt, 0.649 at ff_cold, 0.732 at ss_cold and 1.52 at ss_hot, and
+the calculation agrees with .noise within 1.6% on the whole noise factor.
 
 Without the output's feedback the share would be (1 + gmb/gm)/(1 + A + gmb/gm), 0.56 at tt
 (`share_ratio_no_gds`). The pair has no cascode, so its drain works into the whole load, about
@@ -17,9 +17,8 @@ saturation, its input resistance stays above 87 ohm at any width, and no simulat
 
 Each attempt is a copy of the tree with the change in the wideband core's netlist, then
 `signoff sim signoff/pirqtank_wb.toml wide_ac calc --corner tt --samples 0`. The design it
-starts from is the first cut with the pair at 28 um and the Q-cell undegenerated; the shipped
-core (27 um, degenerated Q-cell on two DACs) reads 0.649 to 0.79 over tt, ff_cold and ss_cold and
-1.52 at ss_hot in the sign-off run.
+starts from is the first cut with the pair at 28 um and the Q-cell undegenerated. The shipped
+core (27 um, degenerated Q-cell on two DACs) gives the figures above.
 
 | attempt | change | gain, 0.8 to 6 GHz (dB) | S11 with the pads (dB) | share at tt | gds ZL | note |
 |---|---|---|---|---|---|---|
