@@ -107,7 +107,8 @@ are taken over the four corners: tt, ss_hot (1.08 V, 105 C), ff_cold (1.32 V, -4
 E is the core extracted from its layout by Magic (capacitance only) with the coils and fixture
 around it, S is the leaf schematics, M is the fitted Verilog-A model. Every figure comes from the
 sign-off run `signoff run signoff/pirqtank.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run`
-in a fresh clone of commit db5cd31, and the mismatch lines from its 20 fixed-seed samples at tt.
+in a fresh clone of commit db5cd31 (the run of d9e496d on 2026-12-25 read the same on the rows
+compared, as the README's results say), and the mismatch lines from its 20 fixed-seed samples at tt.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
