@@ -29,4 +29,7 @@ that restores the match brings back gds ZL and the input capacitance with it. On
 load lowers the share, and it reaches 0.65 near 150 ohm, where the gain is 3 dB below its row
 and the load's noise term is 1.3. The row is out of reach on a pair without a cascode at this
 load, and the plan leaves the cascode out because the load's drop leaves it no room at 1.08 V.
-The rows stay pending with the figures of the sign-off run.
+A resistor of about 1/gds (2 kohm) from each output to the opposite input, through a MIM for DC,
+would cancel the feedback's current in the source, for about 0.1 dB of noise figure and 0.6 dB
+of gain. It changes the plan's topology and the calculation's model of the stage, so it has not
+been tried here. The rows stay pending with the figures of the sign-off run.
