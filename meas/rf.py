@@ -48,36 +48,50 @@ def s11_db(freq, zin, z0=50):
     return _db(_s11(zin.astype(complex), z0))
 
 
-def s11_max_db(freq, zin, f_lo=1.8e9, f_hi=2.1e9, z0=50):
-    freq, (zin,) = sweep(freq, {"zin": zin})
+def _band_points(freq, values, f_lo, f_hi):
+    """Values at the sweep points inside the band and at both edges."""
     if f_hi <= f_lo:
         raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
     require_inside(freq, f_lo, "band edge")
     require_inside(freq, f_hi, "band edge")
-    s11 = _s11(zin.astype(complex), z0)
-
-    # sweep points in the band plus both edges
     inside = (freq > f_lo) & (freq < f_hi)
-    edges = interpolate(freq, s11, np.array([f_lo, f_hi]))
-    return float(np.max(_db(np.concatenate([s11[inside], edges]))))
+    edges = interpolate(freq, values, np.array([f_lo, f_hi]))
+    return np.concatenate([values[inside], edges])
+
+
+def s11_max_db(freq, zin, f_lo=1.8e9, f_hi=2.1e9, z0=50):
+    freq, (zin,) = sweep(freq, {"zin": zin})
+    s11 = _s11(zin.astype(complex), z0)
+    return float(np.max(_db(_band_points(freq, s11, f_lo, f_hi))))
+
+
+def _power_density(inoise):
+    """Noise power density from the input-referred voltage density, checked."""
+    if np.iscomplexobj(inoise):
+        raise MeasurementError("inoise must be real")
+    if np.any(inoise <= 0):
+        raise MeasurementError("inoise must be positive")
+    return inoise**2
+
+
+def _noise_factor(density, r_source, t0):
+    """Noise factor from the power density at the port EMF; a factor below 1 fails."""
+    factor = density / (4 * BOLTZMANN * t0 * r_source)
+    if np.min(factor) < 0.999:
+        raise MeasurementError(
+            f"noise factor {np.min(factor):.4f} is below 1 (source resistor noise missing, "
+            f"or the source colder than {t0:g} K)")
+    return factor
 
 
 def nf_db(freq, inoise, f0=F0, r_source=50, t0=290):
     """Noise figure from the input-referred density at the port EMF, in V/sqrt(Hz)."""
     freq, (inoise,) = sweep(freq, {"inoise": inoise})
-    if np.iscomplexobj(inoise):
-        raise MeasurementError("inoise must be real")
-    if np.any(inoise <= 0):
-        raise MeasurementError("inoise must be positive")
+    density = _power_density(inoise)
     require_inside(freq, f0, "f0")
 
     # Interpolate the power density, which is what adds up.
-    density = interpolate(freq, inoise**2, f0)
-    factor = density / (4 * BOLTZMANN * t0 * r_source)
-    if factor < 0.999:
-        raise MeasurementError(
-            f"noise factor {factor:.4f} is below 1 (source resistor noise missing, "
-            f"or the source colder than {t0:g} K)")
+    factor = _noise_factor(interpolate(freq, density, f0), r_source, t0)
     return float(10 * np.log10(factor))
 
 
@@ -108,17 +122,6 @@ def peak_frequency(freq, vout, vin):
     return None if found is None else found[0]
 
 
-def _band_points(freq, values, f_lo, f_hi):
-    """Values at the sweep points inside the band and at both edges."""
-    if f_hi <= f_lo:
-        raise MeasurementError(f"band {f_lo:g} Hz to {f_hi:g} Hz is empty")
-    require_inside(freq, f_lo, "band edge")
-    require_inside(freq, f_hi, "band edge")
-    inside = (freq > f_lo) & (freq < f_hi)
-    edges = interpolate(freq, values, np.array([f_lo, f_hi]))
-    return np.concatenate([values[inside], edges])
-
-
 def gain_min_db(freq, vout, vin, f_lo, f_hi):
     """Lowest |vout/vin| in dB over the band."""
     freq, (vout, vin) = sweep(freq, {"vout": vout, "vin": vin})
@@ -131,13 +134,5 @@ def gain_min_db(freq, vout, vin, f_lo, f_hi):
 def nf_max_db(freq, inoise, f_lo, f_hi, r_source=50, t0=290):
     """Highest noise figure over the band, from the input-referred density at the port EMF."""
     freq, (inoise,) = sweep(freq, {"inoise": inoise})
-    if np.iscomplexobj(inoise):
-        raise MeasurementError("inoise must be real")
-    if np.any(inoise <= 0):
-        raise MeasurementError("inoise must be positive")
-    factor = _band_points(freq, inoise**2, f_lo, f_hi) / (4 * BOLTZMANN * t0 * r_source)
-    if np.min(factor) < 0.999:
-        raise MeasurementError(
-            f"noise factor {np.min(factor):.4f} is below 1 (source resistor noise missing, "
-            f"or the source colder than {t0:g} K)")
-    return float(10 * np.log10(np.max(factor)))
+    density = _band_points(freq, _power_density(inoise), f_lo, f_hi)
+    return float(10 * np.log10(np.max(_noise_factor(density, r_source, t0))))
