@@ -90,8 +90,8 @@ typical: netlists venv
 	signoff sim signoff/pirqtank.toml ac --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml noise --corner tt --samples 0
 	signoff sim signoff/pirqtank.toml tran --corner tt --samples 0
-	signoff sim signoff/pirqtank_wb.toml wide_ac --corner tt --samples 0 --out build/signoff/typical_wb
-	signoff sim signoff/pirqtank_wb.toml wide_noise --corner tt --samples 0 --out build/signoff/typical_wb
+	signoff sim signoff/pirqtank_wb.toml wide_ac --corner tt --samples 0
+	signoff sim signoff/pirqtank_wb.toml wide_noise --corner tt --samples 0
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow

@@ -57,7 +57,7 @@ vmid mid 0 {vdd/2}
 xload out_p out_n mid 0 mixer_load
 .ends amplifier_fixture
 
-* the wideband amplifier in its bench. Its outputs sit from 0.45 V (ss_hot) to 1.05 V (ff_cold),
+* the wideband amplifier in its bench. Its outputs sit from 0.43 V (ss_hot) to 1.01 V (ff_cold),
 * so the mixer quad's channels follow them 0.6 V below and stay on at every corner.
 .subckt wideband_fixture vdd port out_p out_n code=4
 xdut vdd 0 in_p in_n out_p out_n iref d2 d1 d0 pirqtank_wb

@@ -315,3 +315,10 @@ the whole load without a cascode, and gds ZL of 0.17 divides the input conductan
 stage must then be 2.5 times wider, with its gds growing as it does, so its own pair noise is
 lower. At ss_hot the wider stage's current pulls it out of saturation through RL, and no width
 matches it (Attempts, Wideband pair's noise share).
+
+## Wideband start-up through the gate bias devices
+With the pair's bias devices MB1 and MB2 at 5 um long, the wideband core took 4.4 to 8 us after
+the supply ramp to settle, against 2 us. The bias voltage vb settled within 0.2 us, but the pair's
+gates charged through some Mohm onto the 1.6 pF coupling caps. MB1 and MB2 are now 0.5 um long,
+about 0.15 Mohm, and the core settles in 0.85 to 1.33 us. Their noise is still far below that of
+the 7.5 kohm rsil they replaced.
