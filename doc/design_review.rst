@@ -417,3 +417,9 @@ output's stability on the same core with 50 ohm differential ports through ideal
        a wider MX and a larger pair current win back.
      - ``mu_unconditional`` at every corner, every tune code and Q code, with and without the
        mixer load (the stability bench)
+   * - DR49
+     - The documents gave the load coils' Q of 10 as typical only; with a higher Q the tank is
+       under-damped at the upper Q codes.
+     - medium
+     - The datasheet and README state the load coils' Q as at most 10.
+     - no bench: every bench runs the coils at Q 10

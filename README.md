@@ -18,7 +18,7 @@ is built on the same technique with two leaves of its own and the narrowband's D
 ```
           vdd                                   vdd
            |                                     |
-         [Ld] 4 nH, off-core                   [Ld]
+         [Ld] 4 nH, off-core                   [Ld]   load coils of Q at most 10 at 1.96 GHz
            |                                     |
  out_p <---+------ tune bank (t3 t2 t1 t0) ------+---> out_n     (mixer-quad gates)
            |--[RDP]--[CDP]--vss   vss--[CDN]--[RDN]--|   damping RC, 300 ohm and 58 fF

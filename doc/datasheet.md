@@ -82,7 +82,7 @@ The other leaves are drawn in [dac](schematic_dac.png) and
 | vdd | supply | 1.2 V supply, and the return of the load coils |
 | vss | ground | ground, and the return of the source coils |
 | in_p, in_n | RF input | differential input, the pair's sources; each needs a 24 nH coil to vss |
-| out_p, out_n | RF output | differential output, the cascodes' drains; each needs a 4 nH coil to vdd |
+| out_p, out_n | RF output | differential output, the cascodes' drains; each needs a 4 nH coil of Q at most 10 to vdd |
 | iref | bias input | sinks the 20 uA reference current |
 | d2, d1, d0 | static logic input | Q-cell trim code, d2 the MSB; 0 V or vdd |
 | t3, t2, t1, t0 | static logic input | tune code, t3 the MSB, code 7 centres the tank on 1.96 GHz at tt; 0 V or vdd |
@@ -95,9 +95,14 @@ The other leaves are drawn in [dac](schematic_dac.png) and
 | junction temperature | -40 | 27 | 105 | C |
 | reference current into iref | | 20 | | uA |
 | source impedance, each input (through a balun) | | 50 | | ohm |
-| load coils Ld, vdd to each output, Q = 10 at 1.96 GHz | | 4 | | nH |
+| load coils Ld, vdd to each output | | 4 | | nH |
+| load coils' Q at 1.96 GHz | | 10 | 10 | |
 | source coils Ls, each input to vss, Q = 10 at 1.96 GHz | | 24 | | nH |
 | load | | | | the gates of a mixer quad, two sg13_lv_nmos of 16 um by 0.13 um on each output |
+
+The Q-cell's codes are sized against the load coils' loss. With load coils of higher Q the tank
+no longer settles after a kick at the upper Q codes and can oscillate, so a coil of higher Q needs
+series resistance that brings its Q down to 10.
 
 ## Electrical characteristics
 
