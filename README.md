@@ -48,7 +48,7 @@ The datasheet is `doc/datasheet.md`.
 
 From the sign-off runs `signoff run signoff/pirqtank.toml` and `signoff run
 signoff/pirqtank_core.toml` (signoff 1.6c) of 2026-12-24, made by `.ci/run` in a fresh clone of
-commit db5cd31. The runs of commits d9e496d and c52aa8c on 2026-12-25 read the same on the rows compared (gain,
+commit db5cd31. The runs of commits d9e496d, c52aa8c and bbc1809 on 2026-12-25 read the same on the rows compared (gain,
 nf, iip3, power, stability, noise_share, noise_calc, model_gain, share_simulated,
 share_agreement, band_gain_centre and mu_unconditional at their worst corners). Every locked row is simulated on the core extracted from its layout by Magic
 (capacitance only, the coils and the bench fixture around it). Q code 4 and tune code 7 unless
@@ -302,7 +302,7 @@ channels follow the outputs' level 0.6 V below it, since that level runs from 0.
 1.01 V at ff_cold. The benches are in `bench/wb/`.
 
 Results of `signoff run signoff/pirqtank_wb.toml` (signoff 1.6c) of 2026-12-25, made by
-`.ci/run` in a fresh clone of commit c52aa8c (the run of d9e496d gave the same figures). Schematic transistors, Q code 4 unless stated.
+`.ci/run` in a fresh clone of commit bbc1809 (the runs of d9e496d and c52aa8c gave the same figures). Schematic transistors, Q code 4 unless stated.
 
 | row | limit | tt | worst corner |
 |---|---|---|---|
@@ -360,8 +360,8 @@ narrowband configurations run with `--release`. The wideband one runs without it
 rows in `signoff/pending`, and it must end in `SIGNOFF OPEN` or better.
 
 `.ci/run` installs what is missing, then runs `make clean` and `make test`. On a clean clone with
-an empty HOME it took 24 minutes on 8 cores (141 minutes of user CPU time) on 2026-12-25 (commit
-c52aa8c), the two narrowband configurations ending in `SIGNOFF PASS` and the wideband one in
+an empty HOME it took 24 minutes on 8 cores (138 minutes of user CPU time) on 2026-12-25 (commit
+bbc1809), the two narrowband configurations ending in `SIGNOFF PASS` and the wideband one in
 `SIGNOFF OPEN`, with 477 tests passed and one expected failure. The narrowband's model bench takes
 about 13 minutes a corner of it. The same tree's narrowband part took 108 minutes of user CPU
 time on 2026-12-24 (commit db5cd31) on another machine of the same kind.
